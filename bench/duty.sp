@@ -1,0 +1,21 @@
+InilockDivider duty bench
+.include ../circuit/ilfd_core.sp
+.include ../circuit/ilfd.sp
+.include ../circuit/tank_inductor.sp
+.include ilfd_fixture.inc
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = -1
+.endc
+
+.include ilfd_measure.inc
+
+.control
+let duty_pct = run_duty
+let drift_deg = run_drift
+print duty_pct drift_deg
+.endc

@@ -1,0 +1,24 @@
+InilockDivider lock bench
+.include ../circuit/ilfd_core.sp
+.include ../circuit/ilfd.sp
+.include ../circuit/tank_inductor.sp
+.include ilfd_fixture.inc
+
+.control
+compose inj_freq values 3.1e9 3.2e9 3.3e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = -1
+.endc
+
+.include ilfd_measure.inc
+
+.control
+let drift_3g10_deg = run_drift[0]
+let drift_3g20_deg = run_drift[1]
+let drift_3g30_deg = run_drift[2]
+let swing_mvpp = swing_least
+let power_mw = run_power[1]
+print drift_3g10_deg drift_3g20_deg drift_3g30_deg swing_mvpp power_mw
+.endc

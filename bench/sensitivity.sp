@@ -1,0 +1,22 @@
+InilockDivider sensitivity bench
+.include ../circuit/ilfd_core.sp
+.include ../circuit/ilfd.sp
+.include ../circuit/tank_inductor.sp
+.include ilfd_fixture.inc
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.15
+let run_ns = 300
+let startup_run = 0
+let preset_code = -1
+.endc
+
+.include ilfd_measure.inc
+
+.control
+let drift_deg = run_drift
+let swing_mvpp = run_swing
+let pin_mvpp = run_pin
+print drift_deg swing_mvpp pin_mvpp
+.endc

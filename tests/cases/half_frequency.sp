@@ -1,0 +1,21 @@
+Known answer: an output at a quarter of the injection frequency is no lock
+* expect drift >= 10
+.include synthetic_fixture.inc
+Bwave outp 0 V=0.2*sin(2*3.14159265358979*0.8e9*time)
+Voutn outn 0 0
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = 3
+.endc
+
+.include ../../bench/ilfd_measure.inc
+
+.control
+let drift = run_drift
+print drift
+.endc
+.end

@@ -1,0 +1,25 @@
+Known answer: an exact half-frequency output locks
+* expect drift <= 0.01
+* expect swing = 400 within 1%
+* expect duty = 50 within 1%
+.include synthetic_fixture.inc
+Bwave outp 0 V=0.2*sin(2*3.14159265358979*1.6e9*time+0.7)
+Voutn outn 0 0
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = 3
+.endc
+
+.include ../../bench/ilfd_measure.inc
+
+.control
+let drift = run_drift
+let swing = run_swing
+let duty = run_duty
+print drift swing duty
+.endc
+.end
