@@ -18,9 +18,6 @@ LOCK_LIMIT_DEG = 10.0
 DECK = """* ILFD lock edge run
 .include {header}
 .include {netlist}
-.include {root}/circuit/ilfd_core.sp
-.include {root}/circuit/ilfd.sp
-.include {root}/circuit/tank_inductor.sp
 .include {root}/bench/ilfd_fixture.inc
 
 .control

@@ -1,5 +1,9 @@
 * ILFD bench fixture
 
+.include ../circuit/ilfd_core.sp
+.include ../circuit/ilfd.sp
+.include ../circuit/tank_inductor.sp
+
 .param ibias_source=20u
 
 * supply, bias reference and code levels, ramped together by the start-up run

@@ -1,7 +1,4 @@
 InilockDivider lock bench
-.include ../circuit/ilfd_core.sp
-.include ../circuit/ilfd.sp
-.include ../circuit/tank_inductor.sp
 .include ilfd_fixture.inc
 
 .control

@@ -9,9 +9,6 @@ Known answer: only a seeded tank starts
 .include ../../circuit/ilfd_bias.sp
 .include ../../circuit/ilfd_bank.sp
 .include ../../circuit/ilfd_buffer.sp
-.include ../../circuit/ilfd_core.sp
-.include ../../circuit/ilfd.sp
-.include ../../circuit/tank_inductor.sp
 .param vdd=1.8
 .include ../../bench/ilfd_fixture.inc
 

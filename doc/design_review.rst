@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through the plan by hand and reported only the faults that they could show.
+A second reading of the plan and the specification added cases R2-1 to R2-3. The table keeps
+each fault, its severity, the fix carried into the design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 1 mV DC imbalance is solved into the operating point, so a balanced tank with only
+       common-mode tail drive starts from solver residue, and the trim window sees no wave or a
+       growing one.
+     - serious
+     - The seed is a 1 mV step just after t = 0, and at the end of the supply ramp in the
+       start-up run. Each trim step kicks the tank near its final amplitude and checks that the
+       amplitude has settled within 5% before it takes the frequency.
+     - known-answer deck ``seeded_start`` (seeded tank starts, unseeded one stays still);
+       every trim step prints its settled amplitude; row ``startup`` at every corner
+   * - DR2
+     - A failed ngspice measure keeps its old value, and a run that never crosses voids the
+       bench, so a dead circuit or the planted pair fault cannot fail a row.
+     - serious
+     - Crossings are found by vector arithmetic with no ``meas``. Every figure starts at a
+       failing sentinel (drift 360 degrees, swing 0, duty 0, t90 1000 ns). No bench lists
+       ``may_fail``.
+     - known-answer decks ``flat``, ``truncated`` and ``garbled``; the planted fault
+       ``pair_self_coupled`` fails ``divide_typical``
+   * - DR3
+     - A 20 kohm gate resistor into 0.56 pF gives an 11 to 15 ns gate time constant, and
+       start-up misses its budget.
+     - serious
+     - A 5 kohm res_high_po gate resistor and a decoupled vtail. The design also returns the
+       vtail capacitor to vdd, because charging it from the 20 uA reference alone took over
+       100 ns (see the design notes).
+     - row ``startup`` at every corner
+   * - DR4
+     - At a fixed tail current the modulation depth falls with mobility, so the lock range at
+       ss_hot is short, while a depth set at ss_hot overshoots power at ff_cold.
+     - serious
+     - The tail is set by its depth at the slow corner, with current moved from the buffer and
+       bias into the tail. Power is held per corner.
+     - rows ``lock_3g10``, ``lock_3g30`` and ``power_corners``; transistor lock edges at
+       every corner with ``make risk``, recorded in the design notes
+   * - DR5
+     - The MIM's cap corners move an LSB unit by about 16%, so the step and the residual grow
+       at cap high and the upper lock edge at ss_hot misses 3.30 GHz.
+     - serious
+     - A 9.5% lock-range budget at every corner, and a bank whose nearest code is 1 to 6 at
+       every corner. Every trim prints its code and residual.
+     - rows ``lock_3g10`` and ``lock_3g30``; trim code and residual per corner in the design
+       notes
+   * - DR6
+     - Adler's small-injection form with a passive Q and the trim's f0 misses the transistor
+       edges by 16 to 52 MHz.
+     - serious
+     - The model integrates the strong-injection form, with f0 at the mean locked tail
+       current, Q with the pair's loading and K from the tail's 2f0 current. Edges are
+       bisected to 2 MHz.
+     - rows ``model_edge_low`` and ``model_edge_high`` (the model is not built yet and both
+       rows are pending)
+   * - DR7
+     - Eight 60 ns trim runs per trim and a serial edge bisection make CI too long.
+     - moderate
+     - A binary trim of about four 40 ns runs, and the two edges bisected in two parallel
+       processes with ``minutes`` set.
+     - CI wall time and run times in the README
+   * - DR8
+     - The last 100 rising crossings span 99 output cycles, one short of the row.
+     - moderate
+     - The drift uses the last 101 crossings.
+     - known-answer deck ``drift_offset``
+   * - DR9
+     - A source whose open-circuit amplitude is the stated one gives the pin 97.6 to 99.5% of
+       it.
+     - moderate
+     - A calibration run scales the source so that the pin sees 100.3% of the stated
+       amplitude. A locked run whose pin amplitude is low, or more than 1% high, fails its
+       drift.
+     - every run prints ``pin``; known-answer deck ``drift_offset`` holds the pin within 1%
+       through a 2:1 divider
+   * - DR10
+     - A gm margin of 2 at ss_hot needs a 200 um pair whose capacitance breaks the device
+       share and doubles the source-node loss.
+     - moderate
+     - A margin of 1.5 at ss_hot with an 85 um pair.
+     - row ``startup`` at ss_hot
+   * - R2-1
+     - A lock row can pass on a lucky trim residual while a die with slightly different MIM
+       capacitance, falling between two codes, loses lock at a band edge. Nothing gates the
+       lock-range budget after extraction.
+     - serious
+     - Measure the lock edges of the extracted core at every corner and require them to clear
+       3.10 and 3.30 GHz by half a bank step after correcting for that corner's residual.
+     - not built yet (needs the extracted core); listed in ``signoff/pending``
+   * - R2-2
+     - With the phase taken against half the injection phase, the injected term of a
+       divide-by-2 sits at twice that phase, so a model that uses sin(theta) slews by half a
+       period when the injection is advanced by one input cycle.
+     - serious
+     - The model uses K sin(2 theta) / (1 + K cos(2 theta)), and compares the change of locked
+       phase between two interior frequencies with the transistors'.
+     - not built yet (the model); listed in ``signoff/pending``
+   * - R2-3
+     - An injection ratio taken at one amplitude and scaled in proportion misses the
+       square-law tail, so the lock-in map and the unlock flag are wrong at 150 mVpp.
+     - moderate
+     - Extract K and f0 at several amplitudes from 150 to 400 mVpp and interpolate them in the
+       model, and check one lock edge at 150 mVpp against the transistors.
+     - not built yet (the model); listed in ``signoff/pending``

@@ -1,0 +1,127 @@
+# InilockDivider
+
+InilockDivider is a divide-by-2 tail-injection-locked prescaler for the clock PLL of a processor core, in
+SKY130. It takes the PLL's 3.10 to 3.30 GHz LC VCO signal at one injection pin and gives the PLL's CML
+divider chain a 1.55 to 1.65 GHz differential clock, at about 1.2 mW. It replaces a CML flip-flop divider
+that takes most of the divider current and misses timing when slow and hot.
+
+The core is an NMOS cross-coupled LC oscillator at 1.60 GHz whose tail transistor is also the injection
+device. The 2f0 voltage on the tail gate becomes a 2f0 tail current, which the switching pair mixes down to
+f0, where it pulls the oscillator into lock. The tank capacitance is explicit cap_mim_m3_1, and a 3-bit
+binary switched-MIM bank centres the free-running frequency at each corner. A small CML buffer loads the
+tank lightly and drives the next stage.
+
+```
+   vdd ──L 8 nH──┐                     ┌──L 8 nH── vdd      (tank_inductor, Q = 10, off chip of the core)
+               tankp ──────────────── tankn
+                 │  ilfd_bank: fixed MIM + 3 switched MIM bits ◄── code2..code0
+                 │  ilfd_pair: cross-coupled nfet_01v8
+                 │           │ tail                    tankp/tankn ──► ilfd_buffer ──► outp/outn (30 fF each)
+  inj ──► ilfd_inject: Cc ─► tail nfet_01v8 ◄─ res_high_po ◄─ vtail                       ▲ ibuf
+ibias ──► ilfd_bias: NMOS cascode mirror ──────────────────► vtail, ibuf ─────────────────┘
+```
+
+## Results
+
+Every figure below is from the schematic: the five blocks as transistors with estimated wire loads, no
+layout extracted. They come from one `signoff run signoff/ilfd.toml` on 2026-12-23, except the lock edges
+at 150 mVpp, which come from `make risk` on the same circuit. The core is not drawn yet, so no row is met
+after extraction, which the specification asks for.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0005 | | | | met, schematic |
+| lock_3g10, drift | at most 10 deg | 0.003 | 0.002 | 0.004 | 0.003 | met, schematic |
+| lock_3g20, drift | at most 10 deg | 0.0005 | 0.0009 | 0.002 | 0.0008 | met, schematic |
+| lock_3g30, drift | at most 10 deg | 0.0008 | 0.001 | 0.001 | 0.0006 | met, schematic |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.0007 | 0.001 | 0.001 | 0.0003 | met, schematic |
+| startup, t90 from the supply ramp | at most 100 ns | 30.6 | 47.4 | 39.2 | 21.5 | met, schematic |
+| swing, smallest locked output | at least 300 mVpp | 374 | 398 | 423 | 350 | met, schematic |
+| duty, 30 mismatch samples at tt | 44 to 56% | 49.3 to 50.7 | | | | met, schematic |
+| power at tt | at most 1.44 mW | 1.22 | | | | met, schematic |
+| power_corners | at most 1.5 mW | 1.22 | 1.03 | 1.26 | 1.48 | met, schematic |
+| model_edge_low, model_edge_high | at most 25 MHz | | | | | pending: no model yet |
+| lock_range (stretch) | at least 10% | 9.57 | | | | missed, schematic |
+| power_stretch (stretch) | at most 0.7 mW | 1.22 | | | | missed, schematic |
+
+The transistor lock edges at 400 mVpp, bisected to 2 MHz by `make risk`, are 3.077 to 3.383 GHz at tt,
+3.080 to 3.347 GHz at ss_hot, 3.070 to 3.383 GHz at ss_cold and 3.036 to 3.378 GHz at ff_cold. The trim
+chooses code 3 at tt, 1 at both slow corners and 6 at ff_cold. The design notes give the residuals, the
+edges at 150 mVpp and the attempts behind these sizes.
+
+## Using it
+
+You need the tools below on PATH, and `PDK_ROOT` set to the folder that holds sky130A.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| Python 3 | the edges bench and the known-answer decks |
+| make, patch | the targets below, and the planted fault |
+
+Two commands do everything on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the trimmed divide at tt and prints drift, trim code, f0, swing and power |
+| `make test` | runs what CI runs: the known-answer decks, `signoff run` whole, the open items, and a closing count |
+
+`make risk` bisects the transistor lock edges at 400 and 150 mVpp at every corner, which is too long for
+CI. `make cases` runs the known-answer decks alone.
+
+While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt` runs one bench at one corner.
+`signoff run signoff/ilfd.toml` prints SIGNOFF OPEN while any item is open, and every open item is in
+`signoff/pending` with its reason. Parts not built yet are listed there too, under keys with no colon.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inj | input | 150 to 400 mVpp sine at 3.10 to 3.30 GHz from 100 ohm, DC-blocked inside |
+| ibias | input | 20 uA sunk from the PLL's bias; the pin sits near 1.0 V at tt |
+| code2..code0 | input, static | 0 or vdd; a higher code adds capacitance and lowers f0 |
+| tankp, tankn | inout | tank nodes at vdd DC, each to its 8 nH inductor |
+| outp, outn | output | CML, at least 300 mVpp differential into 30 fF a side |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `circuit/`. The levels `ilfd_core` and `ilfd` hold only
+instances and estimated wire loads.
+
+| Cell | File | Contents |
+|---|---|---|
+| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 85 um at L 0.15 um |
+| ilfd_inject | circuit/ilfd_inject.sp | 48 um tail nfet_01v8, 0.6 pF coupling MIM, 5 kohm res_high_po gate resistor |
+| ilfd_bias | circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror with a resistor-set cascode, 0.6 pF vtail capacitor to vdd, 0.11 mA buffer sink |
+| ilfd_bank | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, three binary switched bits of 66 fF units, each with an NMOS inverter that biases an off branch high |
+| ilfd_buffer | circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.25 um, 1.8 kohm res_high_po loads |
+| ilfd_core | circuit/ilfd_core.sp | the four core blocks and wire loads |
+| ilfd | circuit/ilfd.sp | top level: core, buffer and wire loads |
+| tank_inductor | circuit/tank_inductor.sp | 8 nH with 8.04 ohm a side, uncoupled, outside the core |
+
+## Changes from the published divider
+
+The thesis divider (0.18 um, measured at 12% of 6.4 GHz) is carried over at half its frequency for the
+kit's speed. The tank capacitance is explicit MIM rather than device parasitics, because the published
+divider lost tank Q that way. The buffer uses small input devices, because output loading degraded that
+design. A centring bank is added, because the kit's MIM corners alone move f0 by about 13% between ss_hot
+and ff_cold.
+
+## Benches and CI
+
+Every bench is a plain ngspice deck in `bench/` except `edges`, a Python command bench. Each deck includes
+`bench/ilfd_fixture.inc` (supplies, 1 kohm code pins, the 100 ohm injection source, the seed and the
+30 fF loads) and `bench/ilfd_measure.inc`, which holds the binary trim and every measurement. The trim
+kicks the tank for each code it tries, checks that the amplitude has settled within 5%, and keeps the
+nearer of the two codes that bracket 1.60 GHz. A locked run lasts 300 ns, and its drift is the spread of
+the output phase against half the injection phase over the last 101 rising crossings.
+
+The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset,
+a 40/60 wave, waves at twice and half the frequency, three swings in both orders, a flat, a truncated and
+a garbled wave, and a seeded and an unseeded tank.
+
+In the sign-off run above on 8 cores, `signoff run` took about 6 minutes. The run times of the benches,
+summed over their runs, were: divide 21 s (1 run), lock 222 s (4 runs, longest 60 s), sensitivity 85 s,
+startup 52 s, duty 634 s (30 samples, longest 22 s) and edges 161 s. The planted fault took 41 s.

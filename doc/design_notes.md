@@ -1,0 +1,114 @@
+# Design notes
+
+These notes keep each design failure met while the divider was built, with its cause and fix, and the
+measurements that decide the next steps. Every figure here is from the schematic (the five blocks with
+estimated wire loads), simulated by ngspice 45 through `signoff sim`, unless it says otherwise.
+
+## Tail mirror ratio
+
+The first tail, 12.5 times the reference width, drew 0.32 mA instead of 0.25 mA at tt. The tail sits at
+about 1.0 V drain voltage while the reference's drain is held near 0.2 V, and at L = 0.25 um channel-length
+modulation adds about 25%. The ratio was cut to 10, which gives 0.26 mA free-running at tt.
+
+## Start-up waited for the bias
+
+With 1 pF from vtail to vss and 0.5 pF of coupling capacitor, the first start-up run at tt printed the
+failing t90 of 1000 ns: the tank was still growing at 150 ns. The bias reference charges vtail, the gate and
+the coupling capacitor from its 20 uA alone, which took about 60 ns, and the seed's ring had decayed to
+1e-8 V by the time the tail conducted, so the oscillator grew from almost nothing. Shrinking both
+capacitors to 0.2 and 0.3 pF brought t90 to 72 ns at tt.
+
+The fix kept is to return the vtail capacitor to vdd. The supply ramp then lifts vtail by about its final
+value, and the reference only trims the last tenth of a volt. With 0.6 pF to vdd, t90 is 31 ns at tt,
+39 ns at ss_cold, 47 ns at ss_hot and 21 ns at ff_cold (`signoff sim signoff/ilfd.toml startup`, all four
+corners, schematic). The cost is supply coupling: about 45% of a fast vdd step reaches vtail. ss_hot is
+7 ns over the 40 ns schematic budget and well inside the 100 ns limit.
+
+## No operating point at zero supply in the slow corner
+
+The start-up run at ss_hot and ss_cold failed its operating point with every node NaN. The bank's inverter
+load (nfet_01v8, W = 0.42 um, L = 20 um) sits on the corner of its model bin, and at zero bias in the ss
+corner it evaluates to NaN. The load is now L = 15 um. The start-up transient also starts from all nodes
+and inductor currents at zero (`uic`), which is what a power-up from a ramp means, so no operating point is
+solved at zero supply.
+
+## Bank did not reach the fast corner
+
+The first bank (50 fF units, 0.85 pF fixed) trimmed ff_cold to code 7 with the free-running output still
+2.45% high, so ff_cold did not lock at 3.10 GHz. The cause is the spread of the MIM itself: cap high and
+cap low move a 10 um plate by +13.6% and -12.6%, and a 4.7 um unit by more, so at one code f0 differs by
+12.7% between ss_hot and ff_cold. A 3-bit bank that keeps the nearest code between 1 and 6 must therefore
+step by about 2.6% of f0, which is more than the plan's 2.15%, and its residual can reach 1.3%.
+
+The bank now has 66 fF units (5.45 um plates) and 0.85 pF fixed a side. The free-running frequency at
+every code, from a kicked 30 ns run (schematic), is below.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot, GHz | 1.653 | 1.605 | 1.559 | 1.518 | 1.478 | 1.444 | 1.410 | 1.380 |
+| ss_cold, GHz | 1.662 | 1.613 | 1.567 | 1.526 | 1.486 | 1.451 | 1.417 | 1.386 |
+| tt, GHz | 1.752 | 1.703 | 1.656 | 1.615 | 1.573 | 1.537 | 1.503 | 1.471 |
+| ff_cold, GHz | 1.863 | 1.813 | 1.765 | 1.722 | 1.680 | 1.643 | 1.607 | 1.574 |
+
+These were taken before the tail was widened, so the trim's own figures below differ by a few MHz.
+
+## Lock range below its budget
+
+The first tail (24 um, 0.3 pF coupling) gave a transistor lock range of 8.54% at tt, against the 9.5%
+budget and the 10% stretch row. Four attempts followed, each an `edges` run at tt on the schematic with its
+own copy of the circuit.
+
+| Attempt | Change | Range at tt | Power at tt |
+|---|---|---|---|
+| A | coupling capacitor 0.3 to 0.5 pF | 8.79% | not run |
+| B | as A, tail and reference 1.5 times wider | 9.28% | 1.13 mW |
+| D | coupling capacitor 0.6 pF, tail and reference 2 times wider | 9.62% | 1.22 mW |
+| E | as B, tail and reference at L = 0.15 um | 9.81% | 1.47 mW, over the 1.44 mW limit |
+
+D is kept. A wider tail at the same current lowers its overdrive, so the 400 mVpp drive cuts it off for
+part of each cycle and the 2f0 tail current grows faster than the mean current. E gained range mostly by
+drawing more current, since the shorter mirror's channel-length modulation raised the tail current.
+
+## Principal risk: lock edges and trim at every corner
+
+`make risk` bisects both transistor lock edges to 2 MHz at 400 and 150 mVpp at every corner, after the
+corner's own trim. This run (2026-12-23, schematic, design D) gave the following.
+
+| Corner | Code | f0 after trim | Residual | Edges at 400 mVpp | Range | Edges at 150 mVpp | Range |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 1.6167 GHz | +1.04% | 3.0766 to 3.3828 GHz | 9.57% | 3.1922 to 3.2797 GHz | 2.73% |
+| ss_hot | 1 | 1.6061 GHz | +0.38% | 3.0797 to 3.3469 GHz | 8.35% | 3.1797 to 3.2438 GHz | 2.00% |
+| ss_cold | 1 | 1.6154 GHz | +0.96% | 3.0703 to 3.3828 GHz | 9.77% | 3.1828 to 3.2750 GHz | 2.88% |
+| ff_cold | 6 | 1.6095 GHz | +0.59% | 3.0359 to 3.3781 GHz | 10.69% | 3.1531 to 3.2969 GHz | 4.49% |
+
+Every corner locks from 3.10 to 3.30 GHz at 400 mVpp and at 3.20 GHz at 150 mVpp on the schematic. The
+range misses the 9.5% budget at ss_hot and tt, and ss_hot clears the band by only 20 MHz below and 47 MHz
+above. Half a bank step at ss_hot is about 45 MHz at the input, so the second-review clearance rule is not
+met at ss_hot, and extraction will add capacitance and move the edges. The codes are 1 to 6 at every corner,
+but the slow corners sit on code 1, so a spare code remains below only by the nearest-code rule, not by
+margin.
+
+The lock range is the row to work next. The levers left are the pair's common-source capacitance, which
+shunts the 2f0 tail current, and the tank Q seen by the pair.
+
+## Injection calibration drifted toward its 1% bound
+
+The first calibration ran 6 ns of injection with the tank still, and the locked run at 150 mVpp then saw
+151.31 mVpp at the pin, 0.87% high and close to the 1% bound. The gate's capacitance moves with the tail
+voltage, which swings at 2f0 only once the tank oscillates. The calibration now kicks the tank first and
+measures the pin over the last 4 ns of a 12 ns run. Pin amplitudes in the locked runs of the whole sign-off run are now 0.28 to 0.41% above the stated
+value (401.1 to 401.6 mVpp, and 150.45 to 150.62 mVpp).
+
+## Headroom
+
+The operating point at the start of the lock bench's runs (schematic, before the tank swings) gives the
+headroom that the plan budgets at ss_cold and 1.71 V.
+
+| Node | tt | ss_hot | ss_cold | ff_cold | Budget at ss_cold |
+|---|---|---|---|---|---|
+| ibias pin | 0.982 V | 0.994 V | 1.055 V | 0.975 V | at most 1.21 V |
+| tail drain (common source) | 1.025 V | 0.938 V | 0.860 V | 1.132 V | at least 0.6 V |
+| buffer sink drain (ibuf) | 0.755 V | 0.663 V | 0.640 V | 0.847 V | at least 0.3 V |
+
+Power at ff_cold is 1.477 mW while locked, inside the 1.5 mW limit but over the plan's 1.32 mW budget,
+because the wider tail's rectified current grows most where the devices are fastest.
