@@ -43,10 +43,13 @@ class SimulationFailed(Exception):
 
 
 def value(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    found = re.findall(rf"(?m)^{name}[ \t]*=[ \t]*(\S+)[ \t]*$", text)
     if not found:
         raise SimulationFailed(f"no {name} in the ngspice output")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationFailed(f"{name} = {found[-1]} is not a number") from None
 
 
 def simulate(folder, label, frequency, vpp, code):

@@ -26,9 +26,17 @@ let trim_kick = 0.25
 let code = preset_code
 let run = 0
 let stage = 2
+if startup_run eq 1
+  let stage = 4
+end
 if preset_code lt 0
   let stage = 1
   let code = 3
+end
+if $?ilfd_sweep
+  * visit every code in turn, for the bank's table
+  let stage = 1
+  let code = 0
 end
 let source_scale = 1
 
@@ -155,6 +163,16 @@ while stage lt 5
       let trim_low = code
     else
       let trim_high = code
+    end
+    if $?ilfd_sweep
+      let bank_f0_ghz = $ilfd_found / 1e9
+      let bank_amplitude_mv = 1000 * $ilfd_width
+      print code bank_f0_ghz bank_amplitude_mv
+      let code = code + 1
+      if code ge 8
+        let stage = 5
+      end
+      continue
     end
     let code = floor((trim_low + trim_high) / 2)
     if trim_high - trim_low le 1

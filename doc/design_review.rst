@@ -32,7 +32,8 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - Crossings are found by vector arithmetic with no ``meas``. Every figure starts at a
        failing sentinel (drift 360 degrees, swing 0, duty 0, t90 1000 ns). No bench lists
        ``may_fail``.
-     - known-answer decks ``flat``, ``truncated`` and ``garbled``; the planted fault
+     - known-answer decks ``flat``, ``truncated``, ``garbled``, ``missing_output``,
+       ``startup_dead``, ``startup_unsettled`` and ``trim_dead_tank``; the planted fault
        ``pair_self_coupled`` fails ``divide_typical``
    * - DR3
      - A 20 kohm gate resistor into 0.56 pF gives an 11 to 15 ns gate time constant, and
@@ -57,7 +58,8 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - A 9.5% lock-range budget at every corner, and a bank whose nearest code is 1 to 6 at
        every corner. Every trim prints its code and residual.
      - rows ``lock_3g10`` and ``lock_3g30``; trim code and residual per corner in the design
-       notes
+       notes; known-answer decks ``trim_nearer_lower``, ``trim_nearer_upper`` and
+       ``trim_top_code``
    * - DR6
      - Adler's small-injection form with a passive Q and the trim's f0 misses the transistor
        edges by 16 to 52 MHz.
@@ -72,7 +74,8 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - moderate
      - A binary trim of about four 40 ns runs, and the two edges bisected in two parallel
        processes with ``minutes`` set.
-     - CI wall time and run times in the README
+     - CI wall time and run times in the README; ``tests/check_edges.py`` checks the
+       bisection against stand-in lock windows
    * - DR8
      - The last 100 rising crossings span 99 output cycles, one short of the row.
      - moderate

@@ -8,17 +8,24 @@ passed=0
 failed=0
 started=$(date +%s)
 
-# known-answer decks of the measurement include
-echo "== known-answer decks"
-if python3 tests/run_cases.py | tee build/cases.txt; then :; fi
-read -r case_passed case_failed < <(sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$/\1 \2/p' build/cases.txt | tail -n 1)
-if [ -z "${case_passed:-}" ]; then
-  echo "the known-answer decks printed no count"
-  case_passed=0
-  case_failed=1
-fi
-passed=$((passed + case_passed))
-failed=$((failed + case_failed))
+# known-answer decks of the measurement include, and checks of the edges bisection
+count() {
+  local name=$1
+  shift
+  echo "== $name"
+  "$@" | tee "build/$name.txt"
+  local line
+  line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "build/$name.txt" | tail -n 1)
+  if [ -z "$line" ]; then
+    echo "$name printed no count"
+    failed=$((failed + 1))
+    return
+  fi
+  passed=$((passed + ${line%% passed*}))
+  failed=$((failed + $(echo "$line" | sed 's/.*, \([0-9]*\) failed/\1/')))
+}
+count cases python3 tests/run_cases.py
+count edges-checks python3 tests/check_edges.py
 
 # sign-off, whole
 echo "== signoff run $(date -u +%H:%M:%S)"

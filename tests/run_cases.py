@@ -71,9 +71,14 @@ def main():
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=CASES, env=environment, capture_output=True, text=True, timeout=600)
         text = done.stdout + done.stderr
         (WORK / f"{deck.stem}.log").write_text(text)
-        problems = judge(deck.stem, text, expectations)
-        if done.returncode != 0:
-            problems.append(f"ngspice exited with {done.returncode}")
+        if "* expect failure" in deck.read_text().splitlines():
+            # A deck that must not measure passes only when ngspice stops on it.
+            stopped = done.returncode != 0 or any(ERROR.search(line) for line in text.splitlines())
+            problems = [] if stopped else ["ngspice measured a deck that has no output node"]
+        else:
+            problems = judge(deck.stem, text, expectations)
+            if done.returncode != 0:
+                problems.append(f"ngspice exited with {done.returncode}")
         if not problems:
             passed += 1
             print(f"pass  {deck.stem}", flush=True)

@@ -20,7 +20,8 @@ Vinj inj_drive 0 SIN(0 0 3.2e9 0)
 Rinj inj_drive inj 100
 Rpin inj 0 100
 
-* a still tank, since these decks skip the trim
-Vseed tankp 0 PWL(0 0 10p 1m)
+* the tank is still unless a deck drives tankp
 Rtankp tankp 0 1k
 Vtankn tankn 0 0
+Vseed seed 0 PWL(0 0 10p 1m)
+Rseed seed 0 1k

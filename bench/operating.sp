@@ -1,0 +1,38 @@
+InilockDivider operating point
+.include ilfd_fixture.inc
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 20
+let startup_run = 0
+let preset_code = -1
+.endc
+
+.include ilfd_measure.inc
+
+.control
+* operating point at the trimmed code, before the tank swings, with every node saved again
+delete all
+op
+let tail_ma = 1000 * @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[id]
+let tail_vov_mv = 1000 * (v(xdut.xcore.xinject.gate) - @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[vth])
+let tail_vdsat_mv = 1000 * @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_gm_ms = 1000 * @m.xdut.xcore.xpair.xmp.msky130_fd_pr__nfet_01v8[gm]
+let ibias_pin_v = v(ibias)
+let tail_drain_v = v(xdut.xcore.tail)
+let sink_drain_v = v(xdut.ibuf)
+print tail_ma tail_vov_mv tail_vdsat_mv pair_gm_ms ibias_pin_v tail_drain_v sink_drain_v
+
+* gate swing against the pin, with 400 mVpp at the pin
+let source = inj_vpp / 2
+alter @vinj[sin] = [ 0 $&source 3.2e9 0 ]
+save v(xdut.xcore.xinject.gate) v(inj)
+tran 2p 20n
+let late = time ge 15e-9
+let gate = v(xdut.xcore.xinject.gate)
+let gate_pp = vecmax(gate * late - 10 * (1 - late)) - vecmin(gate * late + 10 * (1 - late))
+let pin_pp = vecmax(v(inj) * late - 10 * (1 - late)) - vecmin(v(inj) * late + 10 * (1 - late))
+let gate_ratio = gate_pp / pin_pp
+print gate_ratio
+.endc

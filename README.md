@@ -67,8 +67,11 @@ Two commands do everything on a fresh machine.
 | `make sim` | runs the trimmed divide at tt and prints drift, trim code, f0, swing and power |
 | `make test` | runs what CI runs: the known-answer decks, `signoff run` whole, the open items, and a closing count |
 
-`make risk` bisects the transistor lock edges at 400 and 150 mVpp at every corner, which is too long for
-CI. `make cases` runs the known-answer decks alone.
+Three targets run what is too long for CI or has no row of its own: `make risk` bisects the transistor
+lock edges at 400 and 150 mVpp at every corner, `make bank` prints the free-running frequency at every code
+and corner, and `make operating` prints the tail bias, gate swing and headroom at the trimmed code.
+`signoff run` notes the `bank` and `operating` benches as not run, because no row uses them. `make cases`
+runs the known-answer decks alone.
 
 While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt` runs one bench at one corner.
 `signoff run signoff/ilfd.toml` prints SIGNOFF OPEN while any item is open, and every open item is in
@@ -118,9 +121,13 @@ kicks the tank for each code it tries, checks that the amplitude has settled wit
 nearer of the two codes that bracket 1.60 GHz. A locked run lasts 300 ns, and its drift is the spread of
 the output phase against half the injection phase over the last 101 rising crossings.
 
-The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset,
-a 40/60 wave, waves at twice and half the frequency, three swings in both orders, a flat, a truncated and
-a garbled wave, and a seeded and an unseeded tank.
+The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset
+(with the pin amplitude through a 2:1 divider and a known supply power), a 40/60 wave, waves at twice and
+half the frequency, three swings in both orders, a flat, a truncated, a garbled and a missing output, a
+trim whose nearer code lies above, below or past the top of the bank, a dead tank, a known start-up
+envelope, a tank that never starts and one still growing, and a seeded and an unseeded tank.
+`tests/check_edges.py` runs the edges bisection against stand-in lock windows, a centre that does not
+lock, a failed simulation and a garbled figure.
 
 In the sign-off run above on 8 cores, `signoff run` took about 6 minutes. The run times of the benches,
 summed over their runs, were: divide 21 s (1 run), lock 222 s (4 runs, longest 60 s), sensitivity 85 s,

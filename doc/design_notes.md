@@ -40,17 +40,18 @@ cap low move a 10 um plate by +13.6% and -12.6%, and a 4.7 um unit by more, so a
 12.7% between ss_hot and ff_cold. A 3-bit bank that keeps the nearest code between 1 and 6 must therefore
 step by about 2.6% of f0, which is more than the plan's 2.15%, and its residual can reach 1.3%.
 
-The bank now has 66 fF units (5.45 um plates) and 0.85 pF fixed a side. The free-running frequency at
-every code, from a kicked 30 ns run (schematic), is below.
+The bank now has 66 fF units (5.45 um plates) and 0.85 pF fixed a side. `make bank` runs the trim's kicked
+40 ns measurement at every code. Its run on the kept design (schematic) gives the free-running frequency
+below, in GHz.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot, GHz | 1.653 | 1.605 | 1.559 | 1.518 | 1.478 | 1.444 | 1.410 | 1.380 |
-| ss_cold, GHz | 1.662 | 1.613 | 1.567 | 1.526 | 1.486 | 1.451 | 1.417 | 1.386 |
-| tt, GHz | 1.752 | 1.703 | 1.656 | 1.615 | 1.573 | 1.537 | 1.503 | 1.471 |
-| ff_cold, GHz | 1.863 | 1.813 | 1.765 | 1.722 | 1.680 | 1.643 | 1.607 | 1.574 |
+| ss_hot | 1.654 | 1.606 | 1.560 | 1.520 | 1.479 | 1.444 | 1.411 | 1.380 |
+| ss_cold | 1.664 | 1.615 | 1.569 | 1.528 | 1.488 | 1.453 | 1.419 | 1.388 |
+| tt | 1.754 | 1.705 | 1.659 | 1.617 | 1.575 | 1.539 | 1.505 | 1.473 |
+| ff_cold | 1.866 | 1.816 | 1.768 | 1.725 | 1.683 | 1.646 | 1.610 | 1.577 |
 
-These were taken before the tail was widened, so the trim's own figures below differ by a few MHz.
+The step falls from 2.8% at code 0 to 2.1% at code 7, because the bank is binary in capacitance.
 
 ## Lock range below its budget
 
@@ -99,10 +100,27 @@ voltage, which swings at 2f0 only once the tank oscillates. The calibration now 
 measures the pin over the last 4 ns of a 12 ns run. Pin amplitudes in the locked runs of the whole sign-off run are now 0.28 to 0.41% above the stated
 value (401.1 to 401.6 mVpp, and 150.45 to 150.62 mVpp).
 
+## Tail modulation depth
+
+The plan sets the tail by its modulation depth a = v_gate / Vov at ss_hot, about 1.1. The kept design
+drives the tail harder, because the lock range needed it. `make operating` takes an operating point and a
+20 ns run with 400 mVpp at the pin, at each corner's trimmed code. Its run (schematic) gives the following,
+with Vov taken as the model's Vdsat.
+
+| Corner | Tail current | Vgs - Vth | Vdsat | Gate / pin | a |
+|---|---|---|---|---|---|
+| tt | 0.271 mA | 65 mV | 97 mV | 0.87 | 1.79 |
+| ss_hot | 0.261 mA | 96 mV | 122 mV | 0.89 | 1.46 |
+| ss_cold | 0.266 mA | 57 mV | 81 mV | 0.88 | 2.17 |
+| ff_cold | 0.288 mA | 47 mV | 77 mV | 0.85 | 2.21 |
+
+The tail runs in moderate inversion, so the square-law figures of the plan are only a guide. Its depth
+is lowest at ss_hot, where the lock range is also narrowest.
+
 ## Headroom
 
-The operating point at the start of the lock bench's runs (schematic, before the tank swings) gives the
-headroom that the plan budgets at ss_cold and 1.71 V.
+The same `make operating` run (schematic, before the tank swings) gives the headroom that the plan budgets
+at ss_cold and 1.71 V.
 
 | Node | tt | ss_hot | ss_cold | ff_cold | Budget at ss_cold |
 |---|---|---|---|---|---|
