@@ -273,8 +273,11 @@ while stage lt 5
   let pin_ok = (pin_ratio ge 1) and (pin_ratio le 1.01)
   echo run at $&frequency Hz: drift $&drift deg swing $&swing mVpp duty $&duty % power $&power mW pin $&pin mVpp
   if pin_ok eq 0
-    echo the pin amplitude is off its stated value by more than 1% or low, so the run is failed
+    echo the pin amplitude is low, or more than 1% high, so every figure of the run is failed
     let drift = 360
+    let swing = 0
+    let duty = 0
+    let power = 1000
   end
   set ilfd_drift = "$&drift"
   set ilfd_swing = "$&swing"

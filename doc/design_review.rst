@@ -89,7 +89,7 @@ each fault, its severity, the fix carried into the design, and the test or run t
        amplitude. A locked run whose pin amplitude is low, or more than 1% high, fails its
        drift.
      - every run prints ``pin``; known-answer deck ``drift_offset`` holds the pin within 1%
-       through a 2:1 divider
+       through a 2:1 divider, and ``pin_low`` fails every figure of a run whose pin sags
    * - DR10
      - A gm margin of 2 at ss_hot needs a 200 um pair whose capacitance breaks the device
        share and doubles the source-node loss.

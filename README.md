@@ -122,7 +122,7 @@ nearer of the two codes that bracket 1.60 GHz. A locked run lasts 300 ns, and it
 the output phase against half the injection phase over the last 101 rising crossings.
 
 The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset
-(with the pin amplitude through a 2:1 divider and a known supply power), a 40/60 wave, waves at twice and
+(with the pin amplitude through a 2:1 divider and a known supply power), a pin that sags after its calibration, a 40/60 wave, waves at twice and
 half the frequency, three swings in both orders, a flat, a truncated, a garbled and a missing output, a
 trim whose nearer code lies above, below or past the top of the bank, a dead tank, a known start-up
 envelope, a tank that never starts and one still growing, and a seeded and an unseeded tank.

@@ -117,6 +117,13 @@ with Vov taken as the model's Vdsat.
 The tail runs in moderate inversion, so the square-law figures of the plan are only a guide. Its depth
 is lowest at ss_hot, where the lock range is also narrowest.
 
+## Edges read a garbled figure as a crash
+
+The first edges bench read its figures with a pattern that could run past the end of a line, so a
+garbled `edge_drift_deg =` line was read as the next word and crashed the bench with a Python error.
+`tests/check_edges.py` found it. The reader now takes one number on the figure's own line and stops the
+bench with a plain simulation failure otherwise.
+
 ## Headroom
 
 The same `make operating` run (schematic, before the tank swings) gives the headroom that the plan budgets
