@@ -129,6 +129,8 @@ envelope, a tank that never starts and one still growing, and a seeded and an un
 `tests/check_edges.py` runs the edges bisection against stand-in lock windows, a centre that does not
 lock, a failed simulation and a garbled figure.
 
-In the sign-off run above on 8 cores, `signoff run` took about 6 minutes. The run times of the benches,
-summed over their runs, were: divide 21 s (1 run), lock 222 s (4 runs, longest 60 s), sensitivity 85 s,
-startup 52 s, duty 634 s (30 samples, longest 22 s) and edges 161 s. The planted fault took 41 s.
+CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) took 353 s, of which
+`signoff run` took 324 s. The run times of the benches in that run, summed over their runs, were: divide
+23 s (1 run), lock 225 s (4 runs, longest 57 s), sensitivity 85 s (4 runs), startup 55 s (4 runs), duty
+614 s (30 samples, longest 22 s) and edges 165 s (1 run, two bisections in parallel). The planted fault
+took 42 s. The figures in the results table are the same in that run and in the one named above.
