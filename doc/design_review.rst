@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
+The plan, InilockDivider architecture, was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only the faults that they could show.
 A second reading of the plan and the specification added cases R2-1 to R2-3. The table keeps
 each fault, its severity, the fix carried into the design, and the test or run that covers it.

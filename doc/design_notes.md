@@ -38,7 +38,7 @@ The first bank (50 fF units, 0.85 pF fixed) trimmed ff_cold to code 7 with the f
 2.45% high, so ff_cold did not lock at 3.10 GHz. The cause is the spread of the MIM itself: cap high and
 cap low move a 10 um plate by +13.6% and -12.6%, and a 4.7 um unit by more, so at one code f0 differs by
 12.7% between ss_hot and ff_cold. A 3-bit bank that keeps the nearest code between 1 and 6 must therefore
-step by about 2.6% of f0, which is more than the plan's 2.15%, and its residual can reach 1.3%.
+step by about 2.6% of f0, which is more than the 2.15% of the bank step in the Budgets section of InilockDivider architecture, and its residual can reach 1.3%.
 
 The bank now has 66 fF units (5.45 um plates) and 0.85 pF fixed a side. `make bank` runs the trim's kicked
 40 ns measurement at every code. Its run on the kept design (schematic) gives the free-running frequency
@@ -84,8 +84,8 @@ corner's own trim. This run (2026-12-23, schematic, design D) gave the following
 
 Every corner locks from 3.10 to 3.30 GHz at 400 mVpp and at 3.20 GHz at 150 mVpp on the schematic. The
 range misses the 9.5% budget at ss_hot and tt, and ss_hot clears the band by only 20 MHz below and 47 MHz
-above. Half a bank step at ss_hot is about 45 MHz at the input, so the second-review clearance rule is not
-met at ss_hot, and extraction will add capacitance and move the edges. The codes are 1 to 6 at every corner,
+above. Half a bank step at ss_hot is about 45 MHz at the input, so the clearance rule of case R2-1 in the design review is
+not met at ss_hot, and extraction will add capacitance and move the edges. The codes are 1 to 6 at every corner,
 but the slow corners sit on code 1, so a spare code remains below only by the nearest-code rule, not by
 margin.
 
@@ -102,7 +102,7 @@ value (401.1 to 401.6 mVpp, and 150.45 to 150.62 mVpp).
 
 ## Tail modulation depth
 
-The plan sets the tail by its modulation depth a = v_gate / Vov at ss_hot, about 1.1. The kept design
+InilockDivider architecture (Budgets) sets the tail by its modulation depth a = v_gate / Vov at ss_hot, about 1.1. The kept design
 drives the tail harder, because the lock range needed it. `make operating` takes an operating point and a
 20 ns run with 400 mVpp at the pin, at each corner's trimmed code. Its run (schematic) gives the following,
 with Vov taken as the model's Vdsat.
@@ -114,7 +114,7 @@ with Vov taken as the model's Vdsat.
 | ss_cold | 0.266 mA | 57 mV | 81 mV | 0.88 | 2.17 |
 | ff_cold | 0.288 mA | 47 mV | 77 mV | 0.85 | 2.21 |
 
-The tail runs in moderate inversion, so the square-law figures of the plan are only a guide. Its depth
+The tail runs in moderate inversion, so the square-law figures of the budgets are only a guide. Its depth
 is lowest at ss_hot, where the lock range is also narrowest.
 
 ## Edges read a garbled figure as a crash
@@ -126,7 +126,7 @@ bench with a plain simulation failure otherwise.
 
 ## Headroom
 
-The same `make operating` run (schematic, before the tank swings) gives the headroom that the plan budgets
+The same `make operating` run (schematic, before the tank swings) gives the headroom that the architecture budgets
 at ss_cold and 1.71 V.
 
 | Node | tt | ss_hot | ss_cold | ff_cold | Budget at ss_cold |
@@ -135,5 +135,5 @@ at ss_cold and 1.71 V.
 | tail drain (common source) | 1.025 V | 0.938 V | 0.860 V | 1.132 V | at least 0.6 V |
 | buffer sink drain (ibuf) | 0.755 V | 0.663 V | 0.640 V | 0.847 V | at least 0.3 V |
 
-Power at ff_cold is 1.477 mW while locked, inside the 1.5 mW limit but over the plan's 1.32 mW budget,
+Power at ff_cold is 1.477 mW while locked, inside the 1.5 mW limit but over its 1.32 mW budget in the architecture,
 because the wider tail's rectified current grows most where the devices are fastest.
