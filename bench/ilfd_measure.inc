@@ -42,6 +42,9 @@ let source_scale = 1
 
 save v(tankp) v(tankn) v(outp) v(outn) v(inj) i(vsup)
 
+* peak-to-peak of a wave inside a 0/1 window
+define spread(signal, mask) vecmax(signal * mask - 10 * (1 - mask)) - vecmin(signal * mask + 10 * (1 - mask))
+
 * stage 1 trim step, 2 injection calibration, 3 locked run, 4 start-up run, 5 done
 while stage lt 5
   * set the code pins
@@ -134,8 +137,8 @@ while stage lt 5
       let found = 20 / (t20 - t0)
       let early = (time ge t0) and (time le t1)
       let late = (time ge t19) and (time le t20)
-      let early_pp = vecmax(wave * early - 10 * (1 - early)) - vecmin(wave * early + 10 * (1 - early))
-      let late_pp = vecmax(wave * late - 10 * (1 - late)) - vecmin(wave * late + 10 * (1 - late))
+      let early_pp = spread(wave, early)
+      let late_pp = spread(wave, late)
       let width = late_pp / 2
       if abs(early_pp / late_pp - 1) le 0.05
         let settled = 1
@@ -208,7 +211,7 @@ while stage lt 5
   * injection calibration: pin amplitude per volt of source
   if stage eq 2
     let late = time ge (end_time - 4e-9)
-    let pin_pp = vecmax(v(inj) * late - 10 * (1 - late)) - vecmin(v(inj) * late + 10 * (1 - late))
+    let pin_pp = spread(v(inj), late)
     set ilfd_scale = "$&pin_pp"
     setplot const
     destroy all
@@ -223,8 +226,8 @@ while stage lt 5
     let t90 = 1000
     let tail = time ge (end_time - 10e-9)
     let prior = (time ge (end_time - 20e-9)) and (time lt (end_time - 10e-9))
-    let final_pp = vecmax(wave * tail - 10 * (1 - tail)) - vecmin(wave * tail + 10 * (1 - tail))
-    let prior_pp = vecmax(wave * prior - 10 * (1 - prior)) - vecmin(wave * prior + 10 * (1 - prior))
+    let final_pp = spread(wave, tail)
+    let prior_pp = spread(wave, prior)
     if final_pp gt 0.05
       if abs(prior_pp / final_pp - 1) le 0.05
         let reached = abs(wave) ge (0.45 * final_pp)
@@ -257,7 +260,7 @@ while stage lt 5
       let phase = 180 * frequency * (tc - t0 - 2 * k * half_period)
       let drift = vecmax(phase * window - 1e9 * (1 - window)) - vecmin(phase * window + 1e9 * (1 - window))
       let inside = (time ge t0) and (time le t100)
-      let swing = 1000 * (vecmax(wave * inside - 10 * (1 - inside)) - vecmin(wave * inside + 10 * (1 - inside)))
+      let swing = 1000 * spread(wave, inside)
       let segment = (tb gt t0) and (tb le t100)
       let high = (va ge 0) * (vb ge 0) * (tb - ta) + up * (tb - tc) + down * (tc - ta)
       let duty = 100 * mean(high * segment) * length(high) / (t100 - t0)
@@ -268,7 +271,7 @@ while stage lt 5
   let drawn = -(supply[0,$&before] + supply[1,$&last]) / 2
   let power = 1000 * ilfd_vdd * mean(drawn * (tb - ta) * settle) * length(settle) / 100e-9
   let late = time ge (end_time - 100e-9)
-  let pin = 1000 * (vecmax(v(inj) * late - 10 * (1 - late)) - vecmin(v(inj) * late + 10 * (1 - late)))
+  let pin = 1000 * spread(v(inj), late)
   let pin_ratio = pin / (1000 * inj_vpp)
   let pin_ok = (pin_ratio ge 1) and (pin_ratio le 1.01)
   echo run at $&frequency Hz: drift $&drift deg swing $&swing mVpp duty $&duty % power $&power mW pin $&pin mVpp

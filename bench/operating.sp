@@ -31,8 +31,8 @@ save v(xdut.xcore.xinject.gate) v(inj)
 tran 2p 20n
 let late = time ge 15e-9
 let gate = v(xdut.xcore.xinject.gate)
-let gate_pp = vecmax(gate * late - 10 * (1 - late)) - vecmin(gate * late + 10 * (1 - late))
-let pin_pp = vecmax(v(inj) * late - 10 * (1 - late)) - vecmin(v(inj) * late + 10 * (1 - late))
+let gate_pp = spread(gate, late)
+let pin_pp = spread(v(inj), late)
 let gate_ratio = gate_pp / pin_pp
 print gate_ratio
 .endc

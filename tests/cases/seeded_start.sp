@@ -14,6 +14,7 @@ Known answer: only a seeded tank starts
 
 .control
 save v(tankp) v(tankn)
+define spread(signal, mask) vecmax(signal * mask - 10 * (1 - mask)) - vecmin(signal * mask + 10 * (1 - mask))
 alter @vcode0[pwl] = [ 0 1.8 1 1.8 ]
 alter @vcode1[pwl] = [ 0 1.8 1 1.8 ]
 
@@ -21,7 +22,7 @@ alter @vcode1[pwl] = [ 0 1.8 1 1.8 ]
 tran 2p 60n
 let late = time ge 55e-9
 let wave = v(tankp) - v(tankn)
-let seeded = 1000 * (vecmax(wave * late - 10 * (1 - late)) - vecmin(wave * late + 10 * (1 - late)))
+let seeded = 1000 * spread(wave, late)
 set result = "$&seeded"
 setplot const
 destroy all
@@ -32,7 +33,7 @@ alter @vseed[pwl] = [ 0 0 1 0 ]
 tran 2p 60n
 let late = time ge 55e-9
 let wave = v(tankp) - v(tankn)
-let unseeded = 1000 * (vecmax(wave * late - 10 * (1 - late)) - vecmin(wave * late + 10 * (1 - late)))
+let unseeded = 1000 * spread(wave, late)
 set result = "$&unseeded"
 setplot const
 destroy all
