@@ -3,6 +3,7 @@
 .include ../circuit/ilfd_core.sp
 .include ../circuit/ilfd.sp
 .include ../circuit/tank_inductor.sp
+.include ../circuit/ilfd_buffer.sp
 
 .param ibias_source=20u
 

@@ -1,56 +1,55 @@
 * ILFD centring bank
 
 .subckt ilfd_bank tankp tankn code0 code1 code2 vdd vss
-* fixed tank capacitance, 0.85 pF a side as 0.425 pF across the tank
+* fixed tank capacitance, 0.93 pF a side as 0.47 pF across the tank
 * the halves face opposite ways so each tank node sees one top and one bottom plate
-XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 
-* bit 0, 1 unit of 66 fF a side
-XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn0_0 tankn b0 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-* 7 um a unit keeps the branch Q near 100
-XMs0 a0 code0 b0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2
-+ ad=1.015 as=2.03 pd=7.58 ps=15.16
+* bit 0, 1 unit of 47 fF a side
+XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn0_0 tankn b0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+* 5 um a unit holds the branch Q near 30 at ss_hot, where the switch is weakest
+XMs0 a0 code0 b0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2
++ ad=0.725 as=1.45 pd=5.58 ps=11.16
 * 50 kohm to the switch bias keeps the off branch's loss under 1% of the tank's
 XRa0 a0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb0 b0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
-* the inverter lifts an off branch to about vdd - Vt so the tank swing cannot turn its switch on
-* its long load draws only a few uA while the bit is on
+* the inverter lifts an off branch to vdd so the tank swing cannot turn its switch on
 XMd0 off0 code0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl0 vdd vdd off0 vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1
+XMu0 off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bit 1, 2 units of 66 fF a side
-XCp1_0 tankp a1 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn1_0 tankn b1 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCp1_1 tankp a1 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn1_1 tankn b1 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XMs1 a1 code1 b1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=4
-+ ad=2.03 as=3.045 pd=15.16 ps=22.74
+* bit 1, 2 units of 47 fF a side
+XCp1_0 tankp a1 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn1_0 tankn b1 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCp1_1 tankp a1 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn1_1 tankn b1 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XMs1 a1 code1 b1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4
++ ad=1.45 as=2.175 pd=11.16 ps=16.74
 XRa1 a1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb1 b1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XMd1 off1 code1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl1 vdd vdd off1 vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1
+XMu1 off1 code1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bit 2, 4 units of 66 fF a side
-XCp2_0 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn2_0 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCp2_1 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn2_1 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCp2_2 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn2_2 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCp2_3 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XCn2_3 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
-XMs2 a2 code2 b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=8
-+ ad=4.06 as=5.075 pd=30.32 ps=37.9
+* bit 2, 4 units of 47 fF a side
+XCp2_0 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn2_0 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCp2_1 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn2_1 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCp2_2 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn2_2 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCp2_3 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XCn2_3 tankn b2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
+XMs2 a2 code2 b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8
++ ad=2.9 as=3.625 pd=22.32 ps=27.9
 XRa2 a2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb2 b2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XMd2 off2 code2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl2 vdd vdd off2 vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1
+XMu2 off2 code2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ilfd_bank

@@ -9,9 +9,9 @@ XMrc vtail ibias casr vss sky130_fd_pr__nfet_01v8 L=0.25 W=2.4 nf=2
 * 10 kohm drops 0.2 V at 20 uA, which holds the reference's drain near Vdsat
 XRc ibias vtail vss sky130_fd_pr__res_high_po W=0.35 L=9.9
 
-* buffer sink, 5.5 times the reference
-XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=26.4 nf=22
-+ ad=3.828 as=4.176 pd=32.78 ps=35.76
+* buffer sink, 5 times the reference
+XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=20
++ ad=3.48 as=3.828 pd=29.8 ps=32.78
 XMbc ibuf ibias casb vss sky130_fd_pr__nfet_01v8 L=0.25 W=13.2 nf=11
 + ad=2.088 as=2.088 pd=17.88 ps=17.88
 

@@ -6,7 +6,7 @@ XMp outn tankp ibuf vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn outp tankn ibuf vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.8 kohm at 0.11 mA gives 400 mVpp with its pole above 2 GHz into 30 fF
-XRp vdd outp vss sky130_fd_pr__res_high_po W=1 L=4.4
-XRn vdd outn vss sky130_fd_pr__res_high_po W=1 L=4.4
+* 2 kohm at 0.10 mA gives 400 mVpp with its pole near 1.9 GHz into 30 fF
+XRp vdd outp vss sky130_fd_pr__res_high_po W=1 L=4.9
+XRn vdd outn vss sky130_fd_pr__res_high_po W=1 L=4.9
 .ends ilfd_buffer

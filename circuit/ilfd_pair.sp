@@ -1,10 +1,11 @@
 * ILFD cross-coupled pair
 
 .subckt ilfd_pair tankp tankn tail vss
-* 85 um keeps gm at 1.5/Rp at ss_hot with the device share near 0.17 pF a node
+* 64 um holds the shared tail node near 0.15 pF with its wire, at a gm that still starts ss_hot in 50 ns
 * minimum L for the smallest capacitance per unit of gm
-XMp tankp tankn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=85 nf=17
-+ ad=13.05 as=13.05 pd=95.22 ps=95.22
-XMn tankn tankp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=85 nf=17
-+ ad=13.05 as=13.05 pd=95.22 ps=95.22
+* 16 fingers of 4 um, drains on the outer strips, so the tail node has the least diffusion
+XMp tankp tankn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=16
++ ad=10.44 as=9.28 pd=77.22 ps=68.64
+XMn tankn tankp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=16
++ ad=10.44 as=9.28 pd=77.22 ps=68.64
 .ends ilfd_pair

@@ -119,3 +119,45 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - Extract K and f0 at several amplitudes from 150 to 400 mVpp and interpolate them in the
        model, and check one lock edge at 150 mVpp against the transistors.
      - not built yet (the model); listed in ``signoff/pending``
+   * - RV1
+     - At ss_hot the first bank stepped 2.9 to 3.0%, so a die whose MIM falls between two codes
+       could be left 1.45% off 1.60 GHz, while the 8.35% window tolerated only -1.08 to +1.02%.
+       With the fixed MIM 2.2% below its cap-high value 3.10 GHz did not lock, and with 2.8% less
+       3.30 GHz did not.
+     - serious
+     - The bank's span was sized to the spread of f0 between ss_hot and ff_cold, with 47 fF
+       units, so that the step at the trimmed code is at most 2.2% at every corner. ss_hot trims
+       to code 0 and ff_cold to code 7.
+     - ``make bank`` and the shifted windows of ``make risk`` at every corner, and ``make
+       between`` with the fixed MIM scaled to plus and minus half the local step, all recorded
+       in the design notes
+   * - RV2
+     - The wire loads were guesses. With 45 fF on the common-source node and 30 fF on each tank
+       node the ss_hot window fell from 8.35% to 7.91%.
+     - serious
+     - The pair was cut to 64 um with its drains on the outer strips, which holds the
+       common-source node near 0.15 pF with its wire. The wire loads were replaced by floorplan
+       estimates, and then by the extracted core.
+     - ``make risk`` before and after extraction; every lock row on the extracted core
+   * - RV3
+     - The injection source was calibrated with the tank kicked but not locked, so a locked run
+       at ss_hot and 150 mVpp read 149.80 mVpp at the pin and failed.
+     - serious
+     - The scale is taken from the locked run. A run whose pin lies outside 1.000 to 1.010 of
+       the stated amplitude is rescaled by the measured ratio and rerun, at most twice.
+     - known-answer deck ``pin_rescaled`` (a pin 0.5% low is rescaled and passes) and
+       ``pin_low`` (a pin that stays low fails); 150 mVpp edges re-measured by ``make risk``
+   * - RV4
+     - A tank trimmed within 0.028% of 1.60 GHz drifts less than 10 degrees over 100 output
+       cycles with no injection, so divide_typical could pass with the injection path open.
+     - moderate
+     - The divide bench advances the injection by half an input period and requires the output
+       to move by 90 +- 10 degrees, modulo 180.
+     - row ``divide_typical``; known-answer decks of a free-running wave that does not follow,
+       of one that follows, and of one that moves by the wrong amount
+   * - RV5
+     - The vtail MIM returns to vdd, so a supply step or droop moves the locked phase, and a
+       divide-by-2 relocks in either of two states 180 degrees apart.
+     - moderate
+     - None needed for a row.
+     - to be given in the datasheet, with the run that made each figure
