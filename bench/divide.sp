@@ -2,6 +2,8 @@ InilockDivider divide bench
 .include ilfd_fixture.inc
 
 .control
+* step the injection at mid-run and require the output to follow
+set ilfd_follow
 compose inj_freq values 3.2e9
 let inj_vpp = 0.4
 let run_ns = 300
@@ -16,5 +18,7 @@ let drift_deg = run_drift
 let swing_mvpp = run_swing
 let power_mw = run_power
 let pin_mvpp = run_pin
-print drift_deg swing_mvpp power_mw pin_mvpp
+let pin_reruns = run_reruns
+let follow_deg = run_follow
+print drift_deg follow_deg swing_mvpp power_mw pin_mvpp pin_reruns
 .endc

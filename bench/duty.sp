@@ -14,5 +14,7 @@ let preset_code = -1
 .control
 let duty_pct = run_duty
 let drift_deg = run_drift
-print duty_pct drift_deg
+let pin_mvpp = run_pin
+let pin_reruns = run_reruns
+print duty_pct drift_deg pin_mvpp pin_reruns
 .endc

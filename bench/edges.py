@@ -14,11 +14,12 @@ FIRST_STEP_HZ = 0.4e9
 RESOLUTION_HZ = 2e6
 MAX_WIDENINGS = 2
 LOCK_LIMIT_DEG = 10.0
+FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
 
 DECK = """* ILFD lock edge run
 .include {header}
 .include {netlist}
-.include {root}/bench/ilfd_fixture.inc
+.include {fixture}
 
 .control
 compose inj_freq values {frequency:.6e}
@@ -32,7 +33,9 @@ let preset_code = {code}
 
 .control
 let edge_drift_deg = run_drift
-print edge_drift_deg
+let edge_pin_mvpp = run_pin
+let edge_pin_reruns = run_reruns
+print edge_drift_deg edge_pin_mvpp edge_pin_reruns
 .endc
 .end
 """
@@ -56,7 +59,7 @@ def simulate(folder, label, frequency, vpp, code):
     """Run one locked run and return (drift in degrees, the log's text)."""
     deck = folder / f"{label}.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, frequency=frequency, vpp=vpp, code=code))
+                                fixture=FIXTURE, root=ROOT, frequency=frequency, vpp=vpp, code=code))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{label}.log").write_text(text)
@@ -66,8 +69,10 @@ def simulate(folder, label, frequency, vpp, code):
 
 
 def locked(folder, label, frequency, vpp, code):
-    drift, _ = simulate(folder, label, frequency, vpp, code)
-    print(f"  {label}: {frequency / 1e9:.4f} GHz drift {drift:.3g} deg", flush=True)
+    # The include reruns a run whose pin is off, so a drift of 360 here is a real unlock or a pin it could not fix.
+    drift, text = simulate(folder, label, frequency, vpp, code)
+    pin, reruns = value(text, "edge_pin_mvpp"), value(text, "edge_pin_reruns")
+    print(f"  {label}: {frequency / 1e9:.4f} GHz drift {drift:.3g} deg pin {pin:.2f} mVpp reruns {reruns:.0f}", flush=True)
     return drift < LOCK_LIMIT_DEG
 
 
@@ -103,6 +108,8 @@ def main():
     code = int(round(value(text, "trim_code")))
     for name in ("trim_code", "trim_f0_ghz", "trim_residual_pct", "trim_amplitude_mv"):
         print(f"{name} = {value(text, name):.6g}")
+    print(f"centre_pin_mvpp = {value(text, 'edge_pin_mvpp'):.6g}")
+    print(f"centre_pin_reruns = {value(text, 'edge_pin_reruns'):.6g}")
     print(f"centre_drift_deg = {drift:.6g}", flush=True)
 
     low = high = None

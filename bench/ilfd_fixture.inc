@@ -21,6 +21,9 @@ Rcode2 code2_drive code2 1k
 * injection from 100 ohm, scaled by the include so that the pin sees the stated amplitude
 Vinj inj_drive 0 SIN(0 0 3.2e9 0)
 Rinj inj_drive inj 100
+* phase step of the injection, as the Norton current of a second sine behind Rinj
+* A series source would add a node, and the new ordering lets an unseeded tank start from roundoff.
+Iphase 0 inj SIN(0 0 3.2e9 0)
 
 Xdut vdd 0 inj ibias code0 code1 code2 tankp tankn outp outn ilfd
 

@@ -17,5 +17,10 @@ let drift_3g20_deg = run_drift[1]
 let drift_3g30_deg = run_drift[2]
 let swing_mvpp = swing_least
 let power_mw = run_power[1]
+let pin_3g10_mvpp = run_pin[0]
+let pin_3g20_mvpp = run_pin[1]
+let pin_3g30_mvpp = run_pin[2]
+let pin_reruns = mean(run_reruns) * length(run_reruns)
 print drift_3g10_deg drift_3g20_deg drift_3g30_deg swing_mvpp power_mw
+print pin_3g10_mvpp pin_3g20_mvpp pin_3g30_mvpp pin_reruns
 .endc

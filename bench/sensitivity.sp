@@ -15,5 +15,6 @@ let preset_code = -1
 let drift_deg = run_drift
 let swing_mvpp = run_swing
 let pin_mvpp = run_pin
-print drift_deg swing_mvpp pin_mvpp
+let pin_reruns = run_reruns
+print drift_deg swing_mvpp pin_mvpp pin_reruns
 .endc

@@ -8,8 +8,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
 import edges  # noqa: E402
+
+SIMULATE_WITH_NGSPICE = edges.simulate
 
 
 def window(low, high):
@@ -17,7 +21,8 @@ def window(low, high):
 
     def simulate(folder, label, frequency, vpp, code):
         drift = 0.001 if low <= frequency <= high else 500.0
-        return drift, f"trim_code = 3\ntrim_f0_ghz = 1.6\ntrim_residual_pct = 0\ntrim_amplitude_mv = 280\nedge_drift_deg = {drift}\n"
+        return drift, (f"trim_code = 3\ntrim_f0_ghz = 1.6\ntrim_residual_pct = 0\ntrim_amplitude_mv = 280\n"
+                       f"edge_drift_deg = {drift}\nedge_pin_mvpp = 401.2\nedge_pin_reruns = 0\n")
 
     return simulate
 
@@ -75,7 +80,36 @@ def check_garbled_output():
     return ["a garbled figure was read as a number"]
 
 
+def check_pin(netlist, wanted_lock, wanted_reruns):
+    """One edge run through ngspice on a synthetic output at fin/2 with a pin load from tests/cases."""
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        saved = dict(os.environ)
+        os.environ.update(SIGNOFF_HEADER=str(CASES / "edges_header.inc"), SIGNOFF_NETLIST=str(CASES / netlist),
+                          SPICE_USERINIT_DIR=name)
+        edges.simulate, edges.FIXTURE = SIMULATE_WITH_NGSPICE, CASES / "synthetic_fixture.inc"
+        try:
+            with contextlib.redirect_stdout(io.StringIO()):
+                lock = edges.locked(folder, "pin", 3.2e9, 0.4, 3)
+            reruns = edges.value((folder / "pin.log").read_text(), "edge_pin_reruns")
+        except edges.SimulationFailed as error:
+            return [str(error)]
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+            edges.FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
+    problems = []
+    if lock != wanted_lock:
+        problems.append(f"counted as {'locked' if lock else 'unlocked'}")
+    if reruns != wanted_reruns:
+        problems.append(f"{reruns:.0f} reruns, expected {wanted_reruns}")
+    return problems
+
+
 CHECKS = {
+    "edges_pin_rescaled": lambda: check_pin("edges_pin_sag.inc", True, 1),
+    "edges_pin_held_low": lambda: check_pin("edges_pin_clamp.inc", False, 2),
     "edges_symmetric": lambda: check_window(3.05e9, 3.35e9),
     "edges_skewed_high": lambda: check_window(3.13e9, 3.41e9),
     "edges_skewed_low": lambda: check_window(2.71e9, 3.26e9),

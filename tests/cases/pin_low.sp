@@ -1,11 +1,12 @@
-Known answer: a pin that sags after calibration fails every figure
+Known answer: a pin held 5% low after calibration fails every figure after two reruns
 * expect drift >= 360
 * expect power >= 1000
 * expect swing <= 0
-* The pin load doubles at 50 ns, after the calibration, so the locked run sees a third of the
-* source instead of a half.
+* expect reruns = 2 within 0%
+* From 50 ns on, after the calibration, a 1 ohm clamp holds the pin within 190 mV of ground, so no
+* rescale of the source brings it back to 400 mVpp.
 .include synthetic_fixture.inc
-Bsag inj 0 I=(time > 50e-9) ? v(inj)/100 : 0
+Bclamp inj 0 I=(time > 50e-9) ? max(v(inj)-0.19, 0)+min(v(inj)+0.19, 0) : 0
 Bwave outp 0 V=0.2*sin(2*3.14159265358979*1.6e9*time)
 Voutn outn 0 0
 
@@ -23,6 +24,7 @@ let preset_code = 3
 let drift = run_drift
 let power = run_power
 let swing = run_swing
-print drift power swing
+let reruns = run_reruns
+print drift power swing reruns
 .endc
 .end

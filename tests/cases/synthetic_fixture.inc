@@ -18,6 +18,8 @@ Rcode2 code2 0 1meg
 * 100 ohm into 100 ohm halves the source at the pin
 Vinj inj_drive 0 SIN(0 0 3.2e9 0)
 Rinj inj_drive inj 100
+* phase step of the injection, as the Norton current of a second sine behind Rinj
+Iphase 0 inj SIN(0 0 3.2e9 0)
 Rpin inj 0 100
 
 * the tank is still unless a deck drives tankp
