@@ -2,7 +2,9 @@
 
 These notes keep each design failure met while the divider was built, with its cause and fix, and the
 measurements that decide the next steps. Every figure here is from the schematic (the five blocks with
-estimated wire loads), simulated by ngspice 45 through `signoff sim`, unless it says otherwise.
+estimated wire loads), simulated by ngspice 45 through `signoff sim`, unless it says otherwise. The
+sections up to Headroom describe the first build (85 um pair, 66 fF bank units, 0.11 mA buffer); the
+sections after it describe the second, which is the one drawn.
 
 ## Tail mirror ratio
 
@@ -40,7 +42,7 @@ cap low move a 10 um plate by +13.6% and -12.6%, and a 4.7 um unit by more, so a
 12.7% between ss_hot and ff_cold. A 3-bit bank that keeps the nearest code between 1 and 6 must therefore
 step by about 2.6% of f0, which is more than the 2.15% of the bank step in the Budgets section of InilockDivider architecture, and its residual can reach 1.3%.
 
-The bank now has 66 fF units (5.45 um plates) and 0.85 pF fixed a side. `make bank` runs the trim's kicked
+The first build's bank had 66 fF units (5.45 um plates) and 0.85 pF fixed a side. `make bank` runs the trim's kicked
 40 ns measurement at every code. Its run on the kept design (schematic) gives the free-running frequency
 below, in GHz.
 
@@ -73,7 +75,7 @@ drawing more current, since the shorter mirror's channel-length modulation raise
 ## Principal risk: lock edges and trim at every corner
 
 `make risk` bisects both transistor lock edges to 2 MHz at 400 and 150 mVpp at every corner, after the
-corner's own trim. This run (2026-12-23, schematic, design D) gave the following.
+corner's own trim. Its run on the first build (2026-12-23, schematic, design D) gave the following.
 
 | Corner | Code | f0 after trim | Residual | Edges at 400 mVpp | Range | Edges at 150 mVpp | Range |
 |---|---|---|---|---|---|---|---|
@@ -137,3 +139,79 @@ at ss_cold and 1.71 V.
 
 Power at ff_cold is 1.477 mW while locked, inside the 1.5 mW limit but over its 1.32 mW budget in the architecture,
 because the wider tail's rectified current grows most where the devices are fastest.
+
+## Bank step too large for a die between codes
+
+The first bank stepped 2.9 to 3.0% at ss_hot, so a die whose MIM fell between two codes could be left
+1.45% off 1.60 GHz, which the 8.35% window at ss_hot could not hold (case RV1 of the design review). A
+3-bit binary bank steps most at its lowest code, where the total capacitance is least, and ss_hot trims
+there. The span must still cover the spread of f0 between ss_hot and ff_cold at one code, which is
+12.8% and comes almost wholly from the MIM's cap corners (a 10 um plate moves by +13.6% and -12.6%).
+
+With 47 fF units (4.57 um plates, a 5 um switch a unit) the step at code 0 is 2.0%, and 0.93 pF of
+fixed MIM a side (two 10.62 um plates across the tank) puts ss_hot at code 0 and ff_cold at code 7,
+each within 0.3% of 1.60 GHz. The spread then leaves about 1% of span to spare at each end, so every
+die between ss_hot and ff_cold has a code within half the local step. `make bank` on the second build
+(2026-12-23, schematic, floorplan wire estimates) gives the free-running frequency below, in GHz.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 1.5968 | 1.5654 | 1.5346 | 1.5066 | 1.4781 | 1.4530 | 1.4283 | 1.4056 |
+| ss_cold | 1.6040 | 1.5725 | 1.5415 | 1.5134 | 1.4847 | 1.4595 | 1.4346 | 1.4118 |
+| tt | 1.6946 | 1.6628 | 1.6315 | 1.6030 | 1.5738 | 1.5481 | 1.5227 | 1.4994 |
+| ff_cold | 1.8043 | 1.7719 | 1.7400 | 1.7109 | 1.6810 | 1.6546 | 1.6284 | 1.6044 |
+
+The trim keeps code 0 at ss_hot (-0.20%, local step 1.96%), code 0 at ss_cold (+0.25%, 1.97%), code 3
+at tt (+0.19%, 1.82%) and code 7 at ff_cold (+0.27%, 1.50%). No spare code remains at the two outer
+corners, which the bank's budget allows.
+
+## Bank branch loss
+
+The first bank's comment claimed a branch Q near 100 for its 7 um switch. The `bank_q` bench drives
+the bank's tank nodes differentially at 1.6 GHz with their DC at vdd and steps the code. Its run at
+ss_hot on the second build (`signoff sim signoff/ilfd.toml bank_q --corner ss_hot`, schematic) gives a
+bank Q of 251 at code 0 and 69 at code 7, and about 31 for one bit-0 branch (47.9 fF a side added for a
+conductance step of a 31st of its susceptance). The switch is sized in proportion to its units, so this
+holds for every bit, and the comment now says so. ss_hot trims to code 0, where the bank's loss is least.
+
+## Switch bias drew current at the fast corner
+
+The NMOS inverters that bias the bank's off branches had long diode-connected loads, which drew
+20 uA from vdd at ff_cold with every bit on (an operating point of the bank alone at code 7). ff_cold
+trims to code 7, so that was 37 uW of the power budget there. A CMOS inverter (a 0.42 um pfet_01v8
+pull-up) draws nothing static and lifts an off branch to vdd rather than vdd - Vt, which holds its
+switch further off.
+
+## Lock window at ss_hot
+
+The goal is that at every corner the 400 mVpp window, shifted to zero residual, reaches half the local
+step beyond 3.10 and 3.30 GHz, and that ff_cold stays under 1.45 mW. ss_hot is the hardest corner,
+because its tail has the least depth and its window the least width. Each attempt below is an
+`edges` run at ss_hot (`signoff sim signoff/ilfd.toml edges --corner ss_hot`, schematic, on its own
+copy of the circuit) and, where the power mattered, a `lock` run at ff_cold. Half the local step at
+ss_hot is 31 MHz at the input, so the shifted window must reach 3.069 and 3.331 GHz.
+
+| Attempt | Change | ss_hot window | Shifted window | ff_cold power |
+|---|---|---|---|---|
+| 1 | new bank, 84 um pair with an even finger count, floorplan wire estimates (25 fF a tank node, 20 fF on the common source) | 3.0641 to 3.3203 GHz, 8.01% | 3.0730 to 3.3292 GHz | not run |
+| 2 | as 1, 64 um pair | 3.0453 to 3.3078 GHz, 8.20% | 3.0661 to 3.3286 GHz | 1.492 mW |
+| 3 | as 2, tail mirror ratio 8 instead of 10 | 3.0453 to 3.3016 GHz, 8.01% | 3.0760 to 3.3323 GHz | not run |
+| 4 | as 2, buffer sink 0.10 mA with 2 kohm loads | 3.0578 to 3.3188 GHz, 8.15% | 3.0659 to 3.3269 GHz | 1.467 mW |
+| 5 | as 4, CMOS switch bias in the bank (kept) | 3.0594 to 3.3203 GHz, 8.15% | 3.0659 to 3.3268 GHz | 1.430 mW |
+| 6 | as 5, coupling MIM 0.9 pF instead of 0.6 pF | 3.0578 to 3.3234 GHz, 8.30% | 3.0641 to 3.3297 GHz | 1.495 mW |
+
+Attempt 5 is kept. Its shifted window clears 3.10 GHz by 2.7 MHz more than half a step, and misses the
+half-step margin above 3.30 GHz by 4.6 MHz, so a die at ss_hot whose trimmed f0 falls more than 0.43
+of a step (0.84%) below 1.60 GHz loses 3.30 GHz on the schematic. The narrower pair took the common
+source from 180 fF to 150 fF (an AC run at tt with the tank nodes held, wire estimate included) and won
+0.2% of range. A lower tail current at the same width deepened the modulation but cut the tank's
+amplitude, and the pair then switched too softly to mix the injection down, so the window narrowed.
+The larger coupling MIM widened the window by 0.15%, but the tail's rectified current rose most at
+ff_cold, past the 1.45 mW budget. The window's centre sits 3.6 MHz below twice the trimmed f0,
+because the locked tail current is about twice the free-running one and the pair's capacitance moves
+with it.
+
+The tail depth a = v_gate / Vdsat at 400 mVpp is 1.45 at ss_hot on the kept design (`make operating`,
+schematic: 0.260 mA, Vdsat 122 mV, gate 0.883 of the pin), short of the 1.5 that the budget asks. Six
+attempts have not reached the window goal at ss_hot, so it stays open with these figures, and the
+extracted core is measured the same way.
