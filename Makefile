@@ -4,16 +4,21 @@ CONFIG := signoff/ilfd.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 JOBS ?= $(shell nproc)
 
-.PHONY: sim cases signoff test risk bank operating clean
+CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_cold_crossed,ff_hot_crossed
+MISMATCH_CORNERS := ss_hot,ff_cold
+SAMPLES := 10
+
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch clean
 
 # trimmed divide at the typical corner
 sim:
 	signoff sim $(CONFIG) divide --corner tt
 
-# known-answer decks of the measurement include, and checks of the edges bisection
+# known-answer decks of the measurement include, and checks of the edges and between benches
 cases:
 	python3 tests/run_cases.py
 	python3 tests/check_edges.py
+	python3 tests/check_between.py
 
 # the whole sign-off
 signoff:
@@ -34,6 +39,19 @@ bank:
 # tail bias, modulation depth and headroom at the trimmed code, at every corner
 operating:
 	signoff sim $(CONFIG) operating --corner $(CORNERS) --schematic --out build/operating
+
+# lock and sensitivity cases, at the trimmed code, on dies whose fixed MIM puts f0 half a step above and below 1.60 GHz, at every corner (outside CI)
+# The bench runs its two dies side by side, so one corner runs at a time.
+between:
+	signoff sim $(CONFIG) between --corner $(CORNERS) -j 1 --out build/between
+
+# operating, bank, startup and divide at the crossings of bench/crossings.toml, which CI never names (outside CI)
+crossings:
+	signoff sim bench/crossings.toml operating bank startup divide --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
+
+# lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
+mismatch:
+	signoff sim $(CONFIG) lock --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j 2 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 3.2e9
+BAND_HZ = (3.1e9, 3.3e9)
+FULL_BAND_VPP = 0.4
 FIRST_STEP_HZ = 0.4e9
 RESOLUTION_HZ = 2e6
 MAX_WIDENINGS = 2
@@ -103,6 +105,11 @@ def main():
     code = int(round(value(text, "trim_code")))
     for name in ("trim_code", "trim_f0_ghz", "trim_residual_pct", "trim_amplitude_mv"):
         print(f"{name} = {value(text, name):.6g}")
+    residual = value(text, "trim_residual_pct") / 100
+    step = value(text, "trim_step_pct") / 100
+    if not step > 0:
+        raise SimulationFailed(f"the trim's bank step of {100 * step:.6g}% is not positive")
+    print(f"step_pct = {100 * step:.6g}")
     print(f"centre_drift_deg = {drift:.6g}", flush=True)
 
     low = high = None
@@ -120,6 +127,19 @@ def main():
     print(f"low_ghz = {low / 1e9:.6g}")
     print(f"high_ghz = {high / 1e9:.6g}")
     print(f"range_pct = {100 * (high - low) / CENTRE_HZ:.6g}")
+
+    # shift the window to zero residual, and clear the goal by half a step each side
+    # The full band is the goal from 400 mVpp, and 3.20 GHz alone below it.
+    shift = CENTRE_HZ * residual
+    low_shifted, high_shifted = low - shift, high - shift
+    half_step = CENTRE_HZ * step / 2
+    goal_low, goal_high = BAND_HZ if vpp >= FULL_BAND_VPP - 1e-9 else (CENTRE_HZ, CENTRE_HZ)
+    print(f"low_shifted_ghz = {low_shifted / 1e9:.6g}")
+    print(f"high_shifted_ghz = {high_shifted / 1e9:.6g}")
+    print(f"goal_low_ghz = {(goal_low - half_step) / 1e9:.6g}")
+    print(f"goal_high_ghz = {(goal_high + half_step) / 1e9:.6g}")
+    print(f"low_clear_mhz = {(goal_low - half_step - low_shifted) / 1e6:.6g}")
+    print(f"high_clear_mhz = {(high_shifted - goal_high - half_step) / 1e6:.6g}")
     return 0
 
 

@@ -38,6 +38,10 @@ if $?ilfd_sweep
   let stage = 1
   let code = 0
 end
+if $?ilfd_free_run
+  * one kicked free-running run at the preset code
+  let stage = 1
+end
 let source_scale = 1
 
 save v(tankp) v(tankn) v(outp) v(outn) v(inj) i(vsup)
@@ -167,6 +171,14 @@ while stage lt 5
     else
       let trim_high = code
     end
+    if $?ilfd_free_run
+      let free_f0_ghz = $ilfd_found / 1e9
+      let free_amplitude_mv = 1000 * $ilfd_width
+      let free_settled = $ilfd_settled
+      print code free_f0_ghz free_amplitude_mv free_settled
+      let stage = 5
+      continue
+    end
     if $?ilfd_sweep
       let bank_f0_ghz = $ilfd_found / 1e9
       let bank_amplitude_mv = 1000 * $ilfd_width
@@ -200,6 +212,30 @@ while stage lt 5
       let trim_amplitude_mv = 1000 * vecmax(trim_amplitude * pick)
       let trim_was_settled = vecmax(trim_settled * pick)
       print trim_code trim_f0_ghz trim_residual_pct trim_amplitude_mv trim_was_settled
+
+      * bank step at the trimmed code, as a share of 1.60 GHz
+      * The step is taken between the bracketing codes, or to the inner neighbour at code 0 or 7,
+      * which the search has always measured on its way there.
+      let step_low = trim_low
+      let step_high = trim_high
+      if trim_low lt 0
+        let step_low = 0
+        let step_high = 1
+      end
+      if trim_high gt 7
+        let step_low = 6
+        let step_high = 7
+      end
+      let step_above = vecmax(trim_freq * (vector(8) eq step_low))
+      let step_below = vecmax(trim_freq * (vector(8) eq step_high))
+      * A dead code, or a bank whose f0 does not fall, keeps the failing step of 100%.
+      let trim_step_pct = 100
+      if step_below gt 0
+        if step_above gt step_below
+          let trim_step_pct = 100 * (step_above - step_below) / trim_target
+        end
+      end
+      print trim_step_pct
       let stage = 2
       if startup_run eq 1
         let stage = 4

@@ -103,7 +103,9 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - serious
      - Measure the lock edges of the extracted core at every corner and require them to clear
        3.10 and 3.30 GHz by half a bank step after correcting for that corner's residual.
-     - not built yet (needs the extracted core); listed in ``signoff/pending``
+     - on the schematic, the shifted windows and clearances of ``make risk`` and the
+       between-code dies of ``make between``; after extraction not built yet (needs the
+       extracted core), listed in ``signoff/pending``
    * - R2-2
      - With the phase taken against half the injection phase, the injected term of a
        divide-by-2 sits at twice that phase, so a model that uses sin(theta) slews by half a

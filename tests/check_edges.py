@@ -12,22 +12,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import edges  # noqa: E402
 
 
-def window(low, high):
-    """A stand-in simulator that locks between low and high, in Hz."""
+TRIM = {"trim_code": 3, "trim_f0_ghz": 1.6, "trim_residual_pct": 0, "trim_amplitude_mv": 280, "trim_step_pct": 2}
+
+
+def window(low, high, **trim):
+    """A stand-in simulator that locks between low and high, in Hz, after a trim of the given figures."""
+    figures = dict(TRIM, **trim)
+    if figures["trim_residual_pct"] is not None:
+        figures["trim_f0_ghz"] = 1.6 * (1 + figures["trim_residual_pct"] / 100)
+    lines = "".join(f"{name} = {number}\n" for name, number in figures.items() if number is not None)
 
     def simulate(folder, label, frequency, vpp, code):
         drift = 0.001 if low <= frequency <= high else 500.0
-        return drift, f"trim_code = 3\ntrim_f0_ghz = 1.6\ntrim_residual_pct = 0\ntrim_amplitude_mv = 280\nedge_drift_deg = {drift}\n"
+        return drift, f"{lines}edge_drift_deg = {drift}\n"
 
     return simulate
 
 
-def run(simulate):
+def run(simulate, vpp=0.4):
     """The figures that main() prints, as {name: value}."""
     edges.simulate = simulate
     printed = io.StringIO()
     with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(printed):
         os.environ["SIGNOFF_DIR"] = folder
+        os.environ["SIGNOFF_EDGE_VPP"] = str(vpp)
         edges.main()
     figures = {}
     for line in printed.getvalue().splitlines():
@@ -49,6 +57,36 @@ def check_window(low, high):
     if not abs(figures.get("range_pct", float("nan")) - wanted) <= 100 * 2 * edges.RESOLUTION_HZ / edges.CENTRE_HZ:
         problems.append(f"range_pct {figures.get('range_pct')}, expected {wanted:.4g}")
     return problems
+
+
+def check_shifted(low, high, residual, step, vpp, wanted):
+    """Compare the shifted edges and clearances with their known values, within the 2 MHz resolution."""
+    figures = run(window(low, high, trim_residual_pct=residual, trim_step_pct=step), vpp)
+    problems = []
+    for name, known in wanted.items():
+        scale = 1e3 if name.endswith("_ghz") else 1
+        found = figures.get(name, float("nan")) * scale
+        if not abs(found - known * scale) <= edges.RESOLUTION_HZ / 1e6:
+            problems.append(f"{name} {figures.get(name)}, expected {known}")
+    if figures.get("step_pct") != step:
+        problems.append(f"step_pct {figures.get('step_pct')}, expected {step}")
+    return problems
+
+
+def check_missing_trim(name):
+    try:
+        run(window(3.05e9, 3.35e9, **{name: None}))
+    except edges.SimulationFailed:
+        return []
+    return [f"a trim with no {name} did not stop the bench"]
+
+
+def check_flat_step():
+    try:
+        run(window(3.05e9, 3.35e9, trim_step_pct=0))
+    except edges.SimulationFailed:
+        return []
+    return ["a bank step of zero was used for the clearances"]
 
 
 def check_dead_centre():
@@ -79,6 +117,18 @@ CHECKS = {
     "edges_symmetric": lambda: check_window(3.05e9, 3.35e9),
     "edges_skewed_high": lambda: check_window(3.13e9, 3.41e9),
     "edges_skewed_low": lambda: check_window(2.71e9, 3.26e9),
+    # +1.0% moves the window down 32 MHz, and half of a 2.0% step is 32 MHz at the input
+    "shifted_residual_high": lambda: check_shifted(3.06e9, 3.36e9, 1.0, 2.0, 0.4, {
+        "low_shifted_ghz": 3.028, "high_shifted_ghz": 3.328, "low_clear_mhz": 40, "high_clear_mhz": -4}),
+    # -0.5% moves the window up 16 MHz, and half of a 1.5% step is 24 MHz
+    "shifted_residual_low": lambda: check_shifted(3.05e9, 3.38e9, -0.5, 1.5, 0.4, {
+        "low_shifted_ghz": 3.066, "high_shifted_ghz": 3.396, "low_clear_mhz": 10, "high_clear_mhz": 72}),
+    # at 150 mVpp the goal is 3.20 GHz with the half step each side
+    "shifted_150mv": lambda: check_shifted(3.17e9, 3.27e9, 0.5, 2.0, 0.15, {
+        "low_shifted_ghz": 3.154, "high_shifted_ghz": 3.254, "low_clear_mhz": 14, "high_clear_mhz": 22}),
+    "shifted_no_residual": lambda: check_missing_trim("trim_residual_pct"),
+    "shifted_no_step": lambda: check_missing_trim("trim_step_pct"),
+    "shifted_flat_step": check_flat_step,
     "edges_dead_centre": check_dead_centre,
     "edges_failed_simulation": check_failed_simulation,
     "edges_garbled_output": check_garbled_output,

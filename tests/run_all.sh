@@ -8,7 +8,7 @@ passed=0
 failed=0
 started=$(date +%s)
 
-# known-answer decks of the measurement include, and checks of the edges bisection
+# known-answer decks of the measurement include, and checks of the edges and between benches
 count() {
   local name=$1
   shift
@@ -26,6 +26,7 @@ count() {
 }
 count cases python3 tests/run_cases.py
 count edges-checks python3 tests/check_edges.py
+count between-checks python3 tests/check_between.py
 
 # sign-off, whole
 echo "== signoff run $(date -u +%H:%M:%S)"

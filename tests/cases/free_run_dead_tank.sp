@@ -1,0 +1,20 @@
+Known answer: a free-running run of a tank that never oscillates gives no frequency
+* expect free_f0_ghz <= 0
+* expect free_settled <= 0
+.include synthetic_fixture.inc
+* The tank never oscillates.
+Btank tankp 0 V=0.001
+Bwave outp 0 V=0.2*sin(2*3.14159265358979*1.6e9*time)
+Voutn outn 0 0
+
+.control
+set ilfd_free_run
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = 5
+.endc
+
+.include ../../bench/ilfd_measure.inc
+.end

@@ -1,0 +1,26 @@
+Known answer: a trim that stops at code 0 takes the step to code 1
+* expect code = 0 within 0%
+* expect step = 1.75 within 1%
+* Codes 0, 1 and 2 give 1.550, 1.522 and 1.498 GHz, every code below 1.60 GHz.
+.include synthetic_fixture.inc
+* The tank runs at 1.55 GHz less 30 MHz a code plus 2 MHz a code squared, read from the code pins.
+Btank tankp 0 V=0.2*sin(2*3.14159265358979*(1.55e9-30e6*(v(code0)+2*v(code1)+4*v(code2))/1.8+2e6*((v(code0)+2*v(code1)+4*v(code2))/1.8)**2)*time)
+Bwave outp 0 V=0.2*sin(2*3.14159265358979*1.6e9*time)
+Voutn outn 0 0
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = -1
+.endc
+
+.include ../../bench/ilfd_measure.inc
+
+.control
+let code = trim_code
+let step = trim_step_pct
+print code step
+.endc
+.end

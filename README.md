@@ -67,11 +67,22 @@ Two commands do everything on a fresh machine.
 | `make sim` | runs the trimmed divide at tt and prints drift, trim code, f0, swing and power |
 | `make test` | runs what CI runs: the known-answer decks, `signoff run` whole, the open items, and a closing count |
 
-Three targets run what is too long for CI or has no row of its own: `make risk` bisects the transistor
-lock edges at 400 and 150 mVpp at every corner, `make bank` prints the free-running frequency at every code
-and corner, and `make operating` prints the tail bias, gate swing and headroom at the trimmed code.
-`signoff run` notes the `bank` and `operating` benches as not run, because no row uses them. `make cases`
-runs the known-answer decks alone.
+The targets below run what is too long for CI or has no row of its own. CI runs none of them, and the
+design notes keep their results.
+
+| Target | What it runs |
+|---|---|
+| `make risk` | edges at 400 and 150 mVpp at every corner: both lock edges bisected to 2 MHz, and the window shifted to zero residual with its clearance beyond the goal |
+| `make bank` | the free-running frequency at every code and corner |
+| `make operating` | the tail bias, gate swing and headroom at the trimmed code, at every corner |
+| `make between` | the lock and sensitivity cases at every corner on two dies whose fixed MIM puts the trimmed code half a step above and below 1.60 GHz |
+| `make crossings` | operating, bank, startup and divide at the six crossings in `bench/crossings.toml` |
+| `make mismatch` | the lock bench, nominal and on mismatch samples 1 to 10, at ss_hot and ff_cold |
+
+`signoff run` notes the `bank`, `operating` and `between` benches as not run, because no row uses them.
+`make cases` runs the known-answer decks alone. You can narrow the three newest targets from the command
+line, for example `make between CORNERS=tt`, `make crossings CROSSINGS=ff_hot_nominal` or
+`make mismatch MISMATCH_CORNERS=ss_hot SAMPLES=2` (signoff takes no single sample).
 
 While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt` runs one bench at one corner.
 `signoff run signoff/ilfd.toml` prints SIGNOFF OPEN while any item is open, and every open item is in
@@ -114,20 +125,51 @@ and ff_cold.
 
 ## Benches and CI
 
-Every bench is a plain ngspice deck in `bench/` except `edges`, a Python command bench. Each deck includes
+Every bench is a plain ngspice deck in `bench/` except `edges` and `between`, Python command benches. Each deck includes
 `bench/ilfd_fixture.inc` (supplies, 1 kohm code pins, the 100 ohm injection source, the seed and the
 30 fF loads) and `bench/ilfd_measure.inc`, which holds the binary trim and every measurement. The trim
 kicks the tank for each code it tries, checks that the amplitude has settled within 5%, and keeps the
 nearer of the two codes that bracket 1.60 GHz. A locked run lasts 300 ns, and its drift is the spread of
 the output phase against half the injection phase over the last 101 rising crossings.
 
+The trim also prints the bank step at the trimmed code (trim_step_pct). It is the f0 difference of the two
+codes that bracket 1.60 GHz as a share of 1.60 GHz, or the step to the inner neighbour when the trim stops
+at code 0 or 7. A die exactly between two codes then has a residual of half the step. The edges bench
+shifts each edge by 3.20 GHz times the residual (a positive residual lowers the shifted edges) and prints
+the clearance of the shifted window beyond the goal widened by half the step at the input
+(1.60 GHz times the step). The goal is 3.10 to 3.30 GHz from 400 mVpp and 3.20 GHz below it, and a
+positive clearance meets it.
+
+| Figure | Meaning |
+|---|---|
+| step_pct | bank step at the trimmed code, % of 1.60 GHz |
+| low_shifted_ghz, high_shifted_ghz | lock edges shifted to zero residual |
+| goal_low_ghz, goal_high_ghz | the goal's ends, widened by half the step |
+| low_clear_mhz, high_clear_mhz | goal_low less low_shifted, and high_shifted less goal_high |
+
+The between bench trims once, then scales W and L of the bank's fixed MIMs (those that join tankp and
+tankn) in its own copy of the netlist. A few kicked free-running runs at the trimmed code find the plate
+area, as a share of the drawn one, that puts f0 within 0.1% of 1.60 GHz times (1 + step/2) for the plus
+die and (1 - step/2) for the minus die. With the code held, each die then runs the lock bench's three
+frequencies at 400 mVpp and the sensitivity bench's 3.20 GHz at 150 mVpp. It prints each die's scale, f0,
+residual and drifts, such as plus_drift_3g10_deg and minus_drift_150mv_deg. The product has no switch for
+this, because a die between the MIM corners cannot be had from the kit's parameters in ngspice.
+
 The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset
 (with the pin amplitude through a 2:1 divider and a known supply power), a pin that sags after its calibration, a 40/60 wave, waves at twice and
 half the frequency, three swings in both orders, a flat, a truncated, a garbled and a missing output, a
 trim whose nearer code lies above, below or past the top of the bank, a dead tank, a known start-up
-envelope, a tank that never starts and one still growing, and a seeded and an unseeded tank.
+envelope, a tank that never starts and one still growing, and a seeded and an unseeded tank. Others give
+an uneven bank whose step is taken between the bracketing codes, at code 0 and at code 7, the failing step
+of a dead tank, and a free-running run at a preset code with a live and a dead tank.
 `tests/check_edges.py` runs the edges bisection against stand-in lock windows, a centre that does not
-lock, a failed simulation and a garbled figure.
+lock, a failed simulation and a garbled figure, and checks the shifted window and its clearances for a
+positive and a negative residual (each with unequal clearances, in both orders), at 150 mVpp, and with a
+missing residual, a missing step and a zero step, which must fail. `tests/check_between.py` runs the
+between bench against a stand-in tank whose f0 follows the fixed MIMs' W and L in the written netlist,
+with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.30 GHz. It also checks the
+netlist scaling, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
+free run and a MIM that moves no f0 all stop the bench.
 
 CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) took 353 s, of which
 `signoff run` took 324 s. The run times of the benches in that run, summed over their runs, were: divide

@@ -92,6 +92,78 @@ margin.
 The lock range is the row to work next. The levers left are the pair's common-source capacitance, which
 shunts the 2f0 tail current, and the tank Q seen by the pair.
 
+## Shifted windows at tt
+
+The edges bench now also prints the bank step at the trimmed code and the window shifted to zero
+residual, with its clearance beyond the goal widened by half the step (the README gives the rule). One
+`signoff sim signoff/ilfd.toml edges --corner tt --at edge_vpp=0.4,0.15` run on the schematic gave the
+figures below. The trim kept code 3 at +1.04%, and the step between codes 3 and 4 is 2.58%, over the
+2.2% of the bank step in the Budgets section of InilockDivider architecture.
+
+| Amplitude | Edges | Shifted edges | Goal with half a step | Low clearance | High clearance |
+|---|---|---|---|---|---|
+| 400 mVpp | 3.0766 to 3.3828 GHz | 3.0432 to 3.3494 GHz | 3.0587 to 3.3413 GHz | +15.6 MHz | +8.2 MHz |
+| 150 mVpp | 3.1922 to 3.2797 GHz | 3.1588 to 3.2463 GHz | 3.1587 to 3.2413 GHz | -0.05 MHz | +5.0 MHz |
+
+At 150 mVpp the low clearance is zero within the 2 MHz resolution of the bisection, so tt has no margin
+there. The other corners have not been run with the shifted figures.
+
+## Dies between two codes at tt
+
+`make between` holds the trimmed code and scales the fixed MIMs (XCf1, XCf2) until that code's f0 sits
+half a step above or below 1.60 GHz. Its run at tt on the schematic (`make between CORNERS=tt`, 95 s)
+trimmed to code 3 at 1.6167 GHz with a 2.58% step, and each search met its target within 0.1% on its
+first free-running run.
+
+| Die | Plate area | f0 | Residual | 3.10 GHz | 3.20 GHz | 3.30 GHz | 3.20 GHz, 150 mVpp |
+|---|---|---|---|---|---|---|---|
+| plus | 0.9931 | 1.6206 GHz | +1.29% | 0.0031 deg | 0.0008 deg | 0.0004 deg | 0.0009 deg |
+| minus | 1.0683 | 1.5795 GHz | -1.28% | 0.0008 deg | 0.0001 deg | 0.0002 deg | 0.0014 deg |
+
+Both dies lock in every case at tt. The shifted window of the edges run puts the plus die's lower edge
+at 150 mVpp near 3.200 GHz, which agrees with its lock there. ss_hot, ss_cold and ff_cold have not been
+run.
+
+## Crossings
+
+`make crossings` runs operating, bank, startup and divide at the six crossings of
+`bench/crossings.toml`, a configuration that includes signoff/ilfd.toml and adds only corners. CI runs
+every configuration under signoff/, so these corners stay out of it.
+
+| Crossing | Process | vdd | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold_nominal | ss | 1.71 V | -40 C | nominal |
+| ff_hot_nominal | ff | 1.71 V | 105 C | nominal |
+| ss_hot_crossed | ss | 1.71 V | 105 C | low |
+| ss_cold_crossed | ss | 1.71 V | -40 C | low |
+| ff_cold_crossed | ff | 1.89 V | -40 C | high |
+| ff_hot_crossed | ff | 1.71 V | 105 C | high |
+
+Only ff_hot_nominal has been run (`make crossings CROSSINGS=ff_hot_nominal`, schematic, 38 s), and every
+block works there.
+
+| Bench | Figures at ff_hot_nominal |
+|---|---|
+| divide | code 3 at 1.6108 GHz (+0.68%), step 2.56%, drift 0.0005 deg, swing 438 mVpp, power 1.069 mW, pin 401.2 mVpp |
+| startup | t90 39.7 ns |
+| operating | tail 0.261 mA, Vgs - Vth 78.5 mV, Vdsat 112 mV, gate / pin 0.870, ibias pin 0.940 V, tail drain 1.034 V, sink drain 0.714 V |
+| bank | 1.748 GHz at code 0 to 1.468 GHz at code 7 |
+
+## Mismatch at the band ends
+
+`make mismatch` runs the lock bench at ss_hot and ff_cold, once without mismatch and on samples 1 to 10.
+`signoff sim` refuses a single sample (`--samples 0, or 2 or more`), so the smallest run is two samples.
+That run at ss_hot (`make mismatch MISMATCH_CORNERS=ss_hot SAMPLES=2`, schematic, 141 s) gave the
+following.
+
+| Run | Code | Residual | Step | 3.10 GHz | 3.20 GHz | 3.30 GHz | Smallest swing | Power |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 1 | +0.384% | 2.858% | 0.0016 deg | 0.0009 deg | 0.0012 deg | 398 mVpp | 1.034 mW |
+| sample 1 | 1 | +0.358% | 2.859% | 0.0020 deg | 0.0009 deg | 0.0012 deg | 411 mVpp | 1.032 mW |
+| sample 2 | 1 | +0.355% | 2.855% | 0.0016 deg | 0.0009 deg | 0.0012 deg | 388 mVpp | 1.017 mW |
+
+Samples 3 to 10 at ss_hot and every run at ff_cold have not been made.
+
 ## Injection calibration drifted toward its 1% bound
 
 The first calibration ran 6 ns of injection with the tank still, and the locked run at 150 mVpp then saw
