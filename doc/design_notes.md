@@ -94,21 +94,29 @@ margin.
 The lock range is the row to work next. The levers left are the pair's common-source capacitance, which
 shunts the 2f0 tail current, and the tank Q seen by the pair.
 
-## Shifted windows at tt
+## Shifted windows
 
-The edges bench now also prints the bank step at the trimmed code and the window shifted to zero
-residual, with its clearance beyond the goal widened by half the step (the README gives the rule). One
-`signoff sim signoff/ilfd.toml edges --corner tt --at edge_vpp=0.4,0.15` run on the schematic gave the
-figures below. The trim kept code 3 at +1.04%, and the step between codes 3 and 4 is 2.58%, over the
-2.2% of the bank step in the Budgets section of InilockDivider architecture.
+The edges bench also prints the bank step at the trimmed code and the window shifted to zero residual,
+with its clearance beyond the goal widened by half the step (the README gives the rule). On the first
+build, one `signoff sim signoff/ilfd.toml edges --corner tt --at edge_vpp=0.4,0.15` run put tt at code 3
+with a 2.58% step, over the 2.2% budget, and a low clearance of -0.05 MHz at 150 mVpp.
 
-| Amplitude | Edges | Shifted edges | Goal with half a step | Low clearance | High clearance |
-|---|---|---|---|---|---|
-| 400 mVpp | 3.0766 to 3.3828 GHz | 3.0432 to 3.3494 GHz | 3.0587 to 3.3413 GHz | +15.6 MHz | +8.2 MHz |
-| 150 mVpp | 3.1922 to 3.2797 GHz | 3.1588 to 3.2463 GHz | 3.1587 to 3.2413 GHz | -0.05 MHz | +5.0 MHz |
+`make risk` on the second build (2026-12-23, schematic, floorplan wire estimates) gave the following.
+The tt and ss_hot runs started before the bench printed its shifted figures, so theirs are computed
+from the printed edges and residual with the step of `make bank` (1.82% at tt, 1.96% at ss_hot).
+Clearances are in MHz, and a positive one meets the goal.
 
-At 150 mVpp the low clearance is zero within the 2 MHz resolution of the bisection, so tt has no margin
-there. The other corners have not been run with the shifted figures.
+| Corner | Code, residual, step | 400 mVpp edges | Shifted | Clearance low, high | 150 mVpp edges | Shifted | Clearance low, high |
+|---|---|---|---|---|---|---|---|
+| tt | 3, +0.19%, 1.82% | 3.0484 to 3.3469 GHz (9.33%) | 3.0424 to 3.3409 GHz | +28.5, +11.8 | 3.1187 to 3.2828 GHz | 3.1127 to 3.2768 GHz | +58.2, +47.7 |
+| ss_hot | 0, -0.20%, 1.96% | 3.0594 to 3.3203 GHz (8.15%) | 3.0659 to 3.3268 GHz | +2.7, -4.6 | 3.1250 to 3.2563 GHz | 3.1315 to 3.2628 GHz | +37.1, +31.4 |
+| ss_cold | 0, +0.25%, 1.97% | 3.0422 to 3.3516 GHz (9.67%) | 3.0341 to 3.3435 GHz | +34.3, +11.9 | 3.1094 to 3.2906 GHz | 3.1013 to 3.2826 GHz | +67.1, +51.0 |
+| ff_cold | 7, +0.27%, 1.50% | 3.0266 to 3.3594 GHz (10.40%) | 3.0178 to 3.3507 GHz | +58.1, +26.6 | 3.1031 to 3.2984 GHz | 3.0944 to 3.2897 GHz | +81.5, +65.7 |
+
+Only ss_hot misses, above 3.30 GHz at 400 mVpp, as the attempts in Lock window at ss_hot record. The
+150 mVpp windows are 1.4 to 2 times as wide as the first build's recorded ones. Part of that is case
+RV3 (a locked run whose pin read a little low was failed then and is rescaled and rerun now), and part
+is the new bank and pair; no run separates the two.
 
 ## Dies between two codes at tt
 
@@ -141,30 +149,46 @@ every configuration under signoff/, so these corners stay out of it.
 | ff_cold_crossed | ff | 1.89 V | -40 C | high |
 | ff_hot_crossed | ff | 1.71 V | 105 C | high |
 
-Only ff_hot_nominal has been run (`make crossings CROSSINGS=ff_hot_nominal`, schematic, 38 s), and every
-block works there.
+Its run on the second build (2026-12-23, `make crossings`, schematic, all six crossings) gave the
+following. Every block works at every crossing, so no case was added as a row.
 
-| Bench | Figures at ff_hot_nominal |
-|---|---|
-| divide | code 3 at 1.6108 GHz (+0.68%), step 2.56%, drift 0.0005 deg, swing 438 mVpp, power 1.069 mW, pin 401.2 mVpp |
-| startup | t90 39.7 ns |
-| operating | tail 0.261 mA, Vgs - Vth 78.5 mV, Vdsat 112 mV, gate / pin 0.870, ibias pin 0.940 V, tail drain 1.034 V, sink drain 0.714 V |
-| bank | 1.748 GHz at code 0 to 1.468 GHz at code 7 |
+| Crossing | Code, residual, step | Divide drift, follow | Swing | Power | t90 | Tail, gate / pin | Tail drain, sink drain |
+|---|---|---|---|---|---|---|---|
+| ss_cold_nominal | 3, +0.34%, 1.83% | 0.0004 deg, 90.0 deg | 456 mVpp | 1.225 mW | 34.9 ns | 0.271 mA, 0.867 | 0.850 V, 0.649 V |
+| ff_hot_nominal | 3, -0.13%, 1.78% | 0.0001 deg, 90.0 deg | 445 mVpp | 1.040 mW | 40.6 ns | 0.260 mA, 0.868 | 1.021 V, 0.725 V |
+| ss_hot_crossed | 7, -0.31%, 1.47% | 0.0001 deg, 90.0 deg | 404 mVpp | 1.032 mW | 34.3 ns | 0.282 mA, 0.853 | 0.924 V, 0.673 V |
+| ss_cold_crossed | 7, +0.12%, 1.48% | 0.0006 deg, 90.0 deg | 410 mVpp | 1.225 mW | 30.5 ns | 0.279 mA, 0.850 | 0.849 V, 0.649 V |
+| ff_cold_crossed | 0, +0.51%, 2.00% | 0.0010 deg, 90.0 deg | 512 mVpp | 1.438 mW | 33.6 ns | 0.274 mA, 0.876 | 1.116 V, 0.854 V |
+| ff_hot_crossed | 0, -0.16%, 1.97% | 0.0001 deg, 90.0 deg | 493 mVpp | 1.037 mW | 50.0 ns | 0.254 mA, 0.881 | 1.022 V, 0.725 V |
+
+The crossed passives move f0 the other way from the transistors, so the trim lands on the far codes
+(7 for slow transistors with low MIM, 0 for fast ones with high MIM), each within 0.6% of 1.60 GHz.
+The bank therefore covers the crossings too. The slowest start-up, 50 ns at ff_hot_crossed, comes from
+the weak pair at 105 C with the bank's full loss, and is within the 100 ns limit.
 
 ## Mismatch at the band ends
 
 `make mismatch` runs the lock bench at ss_hot and ff_cold, once without mismatch and on samples 1 to 10.
 `signoff sim` refuses a single sample (`--samples 0, or 2 or more`), so the smallest run is two samples.
-That run at ss_hot (`make mismatch MISMATCH_CORNERS=ss_hot SAMPLES=2`, schematic, 141 s) gave the
-following.
+Its run on the second build (2026-12-23, `make mismatch`, schematic, ten samples a corner) gave the
+following. Every sample trims to the nominal code and locks at 3.10, 3.20 and 3.30 GHz with less than
+0.003 degrees of drift.
 
-| Run | Code | Residual | Step | 3.10 GHz | 3.20 GHz | 3.30 GHz | Smallest swing | Power |
-|---|---|---|---|---|---|---|---|---|
-| nominal | 1 | +0.384% | 2.858% | 0.0016 deg | 0.0009 deg | 0.0012 deg | 398 mVpp | 1.034 mW |
-| sample 1 | 1 | +0.358% | 2.859% | 0.0020 deg | 0.0009 deg | 0.0012 deg | 411 mVpp | 1.032 mW |
-| sample 2 | 1 | +0.355% | 2.855% | 0.0016 deg | 0.0009 deg | 0.0012 deg | 388 mVpp | 1.017 mW |
+| Corner | Runs | Residual | Smallest swing | Power |
+|---|---|---|---|---|
+| ss_hot | nominal | -0.20% | 408 mVpp | 1.010 mW |
+| ss_hot | samples 1 to 10 | -0.36 to -0.09% | 374 to 446 mVpp | 0.950 to 1.066 mW |
+| ff_cold | nominal | +0.27% | 347 mVpp | 1.430 mW |
+| ff_cold | samples 1 to 10 | +0.14 to +0.36% | 312 to 385 mVpp | 1.330 to 1.521 mW |
 
-Samples 3 to 10 at ss_hot and every run at ff_cold have not been made.
+One sample at ff_cold (sample 6) draws 1.521 mW, over the 1.5 mW that the power_corners row holds at the
+nominal corner, and another (sample 3) draws 1.499 mW. Power and swing rise together over the samples,
+because the mirror's reference (4.8 um at 0.25 um) sets the tail and the buffer sink alike, so its
+threshold mismatch moves every current by the same ratio. The specification holds power at the nominal
+corners and duty cycle alone over mismatch, so no row fails, but a die at ff_cold can draw up to about
+1.52 mW. A larger reference at the same length would need the tail and the sink to grow with it to
+keep their ratios, which the coupling ratio and the common-source node cannot afford, so the reference is
+kept.
 
 ## Injection calibration drifted toward its 1% bound
 
