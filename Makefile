@@ -3,8 +3,10 @@
 CONFIG := signoff/ilfd.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 JOBS ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: sim cases signoff test risk bank operating clean
+.PHONY: sim cases signoff test risk bank operating layout layout-png clean
 
 # trimmed divide at the typical corner
 sim:
@@ -14,6 +16,18 @@ sim:
 cases:
 	python3 tests/run_cases.py
 	python3 tests/check_edges.py
+
+# core layout from the kit's device generators; Magic exits 0 even when the script fails, so check the GDS
+layout:
+	rm -f build/layout/ilfd_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilfd_core.tcl </dev/null >build/layout/magic.log 2>&1 || true
+	grep -E '^ilfd_core|rror' build/layout/magic.log || true
+	test -s build/layout/ilfd_core.gds || { tail -n 5 build/layout/magic.log; exit 1; }
+
+# picture of the built layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ilfd_core.gds doc/ilfd_core_layout.png
 
 # the whole sign-off
 signoff:

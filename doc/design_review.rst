@@ -94,7 +94,8 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - A gm margin of 2 at ss_hot needs a 200 um pair whose capacitance breaks the device
        share and doubles the source-node loss.
      - moderate
-     - A margin of 1.5 at ss_hot with an 85 um pair.
+     - A margin of 1.5 at ss_hot with an 85 um pair, now 84 um in 16 fingers for the common
+       centroid.
      - row ``startup`` at ss_hot
    * - R2-1
      - A lock row can pass on a lucky trim residual while a die with slightly different MIM

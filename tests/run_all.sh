@@ -27,16 +27,33 @@ count() {
 count cases python3 tests/run_cases.py
 count edges-checks python3 tests/check_edges.py
 
-# sign-off, whole
-echo "== signoff run $(date -u +%H:%M:%S)"
-signoff_started=$(date +%s)
-signoff run signoff/ilfd.toml -j "$(nproc)" | tee build/signoff.txt
-verdict=$(tail -n 1 build/signoff.txt)
-echo "signoff took $(( $(date +%s) - signoff_started )) s"
-case "$verdict" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
-  *) failed=$((failed + 1)); echo "signoff did not end in PASS or OPEN: $verdict" ;;
-esac
+# sign-off of one configuration, whole
+judge() {
+  local config=$1
+  local log=$2
+  echo "== signoff run $config $(date -u +%H:%M:%S)"
+  local started
+  started=$(date +%s)
+  signoff run "$config" -j "$(nproc)" | tee "$log"
+  local verdict
+  verdict=$(tail -n 1 "$log")
+  echo "signoff took $(( $(date +%s) - started )) s"
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+    *) failed=$((failed + 1)); echo "signoff did not end in PASS or OPEN: $verdict" ;;
+  esac
+}
+
+# core layout, then the core and the whole divider
+echo "== make layout"
+if make layout; then
+  passed=$((passed + 1))
+else
+  failed=$((failed + 1))
+  echo "make layout failed"
+fi
+judge signoff/ilfd_core.toml build/signoff_core.txt
+judge signoff/ilfd.toml build/signoff.txt
 
 # open items
 echo "== signoff/pending"

@@ -1,0 +1,738 @@
+# InilockDivider core layout
+
+# device sizes, um
+set pair_w 84
+set pair_nf 16
+set pair_l 0.15
+
+set tail_w 48
+set tail_nf 40
+set ref_w 4.8
+set ref_nf 4
+set ref_cascode_w 2.4
+set ref_cascode_nf 2
+set sink_w 26.4
+set sink_nf 22
+set sink_cascode_w 13.2
+set sink_cascode_nf 11
+set mirror_l 0.25
+
+set coupling_cap_w 17
+set coupling_cap_l 17
+set vtail_cap_w 17
+set vtail_cap_l 17
+set gate_res_l 4.4
+set cascode_res_l 9.9
+set res_w 0.35
+
+set fixed_cap_w 10
+set fixed_cap_l 10
+set unit_cap_w 5.45
+set unit_cap_l 5.45
+set switch_w_per_unit 7
+set switch_nf_per_unit 2
+set switch_l 0.15
+set off_res_l 52.9
+set off_res_segments 3
+set inverter_w 1
+set inverter_l 0.15
+set load_w 0.42
+set load_l 15
+
+set gds_out build/layout/ilfd_core.gds
+
+# checks on the sizes the drawing relies on
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        puts stderr "ilfd_core.tcl: $message"
+        exit 1
+    }
+}
+require {$pair_nf % 4 == 0} "pair_nf must be a multiple of 4 for the ABBA pattern"
+require {$tail_nf % 4 == 0} "tail_nf must be a multiple of 4 to split the tail about the reference"
+require {$ref_nf % 2 == 0 && $sink_nf % 2 == 0} "ref_nf and sink_nf must be even"
+require {abs(double($tail_w) / $tail_nf - double($ref_w) / $ref_nf) < 1e-6} "the tail and the reference must share one finger width"
+require {$off_res_segments % 2 == 1} "off_res_segments must be odd"
+
+# coordinates
+proc on_grid {v} {expr {round($v / 0.005) * 0.005}}
+proc um {v} {format "%.3fum" [on_grid $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+proc hline {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vline {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# contacts with landing pads on both metals
+proc mcon {x y} {
+    square li $x $y 0.17
+    square m1 $x $y 0.29
+    square mcon $x $y 0.17
+}
+proc via {level x y} {
+    switch $level {
+        1 {square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26}
+        2 {square m2 $x $y 0.38; square m3 $x $y 0.5; square via2 $x $y 0.28}
+        3 {square m3 $x $y 0.5; square m4 $x $y 0.5; square via3 $x $y 0.32}
+    }
+}
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {via $level $x $y}
+}
+
+# place a generated device with its own origin at (x, y)
+# In batch mode gencell puts a device's bounding box at the box, which depends on its implants, so the
+# instance is replaced by one placed by its origin, from which the generator draws every shape.
+proc place {name x y orient device args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device $name {*}$args
+    select clear
+    select cell $name
+    set cell [instance list celldef $name]
+    delete
+    box [um $x] [um $y] [um $x] [um $y]
+    set instance [getcell $cell $orient child 0 0 parent [um $x] [um $y]]
+    select clear
+    select cell $instance
+    identify $name
+    select clear
+}
+
+# nfet_01v8 geometry as the generator draws it, relative to the device origin
+# The generator spaces the fingers of a gate shorter than 0.185 um as if it were 0.185 um long, rounded up
+# to the 5 nm grid, and below 0.26 um it contacts odd fingers' gates at the bottom and even ones at the top.
+proc finger_pitch {nf l} {
+    if {$nf > 1} {
+        set half [expr {ceil(max($l, 0.185) / 2.0 / 0.005 - 1e-6) * 0.005}]
+    } else {
+        set half [expr {$l / 2.0}]
+    }
+    expr {2 * ($half + 0.145)}
+}
+proc ring_half {nf l} {expr {$nf * [finger_pitch $nf $l] / 2.0 + 0.145 + 0.425}}
+array set dev {}
+proc mos {name x y nf w l} {
+    global dev
+    place $name $x $y 0 sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 1 viagl 100 viagr 100
+    set dev($name,x) $x
+    set dev($name,y) $y
+    set dev($name,nf) $nf
+    set dev($name,w) $w
+    set dev($name,pitch) [finger_pitch $nf $l]
+    set dev($name,split) [expr {$nf > 1 && $l < 0.26}]
+    set dev($name,ring_x) [ring_half $nf $l]
+    set dev($name,ring_y) [expr {$w / 2.0 + 0.785}]
+}
+proc col_x {name k} {
+    global dev
+    expr {$dev($name,x) + ($k - $dev($name,nf) / 2.0) * $dev($name,pitch)}
+}
+proc finger_x {name i} {
+    global dev
+    expr {$dev($name,x) + ($i - ($dev($name,nf) + 1) / 2.0) * $dev($name,pitch)}
+}
+proc pad_sides {name i} {
+    global dev
+    if {!$dev($name,split)} {return {top bottom}}
+    if {$i % 2 == 1} {return bottom}
+    return top
+}
+proc side_sign {side} {expr {$side eq "top" ? 1 : -1}}
+proc pad_y {name side} {
+    global dev
+    expr {$dev($name,y) + [side_sign $side] * ($dev($name,w) / 2.0 + 0.275)}
+}
+proc outer_y {name side} {
+    global dev
+    expr {$dev($name,y) + [side_sign $side] * ($dev($name,w) / 2.0 + 1.3)}
+}
+proc ring_left {name} {
+    global dev
+    expr {$dev($name,x) - $dev($name,ring_x)}
+}
+proc ring_right {name} {
+    global dev
+    expr {$dev($name,x) + $dev($name,ring_x)}
+}
+
+# m2 strap across some columns, y relative to the device centre
+proc strap {name cols y1 y2 {left {}} {right {}}} {
+    global dev
+    set xs {}
+    foreach k $cols {lappend xs [col_x $name $k]}
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.33}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.33}]
+    if {$left ne ""} {set x1 [expr {min($x1, $left)}]}
+    if {$right ne ""} {set x2 [expr {max($x2, $right)}]}
+    set ya [expr {$dev($name,y) + $y1}]
+    set yb [expr {$dev($name,y) + $y2}]
+    rect m2 $x1 $ya $x2 $yb
+    foreach x $xs {
+        rect via1 [expr {$x - 0.13}] [expr {$ya + 0.03}] [expr {$x + 0.13}] [expr {$yb - 0.03}]
+        rect m1 [expr {$x - 0.16}] $ya [expr {$x + 0.16}] $yb
+    }
+}
+
+# via on the guard ring's m1 side strips
+proc ring_via {name side y1 y2} {
+    global dev
+    set x [expr {$side eq "left" ? [ring_left $name] : [ring_right $name]}]
+    set ya [expr {$dev($name,y) + $y1}]
+    set yb [expr {$dev($name,y) + $y2}]
+    rect via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
+    rect m1 [expr {$x - 0.16}] $ya [expr {$x + 0.16}] $yb
+}
+
+# m2 gate bus on one side; an inner bus runs along the pads, an outer one outside the guard ring
+proc gate_bus {name side level fingers {left {}} {right {}}} {
+    set xs {}
+    set py [pad_y $name $side]
+    set by [expr {$level eq "inner" ? $py : [outer_y $name $side]}]
+    foreach i $fingers {
+        if {[lsearch [pad_sides $name $i] $side] < 0} continue
+        set x [finger_x $name $i]
+        lappend xs $x
+        if {$level eq "outer"} {
+            rect m1 [expr {$x - 0.145}] $py [expr {$x + 0.145}] $by
+        }
+        rect m1 [expr {$x - 0.16}] [expr {$by - 0.13}] [expr {$x + 0.16}] [expr {$by + 0.13}]
+        square via1 $x $by 0.26
+    }
+    if {[llength $xs] == 0} return
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    if {$left ne ""} {set x1 [expr {min($x1, $left)}]}
+    if {$right ne ""} {set x2 [expr {max($x2, $right)}]}
+    hline m2 $by $x1 $x2 0.3
+    return $by
+}
+
+# tie a dummy finger's gate to its outer column
+proc tie_dummy {name i k} {
+    global dev
+    set side [lindex [pad_sides $name $i] end]
+    set py [pad_y $name $side]
+    set cx [col_x $name $k]
+    set fx [finger_x $name $i]
+    set edge [expr {$dev($name,y) + [side_sign $side] * ($dev($name,w) / 2.0 - 0.05)}]
+    rect m1 [expr {$cx - 0.115}] $edge [expr {$cx + 0.115}] [expr {$py - [side_sign $side] * 0.115}]
+    rect m1 [expr {min($cx, $fx) - 0.145}] [expr {$py - 0.115}] [expr {max($cx, $fx) + 0.145}] [expr {$py + 0.115}]
+}
+
+# cap_mim_m3_1 geometry, relative to the origin of an unflipped device
+set mim_top_x -0.73
+proc mim_plate_half {w} {expr {$w / 2.0 + 0.93}}
+proc mim_half_height {l} {expr {$l / 2.0 + 0.2}}
+
+# res_high_po terminal pads
+set res_pitch 0.83
+proc res_pad_y {y l end} {expr {$y + ($end eq "top" ? 1 : -1) * ($l / 2.0 + 1.0)}}
+
+drc off
+snap internal
+load ilfd_core
+
+# floorplan
+set channel_track 0.8
+set fixed_half [mim_half_height $fixed_cap_l]
+set unit_half [mim_half_height $unit_cap_l]
+set unit_pitch [expr {$unit_cap_l + 1.6}]
+
+set code_x {}
+set a_x {}
+set b_x {}
+set switch_half [expr {[ring_half [expr {4 * $switch_nf_per_unit}] $switch_l] + 0.23}]
+for {set k 0} {$k < 3} {incr k} {
+    lappend code_x [expr {-($switch_half + 0.9 + $channel_track * (2 - $k))}]
+}
+set a_inner [expr {[lindex $code_x 0] - $channel_track}]
+for {set k 0} {$k < 3} {incr k} {
+    lappend a_x [expr {$a_inner - $channel_track * (2 - $k)}]
+    lappend b_x [expr {-$a_inner + $channel_track * (2 - $k)}]
+}
+set bank_x [expr {-[lindex $a_x 0] + 1.0 + [mim_plate_half $unit_cap_w]}]
+set strap_x [expr {$bank_x - $mim_top_x}]
+
+set coupling_x [expr {-(1.0 + [mim_plate_half $coupling_cap_w])}]
+set vtail_cap_x [expr {1.0 + [mim_plate_half $vtail_cap_w]}]
+# a capacitor's capm keeps 1.34 um from any other m3, such as the trunks
+set edge_x [expr {max(-$coupling_x + $coupling_cap_w / 2.0 + 0.73 + 2.1, $vtail_cap_x + [mim_plate_half $vtail_cap_w] + 0.8, $bank_x + $fixed_cap_w / 2.0 + 0.73 + 2.1)}]
+set vss_x [expr {-$edge_x}]
+set vdd_x $edge_x
+
+set coupling_y [mim_half_height $coupling_cap_l]
+set vtail_cap_y [mim_half_height $vtail_cap_l]
+set cap_top [expr {2 * max($coupling_y, $vtail_cap_y)}]
+set low_y [expr {$cap_top + 2.0}]
+set cascode_y [expr {$low_y + 2.6}]
+set sink_y [expr {$cascode_y + 4.0}]
+set mirror_y [expr {$sink_y + 4.5}]
+set pair_finger [expr {double($pair_w) / $pair_nf}]
+set pair_y [expr {$mirror_y + 2.05 + 0.6 + $pair_finger / 2.0 + 1.45}]
+set fixed_y [expr {$pair_y + $pair_finger / 2.0 + 1.55 + 1.6 + $fixed_cap_l / 2.0}]
+
+# pair: ABBA drains shared by two fingers of one device, sources shared between devices
+set n [expr {2 * $pair_nf + 2}]
+puts "ilfd_core: pair, $n fingers of $pair_finger um with a dummy at each end"
+mos pair 0 $pair_y $n $pair_finger $pair_l
+set tail_cols {}
+set tankp_cols {}
+set tankn_cols {}
+for {set k 0} {$k <= $n} {incr k} {
+    if {$k == 0 || $k == $n || $k % 2 == 1} {
+        lappend tail_cols $k
+    } elseif {[lsearch {0 3} [expr {($k / 2 - 1) % 4}]] >= 0} {
+        lappend tankp_cols $k
+    } else {
+        lappend tankn_cols $k
+    }
+}
+set a_fingers {}
+set b_fingers {}
+for {set i 2} {$i < $n} {incr i} {
+    set drain [expr {$i % 2 == 0 ? $i : $i - 1}]
+    if {[lsearch $tankp_cols $drain] >= 0} {lappend a_fingers $i} else {lappend b_fingers $i}
+}
+tie_dummy pair 1 0
+tie_dummy pair $n $n
+
+set hw [expr {$pair_finger / 2.0}]
+set pair_left [expr {[ring_left pair] - 0.915}]
+set pair_right [expr {[ring_right pair] + 0.915}]
+strap pair $tankp_cols [expr {$hw - 1.175}] [expr {$hw - 0.175}] [expr {$pair_left - 0.25}]
+strap pair $tankn_cols [expr {$hw - 2.475}] [expr {$hw - 1.475}] {} [expr {$pair_right + 0.25}]
+strap pair $tail_cols [expr {-$hw + 0.175}] [expr {$hw - 2.775}]
+set tankp_y {}
+set tankn_y {}
+foreach side {top bottom} {
+    lappend tankp_y [gate_bus pair $side inner $b_fingers [expr {$pair_left - 0.25}]]
+    lappend tankn_y [gate_bus pair $side outer $a_fingers {} [expr {$pair_right + 0.25}]]
+}
+lappend tankp_y [expr {$pair_y + $hw - 0.675}]
+lappend tankn_y [expr {$pair_y + $hw - 1.975}]
+foreach y $tankp_y {via 2 $pair_left $y}
+foreach y $tankn_y {via 2 $pair_right $y}
+set pair_bottom [expr {$pair_y - $hw - 1.55}]
+set pair_top [expr {$pair_y + $hw + 1.55}]
+vline m3 $pair_left $pair_bottom $pair_top 0.6
+vline m3 $pair_right $pair_bottom $pair_top 0.6
+
+# tank connection from the pair to the bank straps
+foreach {x s} [list $pair_left -1 $pair_right 1] {
+    via 3 $x $pair_y
+    hline m4 $pair_y $x [expr {$s * $strap_x}] 0.6
+}
+set strap_bottom [expr {$pair_y - 0.3}]
+
+# injection device and reference, side by side with dummies
+set finger [expr {double($tail_w) / $tail_nf}]
+set n [expr {$tail_nf + $ref_nf + 2}]
+puts "ilfd_core: tail and reference, $n fingers with a dummy at each end"
+mos mirror 0 $mirror_y $n $finger $mirror_l
+set ref_first [expr {$tail_nf / 4}]
+set ref_last [expr {$ref_first + $ref_nf / 2 - 1}]
+set vss_cols {}
+set tail_left {}
+set tail_right {}
+set casr_cols {}
+for {set k 0} {$k <= $n} {incr k} {
+    if {$k == 0 || $k == $n || $k % 2 == 1} {
+        lappend vss_cols $k
+        continue
+    }
+    set j [expr {$k / 2 - 1}]
+    if {$j < $ref_first} {
+        lappend tail_left $k
+    } elseif {$j <= $ref_last} {
+        lappend casr_cols $k
+    } else {
+        lappend tail_right $k
+    }
+}
+set tail_fingers {}
+set ref_fingers {}
+for {set i 2} {$i < $n} {incr i} {
+    set drain [expr {$i % 2 == 0 ? $i : $i - 1}]
+    if {[lsearch $casr_cols $drain] >= 0} {lappend ref_fingers $i} else {lappend tail_fingers $i}
+}
+tie_dummy mirror 1 0
+tie_dummy mirror $n $n
+set hw [expr {$finger / 2.0}]
+set gate_x [expr {[ring_left mirror] - 0.915}]
+set vtail_x [expr {[ring_right mirror] + 0.915}]
+strap mirror $tail_left 0.1 [expr {$hw - 0.1}]
+strap mirror $tail_right 0.1 [expr {$hw - 0.1}]
+strap mirror $casr_cols 0.1 [expr {$hw - 0.1}]
+strap mirror $vss_cols [expr {-$hw + 0.1}] -0.1 [expr {[ring_left mirror] - 0.13}] [expr {[ring_right mirror] + 0.13}]
+ring_via mirror left [expr {-$hw + 0.1}] -0.1
+ring_via mirror right [expr {-$hw + 0.1}] -0.1
+set gate_top [gate_bus mirror top inner $tail_fingers [expr {$gate_x - 0.25}]]
+set gate_bottom [gate_bus mirror bottom inner $tail_fingers [expr {$gate_x - 0.25}]]
+set vtail_top [gate_bus mirror top outer $ref_fingers {} [expr {$vtail_x + 0.25}]]
+set vtail_bottom [gate_bus mirror bottom outer $ref_fingers {} [expr {$vtail_x + 0.25}]]
+foreach y [list $gate_top $gate_bottom] {via 2 $gate_x $y}
+foreach y [list $vtail_top $vtail_bottom] {via 2 $vtail_x $y}
+
+# tail node, pair sources to the injection drain
+set tail_strap_y [expr {$mirror_y + $hw / 2.0}]
+set pair_tail_y [expr {$pair_y - 1.3}]
+foreach cols [list $tail_left $tail_right] {
+    set x1 [expr {max([col_x mirror [lindex $cols 0]], [col_x pair 0])}]
+    set x2 [expr {min([col_x mirror [lindex $cols end]], [col_x pair [expr {2 * $pair_nf + 2}]])}]
+    foreach f {0.2 0.5 0.8} {
+        set x [expr {$x1 + $f * ($x2 - $x1)}]
+        via 2 $x $tail_strap_y
+        via 2 $x $pair_tail_y
+        vline m3 $x $tail_strap_y $pair_tail_y 0.4
+    }
+}
+
+# buffer sink beside the mirror
+set finger [expr {double($sink_w) / $sink_nf}]
+set n [expr {$sink_nf + 2}]
+puts "ilfd_core: buffer sink and cascodes"
+mos sink 0 $sink_y $n $finger $mirror_l
+set vss_cols {}
+set casb_cols {}
+for {set k 0} {$k <= $n} {incr k} {
+    if {$k == 0 || $k == $n || $k % 2 == 1} {lappend vss_cols $k} else {lappend casb_cols $k}
+}
+set sink_fingers {}
+for {set i 2} {$i < $n} {incr i} {lappend sink_fingers $i}
+tie_dummy sink 1 0
+tie_dummy sink $n $n
+set hw [expr {$finger / 2.0}]
+strap sink $casb_cols 0.1 [expr {$hw - 0.1}]
+strap sink $vss_cols [expr {-$hw + 0.1}] -0.1 [expr {[ring_left sink] - 0.13}] [expr {[ring_right sink] + 0.13}]
+ring_via sink left [expr {-$hw + 0.1}] -0.1
+ring_via sink right [expr {-$hw + 0.1}] -0.1
+foreach side {top bottom} {
+    via 2 $vtail_x [gate_bus sink $side inner $sink_fingers {} [expr {$vtail_x + 0.25}]]
+}
+
+# cascodes
+set finger [expr {double($sink_cascode_w) / $sink_cascode_nf}]
+set n $sink_cascode_nf
+set sinkc_x [expr {-(0.985 + [ring_half $n $mirror_l])}]
+mos sink_cascode $sinkc_x $cascode_y $n $finger $mirror_l
+set rfinger [expr {double($ref_cascode_w) / $ref_cascode_nf}]
+set refc_x [expr {0.985 + [ring_half $ref_cascode_nf $mirror_l]}]
+mos ref_cascode $refc_x $cascode_y $ref_cascode_nf $rfinger $mirror_l
+set casb_cols {}
+set ibuf_cols {}
+for {set k 0} {$k <= $n} {incr k} {
+    if {$k % 2 == 0} {lappend casb_cols $k} else {lappend ibuf_cols $k}
+}
+set hw [expr {$finger / 2.0}]
+strap sink_cascode $casb_cols 0.1 [expr {$hw - 0.1}]
+set ibuf_x [expr {[ring_left sink_cascode] - 1.0}]
+strap sink_cascode $ibuf_cols [expr {-$hw + 0.1}] -0.1 [expr {$ibuf_x - 0.3}]
+set casr_cols {}
+set vtail_cols {}
+for {set k 0} {$k <= $ref_cascode_nf} {incr k} {
+    if {$k % 2 == 0} {lappend casr_cols $k} else {lappend vtail_cols $k}
+}
+set cascode_upper_y [expr {$cascode_y + $hw / 2.0}]
+strap ref_cascode $casr_cols 0.1 [expr {$hw - 0.1}] -0.25
+strap ref_cascode $vtail_cols [expr {-$hw + 0.1}] -0.1 {} [expr {$vtail_x + 0.25}]
+via 2 $vtail_x [expr {$cascode_y - $hw / 2.0}]
+set ibias_x [expr {$vtail_x + 1.6}]
+set sink_cascode_fingers {}
+for {set i 1} {$i <= $sink_cascode_nf} {incr i} {lappend sink_cascode_fingers $i}
+set ref_cascode_fingers {}
+for {set i 1} {$i <= $ref_cascode_nf} {incr i} {lappend ref_cascode_fingers $i}
+set ibias_y {}
+foreach side {top bottom} {
+    set y [gate_bus sink_cascode $side inner $sink_cascode_fingers {} [expr {$ibias_x + 0.25}]]
+    gate_bus ref_cascode $side inner $ref_cascode_fingers
+    via 2 $ibias_x $y
+    lappend ibias_y $y
+}
+
+# casr from the reference down to its cascode, casb from the sink to its cascode
+set casr_top [expr {$mirror_y + $dev(mirror,w) / 4.0}]
+via 2 0 $casr_top
+via 2 0 $cascode_upper_y
+vline m3 0 $cascode_upper_y $casr_top 0.4
+set casb_top [expr {$sink_y + $dev(sink,w) / 4.0}]
+set x1 [expr {max([col_x sink 2], [col_x sink_cascode 0])}]
+set x2 [expr {min([col_x sink [expr {$sink_nf}]], [col_x sink_cascode [lindex $casb_cols end]])}]
+foreach f {0.25 0.75} {
+    set x [expr {$x1 + $f * ($x2 - $x1)}]
+    via 2 $x $casb_top
+    via 2 $x $cascode_upper_y
+    vline m3 $x $cascode_upper_y $casb_top 0.4
+}
+
+# substrate ties between the lower rings
+foreach {name x} [list sink_cascode [ring_right sink_cascode] ref_cascode [ring_left ref_cascode]] {
+    vline m1 $x [expr {$cascode_y + $dev($name,ring_y) - 0.1}] [expr {$sink_y - $dev(sink,ring_y)}] 0.23
+    mcon $x [expr {$sink_y - $dev(sink,ring_y)}]
+}
+set x [ring_left sink]
+vline m1 $x [expr {$sink_y + $dev(sink,ring_y) - 0.1}] [expr {$mirror_y - $dev(mirror,ring_y)}] 0.23
+mcon $x [expr {$mirror_y - $dev(mirror,ring_y)}]
+
+# gate resistor, cascode resistor, coupling and vtail capacitors
+puts "ilfd_core: resistors and capacitors of the bias and injection"
+set rg_x [expr {$vss_x + 3.5}]
+set rg_y [expr {$low_y + $gate_res_l / 2.0 + 1.0}]
+place gate_res $rg_x $rg_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $gate_res_l guard 0
+set rc_x [expr {$ibias_x + 2.0}]
+set rc_y [expr {$low_y + $cascode_res_l / 2.0 + 1.0}]
+place cascode_res $rc_x $rc_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $cascode_res_l guard 0
+place coupling_cap $coupling_x $coupling_y 0 sky130_fd_pr__cap_mim_m3_1 w $coupling_cap_w l $coupling_cap_l
+place vtail_cap $vtail_cap_x $vtail_cap_y 0 sky130_fd_pr__cap_mim_m3_1 w $vtail_cap_w l $vtail_cap_l
+require {abs($gate_x - $coupling_x) < [mim_plate_half $coupling_cap_w] - 0.5} "the gate net must drop onto the coupling capacitor's bottom plate"
+require {$vtail_x < $vtail_cap_x + $vtail_cap_w / 2.0 - 0.925 - 0.5} "vtail must drop onto the vtail capacitor's top plate"
+
+# gate net: mirror gate buses, gate resistor, coupling capacitor bottom plate
+vline m3 $gate_x [expr {2 * $coupling_y - 0.1}] [expr {$gate_top + 0.25}] 0.4
+set y [res_pad_y $rg_y $gate_res_l top]
+via 1 $rg_x $y
+hline m2 $y $rg_x $gate_x 0.32
+via 2 $gate_x $y
+
+# vtail net: mirror, sink, cascode drain, both resistors, vtail capacitor top plate
+vline m3 $vtail_x [expr {$cap_top + 1.25}] [expr {$vtail_top + 0.25}] 0.4
+via 3 $vtail_x [expr {$cap_top + 1.5}]
+vline m4 $vtail_x [expr {$vtail_cap_y + $vtail_cap_l / 2.0 - 0.8}] [expr {$cap_top + 1.5}] 0.5
+set y [res_pad_y $rg_y $gate_res_l bottom]
+via 1 $rg_x $y
+hline m2 $y $rg_x $vtail_x 0.32
+via 2 $vtail_x $y
+set y [res_pad_y $rc_y $cascode_res_l top]
+via 1 $rc_x $y
+hline m2 $y $rc_x $vtail_x 0.32
+via 2 $vtail_x $y
+
+# ibias net: cascode gates and the cascode resistor
+set y [res_pad_y $rc_y $cascode_res_l bottom]
+via 1 $rc_x $y
+hline m2 $y $ibias_x $rc_x 0.32
+via 2 $ibias_x $y
+vline m3 $ibias_x $y [expr {[lindex $ibias_y 0] + 0.25}] 0.4
+
+# vtail capacitor bottom plate to the vdd trunk
+hline m3 $vtail_cap_y [expr {$vtail_cap_x + [mim_plate_half $vtail_cap_w] - 0.1}] $vdd_x 2.0
+
+# lower substrate ties to the vss trunk
+foreach {name y} [list mirror [expr {$mirror_y - 0.3}] pair [expr {$pair_y - 1.0}]] {
+    hline m1 $y [ring_left $name] $vss_x 0.4
+    stack $vss_x $y 1 3
+}
+
+# bank: fixed capacitance, split so that each tank node sees one top and one bottom plate
+puts "ilfd_core: bank, $unit_cap_w um units and $fixed_cap_w x $fixed_cap_l um fixed capacitors"
+place fixed_p [expr {-$bank_x}] $fixed_y 0 sky130_fd_pr__cap_mim_m3_1 w $fixed_cap_w l $fixed_cap_l
+place fixed_n $bank_x $fixed_y h sky130_fd_pr__cap_mim_m3_1 w $fixed_cap_w l $fixed_cap_l
+set cross_x 1.6
+set dy [expr {$fixed_cap_l / 4.0}]
+set below_y [expr {($pair_top + $fixed_y - $fixed_half) / 2.0}]
+set unit_y [expr {$fixed_y + $fixed_half + 1.2 + $unit_half}]
+set above_y [expr {($fixed_y + $fixed_half + $unit_y - $unit_half) / 2.0}]
+foreach s {-1 1} {
+    set y [expr {$fixed_y + $s * $dy}]
+    set turn [expr {$s < 0 ? $below_y : $above_y}]
+    set plate [expr {$s * ($bank_x - [mim_plate_half $fixed_cap_w])}]
+    hline m3 $y [expr {$plate + $s * 0.1}] [expr {-$s * ($cross_x + 0.25)}] 0.6
+    via 3 [expr {-$s * $cross_x}] $y
+    vline m4 [expr {-$s * $cross_x}] $y $turn 0.5
+    hline m4 $turn [expr {-$s * $cross_x}] [expr {-$s * $strap_x}] 0.5
+}
+
+# bank bits: unit pairs about the axis, switch between them
+set bit_units {}
+for {set k 2} {$k >= 0} {incr k -1} {
+    set ys {}
+    for {set j 0} {$j < (1 << $k)} {incr j} {
+        lappend ys $unit_y
+        set unit_y [expr {$unit_y + $unit_pitch}]
+    }
+    dict set bit_units $k $ys
+}
+set bank_top [expr {$unit_y - $unit_pitch + $unit_half}]
+set switch_finger [expr {double($switch_w_per_unit) / $switch_nf_per_unit}]
+for {set k 0} {$k < 3} {incr k} {
+    set ys [dict get $bit_units $k]
+    set xa [lindex $a_x $k]
+    set xb [lindex $b_x $k]
+    set j 0
+    foreach y $ys {
+        place cap_p${k}_$j [expr {-$bank_x}] $y 0 sky130_fd_pr__cap_mim_m3_1 w $unit_cap_w l $unit_cap_l
+        place cap_n${k}_$j $bank_x $y h sky130_fd_pr__cap_mim_m3_1 w $unit_cap_w l $unit_cap_l
+        set plate [expr {$bank_x - [mim_plate_half $unit_cap_w] + 0.1}]
+        hline m3 $y -$plate $xa 0.6
+        hline m3 $y $plate $xb 0.6
+        incr j
+    }
+    set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+    set nf [expr {$switch_nf_per_unit << $k}]
+    mos switch$k 0 $y $nf $switch_finger $switch_l
+    set a_cols {}
+    set b_cols {}
+    for {set c 0} {$c <= $nf} {incr c} {
+        if {$c % 2 == 0} {lappend a_cols $c} else {lappend b_cols $c}
+    }
+    set hw [expr {$switch_finger / 2.0}]
+    strap switch$k $a_cols 0.3 [expr {$hw - 0.15}] [expr {$xa - 0.25}]
+    strap switch$k $b_cols [expr {-$hw + 0.15}] -0.3 {} [expr {$xb + 0.25}]
+    via 2 $xa [expr {$y + ($hw + 0.15) / 2.0}]
+    via 2 $xb [expr {$y - ($hw + 0.15) / 2.0}]
+    set fingers {}
+    for {set i 1} {$i <= $nf} {incr i} {lappend fingers $i}
+    set xc [lindex $code_x $k]
+    foreach side {top bottom} {
+        via 2 $xc [gate_bus switch$k $side inner $fingers [expr {$xc - 0.25}]]
+    }
+    dict set switch_bottom $k [pad_y switch$k bottom]
+    hline m1 $y $vss_x [ring_left switch$k] 0.4
+    stack $vss_x $y 1 3
+    dict set track_bottom $k [expr {min([lindex $ys 0], $y - ($hw + 0.15) / 2.0) - 0.3}]
+}
+
+# bias resistors of the off branches
+puts "ilfd_core: off-branch bias, $off_res_segments segments a resistor"
+set segments $off_res_segments
+set seg_l [on_grid [expr {double($off_res_l) / $segments}]]
+set bodies [expr {6 * $segments}]
+set rb_y [expr {$bank_top + 1.5 + $seg_l / 2.0 + 2.28}]
+place off_res 0 $rb_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $seg_l nx $bodies guard 0
+proc body_x {j} {
+    global bodies res_pitch
+    expr {($j - ($bodies - 1) / 2.0) * $res_pitch}
+}
+set rb_bottom [res_pad_y $rb_y $seg_l bottom]
+set rb_top [res_pad_y $rb_y $seg_l top]
+set res_order {a2 a1 a0 b0 b1 b2}
+set r 0
+foreach tag $res_order {
+    set chain {}
+    for {set s 0} {$s < $segments} {incr s} {lappend chain [expr {$r * $segments + $s}]}
+    if {[string index $tag 0] eq "b"} {set chain [lreverse $chain]}
+    for {set s 0} {$s < $segments - 1} {incr s} {
+        set y [expr {$s % 2 == 0 ? $rb_top : $rb_bottom}]
+        set x1 [body_x [lindex $chain $s]]
+        set x2 [body_x [lindex $chain [expr {$s + 1}]]]
+        rect m1 [expr {min($x1, $x2) - 0.125}] [expr {$y - 0.9}] [expr {max($x1, $x2) + 0.125}] [expr {$y + 0.9}]
+    }
+    dict set res_outer $tag [body_x [lindex $chain 0]]
+    dict set res_inner $tag [body_x [lindex $chain end]]
+    incr r
+}
+for {set k 0} {$k < 3} {incr k} {
+    set y [expr {$rb_bottom + ($k - 1) * 0.6}]
+    foreach side {a b} {
+        set track [lindex [set ${side}_x] $k]
+        set x [dict get $res_outer $side$k]
+        vline m3 $track [dict get $track_bottom $k] [expr {$y + 0.25}] 0.5
+        via 2 $track $y
+        via 1 $x $y
+        hline m2 $y $track $x 0.32
+    }
+    set y [expr {$rb_top + ($k - 1) * 0.6}]
+    set xa [dict get $res_inner a$k]
+    set xb [dict get $res_inner b$k]
+    via 1 $xa $y
+    via 1 $xb $y
+    hline m2 $y $xa $xb 0.32
+    dict set off_y $k $y
+}
+
+# off-branch inverters
+set inverter_x [lindex $code_x 1]
+set load_x [expr {$inverter_x + [ring_half 1 $inverter_l] + 1.5 + [ring_half 1 $load_l]}]
+set row_y [expr {$rb_y + $seg_l / 2.0 + 2.28 + 2.0}]
+for {set k 0} {$k < 3} {incr k} {
+    mos inverter$k $inverter_x $row_y 1 $inverter_w $inverter_l
+    mos load$k $load_x $row_y 1 $load_w $load_l
+    set off_x [lindex {0 -1.6 1.6} $k]
+    via 2 $off_x [dict get $off_y $k]
+    set y [expr {$row_y + 0.25}]
+    vline m3 $off_x [dict get $off_y $k] [expr {$y + 0.25}] 0.4
+    via 2 $off_x $y
+    set x1 [col_x inverter$k 1]
+    set x2 [col_x load$k 0]
+    rect via1 [expr {$x1 - 0.13}] [expr {$row_y + 0.12}] [expr {$x1 + 0.13}] [expr {$row_y + 0.38}]
+    rect m1 [expr {$x1 - 0.16}] [expr {$row_y + 0.12}] [expr {$x1 + 0.16}] [expr {$row_y + 0.38}]
+    rect m2 [expr {min($x1, $off_x) - 0.19}] [expr {$row_y + 0.09}] [expr {max($x2, $off_x) + 0.19}] [expr {$row_y + 0.41}]
+    rect m2 [expr {$x2 - 0.16}] [expr {$row_y - 0.16}] [expr {$x2 + 0.16}] [expr {$row_y + 0.41}]
+    rect via1 [expr {$x2 - 0.13}] [expr {$row_y - 0.13}] [expr {$x2 + 0.13}] [expr {$row_y + 0.13}]
+    rect m1 [expr {$x2 - 0.16}] [expr {$row_y - 0.13}] [expr {$x2 + 0.16}] [expr {$row_y + 0.13}]
+    set x [col_x inverter$k 0]
+    rect via1 [expr {$x - 0.13}] [expr {$row_y - 0.38}] [expr {$x + 0.13}] [expr {$row_y - 0.12}]
+    rect m1 [expr {$x - 0.16}] [expr {$row_y - 0.38}] [expr {$x + 0.16}] [expr {$row_y - 0.12}]
+    ring_via inverter$k left -0.38 -0.12
+    rect m2 $vss_x [expr {$row_y - 0.41}] [expr {$x + 0.16}] [expr {$row_y - 0.09}]
+    stack $vss_x [expr {$row_y - 0.25}] 2 3
+    hline m1 [expr {$row_y - 0.65}] [ring_right inverter$k] [ring_left load$k] 0.3
+    set xc [lindex $code_x $k]
+    set y [pad_y inverter$k bottom]
+    rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
+    set y [pad_y inverter$k top]
+    rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
+    square via1 $inverter_x $y 0.26
+    hline m2 $y [expr {min($xc, $inverter_x) - 0.16}] [expr {max($xc, $inverter_x) + 0.16}] 0.32
+    via 2 $xc $y
+    set cx [col_x load$k 1]
+    set px [expr {$load_x + $load_l / 2.0 - 0.08}]
+    rect m1 [expr {$cx - 0.115}] [expr {$row_y - $load_w / 2.0 - 0.39}] [expr {$cx + 0.115}] [expr {$row_y + $load_w / 2.0 + 0.39}]
+    foreach side {top bottom} {
+        set y [pad_y load$k $side]
+        rect m1 [expr {$px - 0.2}] [expr {$y - 0.115}] [expr {$cx + 0.115}] [expr {$y + 0.115}]
+    }
+    rect via1 [expr {$cx - 0.13}] [expr {$row_y - 0.13}] [expr {$cx + 0.13}] [expr {$row_y + 0.13}]
+    rect m1 [expr {$cx - 0.16}] [expr {$row_y - 0.13}] [expr {$cx + 0.16}] [expr {$row_y + 0.13}]
+    rect m2 [expr {$cx - 0.16}] [expr {$row_y - 0.16}] $vdd_x [expr {$row_y + 0.16}]
+    stack $vdd_x $row_y 2 3
+    set row_y [expr {$row_y + 3.6}]
+}
+set top_y [expr {$row_y - 1.0}]
+foreach k {0 1 2} {
+    vline m3 [lindex $code_x $k] [expr {[dict get $switch_bottom $k] - 0.25}] $top_y 0.4
+}
+
+# trunks and tank straps
+vline m3 $vss_x 0 $top_y 1.0
+vline m3 $vdd_x 0 $top_y 1.0
+foreach s {-1 1} {vline m4 [expr {$s * $strap_x}] $strap_bottom [expr {$bank_top - $unit_half + 1.0}] 2.0}
+
+# ports
+set port_index 0
+proc pin {name layer x y} {
+    global port_index
+    incr port_index
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    paint $layer
+    label $name c $layer
+    port make $port_index
+}
+pin tankp m4 -$strap_x [expr {$strap_bottom + 1.0}]
+pin tankn m4 $strap_x [expr {$strap_bottom + 1.0}]
+pin inj m4 [expr {$coupling_x + $mim_top_x}] $coupling_y
+pin ibias m3 $ibias_x [expr {[lindex $ibias_y 1] - 0.5}]
+pin ibuf m2 $ibuf_x [expr {$cascode_y - $dev(sink_cascode,w) / 4.0}]
+foreach k {0 1 2} {pin code$k m3 [lindex $code_x $k] [expr {$top_y - 0.3}]}
+pin vdd m3 $vdd_x [expr {$top_y - 0.5}]
+pin vss m3 $vss_x [expr {$top_y - 0.5}]
+
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+select top cell
+set size [box size]
+puts [format "ilfd_core: wrote %s, %.2f x %.2f um" $gds_out [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+quit -noprompt

@@ -23,31 +23,33 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 ## Results
 
-Every figure below is from the schematic: the five blocks as transistors with estimated wire loads, no
-layout extracted. They come from one `signoff run signoff/ilfd.toml` on 2026-12-23, except the lock edges
-at 150 mVpp, which come from `make risk` on the same circuit. The core is not drawn yet, so no row is met
-after extraction, which the specification asks for.
+Every figure below is from the schematic: the five blocks as transistors with estimated wire loads at the
+top level, no layout extracted. They come from one `signoff run signoff/ilfd.toml` on 2026-12-23, after the
+pair went to 84 um in 16 fingers and the core lost its wire-load estimates. The core is drawn and passes
+DRC and LVS, but no row is simulated after extraction yet, which the specification asks for.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0005 | | | | met, schematic |
-| lock_3g10, drift | at most 10 deg | 0.003 | 0.002 | 0.004 | 0.003 | met, schematic |
-| lock_3g20, drift | at most 10 deg | 0.0005 | 0.0009 | 0.002 | 0.0008 | met, schematic |
-| lock_3g30, drift | at most 10 deg | 0.0008 | 0.001 | 0.001 | 0.0006 | met, schematic |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.0007 | 0.001 | 0.001 | 0.0003 | met, schematic |
-| startup, t90 from the supply ramp | at most 100 ns | 30.6 | 47.4 | 39.2 | 21.5 | met, schematic |
-| swing, smallest locked output | at least 300 mVpp | 374 | 398 | 423 | 350 | met, schematic |
-| duty, 30 mismatch samples at tt | 44 to 56% | 49.3 to 50.7 | | | | met, schematic |
-| power at tt | at most 1.44 mW | 1.22 | | | | met, schematic |
-| power_corners | at most 1.5 mW | 1.22 | 1.03 | 1.26 | 1.48 | met, schematic |
+| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0007 | | | | met, schematic |
+| lock_3g10, drift | at most 10 deg | 0.001 | 0.002 | 0.002 | 0.001 | met, schematic |
+| lock_3g20, drift | at most 10 deg | 0.0007 | 0.002 | 0.0003 | 0.001 | met, schematic |
+| lock_3g30, drift | at most 10 deg | 0.0007 | 0.002 | 0.00003 | 0.003 | met, schematic |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.001 | 0.002 | 0.001 | 0.0007 | met, schematic |
+| startup, t90 from the supply ramp | at most 100 ns | 33.4 | 45.3 | 41.6 | 22.0 | met, schematic |
+| swing, smallest locked output | at least 300 mVpp | 423 | 382 | 490 | 382 | met, schematic |
+| duty, 30 mismatch samples at tt | 44 to 56% | 49.2 to 50.8 | | | | met, schematic |
+| power at tt | at most 1.44 mW | 1.20 | | | | met, schematic |
+| power_corners | at most 1.5 mW | 1.20 | 1.04 | 1.24 | 1.48 | met, schematic |
 | model_edge_low, model_edge_high | at most 25 MHz | | | | | pending: no model yet |
-| lock_range (stretch) | at least 10% | 9.57 | | | | missed, schematic |
-| power_stretch (stretch) | at most 0.7 mW | 1.22 | | | | missed, schematic |
+| lock_range (stretch) | at least 10% | 9.91 | | | | missed, schematic |
+| power_stretch (stretch) | at most 0.7 mW | 1.20 | | | | missed, schematic |
 
-The transistor lock edges at 400 mVpp, bisected to 2 MHz by `make risk`, are 3.077 to 3.383 GHz at tt,
-3.080 to 3.347 GHz at ss_hot, 3.070 to 3.383 GHz at ss_cold and 3.036 to 3.378 GHz at ff_cold. The trim
-chooses code 3 at tt, 1 at both slow corners and 6 at ff_cold. The design notes give the residuals, the
-edges at 150 mVpp and the attempts behind these sizes.
+The trim in that run chooses code 4 at tt, 1 at ss_hot, 2 at ss_cold and 7 at ff_cold. On the circuit
+before the change (the 85 um pair and the core's wire loads), the trim chose code 3 at tt, 1 at both slow
+corners and 6 at ff_cold, and the transistor lock edges at 400 mVpp, bisected to 2 MHz by `make risk`,
+were 3.077 to 3.383 GHz at tt, 3.080 to 3.347 GHz at ss_hot, 3.070 to 3.383 GHz at ss_cold and 3.036 to
+3.378 GHz at ff_cold. `make risk` has not been run since. The design notes give the residuals, the edges
+at 150 mVpp and the attempts behind these sizes.
 
 ## Using it
 
@@ -58,20 +60,21 @@ You need the tools below on PATH, and `PDK_ROOT` set to the folder that holds sk
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3 | the edges bench and the known-answer decks |
-| make, patch | the targets below, and the planted fault |
+| Magic, Netgen, KLayout | the core layout, its DRC, LVS and extraction, and its picture (KLayout's Python module) |
+| make, patch | the targets below, and the planted faults |
 
 Two commands do everything on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the trimmed divide at tt and prints drift, trim code, f0, swing and power |
-| `make test` | runs what CI runs: the known-answer decks, `signoff run` whole, the open items, and a closing count |
+| `make test` | runs what CI runs: the known-answer decks, `make layout`, `signoff run` whole on the core and on the divider, the open items, and a closing count |
 
 Three targets run what is too long for CI or has no row of its own: `make risk` bisects the transistor
 lock edges at 400 and 150 mVpp at every corner, `make bank` prints the free-running frequency at every code
 and corner, and `make operating` prints the tail bias, gate swing and headroom at the trimmed code.
 `signoff run` notes the `bank` and `operating` benches as not run, because no row uses them. `make cases`
-runs the known-answer decks alone.
+runs the known-answer decks alone, and `make layout` draws the core into build/layout/ilfd_core.gds.
 
 While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt` runs one bench at one corner.
 `signoff run signoff/ilfd.toml` prints SIGNOFF OPEN while any item is open, and every open item is in
@@ -90,19 +93,54 @@ While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt` runs one ben
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuit/`. The levels `ilfd_core` and `ilfd` hold only
-instances and estimated wire loads.
+Each block is one hand-written SPICE subcircuit in `circuit/`. The level `ilfd_core` holds only instances,
+because LVS compares it with the drawn core, and `ilfd` holds instances and estimated wire loads.
 
 | Cell | File | Contents |
 |---|---|---|
-| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 85 um at L 0.15 um |
+| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 84 um in 16 fingers at L 0.15 um |
 | ilfd_inject | circuit/ilfd_inject.sp | 48 um tail nfet_01v8, 0.6 pF coupling MIM, 5 kohm res_high_po gate resistor |
 | ilfd_bias | circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror with a resistor-set cascode, 0.6 pF vtail capacitor to vdd, 0.11 mA buffer sink |
 | ilfd_bank | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, three binary switched bits of 66 fF units, each with an NMOS inverter that biases an off branch high |
 | ilfd_buffer | circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.25 um, 1.8 kohm res_high_po loads |
-| ilfd_core | circuit/ilfd_core.sp | the four core blocks and wire loads |
+| ilfd_core | circuit/ilfd_core.sp | the four core blocks |
 | ilfd | circuit/ilfd.sp | top level: core, buffer and wire loads |
 | tank_inductor | circuit/tank_inductor.sp | 8 nH with 8.04 ohm a side, uncoupled, outside the core |
+
+## Layout
+
+The core is drawn by layout/ilfd_core.tcl, a Magic script that places the kit's device generators and
+wires them with plain boxes and vias. `make layout` runs it into build/layout/ilfd_core.gds, and
+`make layout-png` redraws the picture below from that GDS. Every device size is a variable at the top of
+the script, so a resized bank unit, switch, fixed MIM or pair needs only those variables and the matching
+schematic. The script stops with a message for a size that its drawing cannot follow, such as a pair
+finger count that is not a multiple of 4.
+
+signoff/ilfd_core.toml judges the core alone: DRC in the kit's KLayout deck and in Magic's full rules,
+LVS in Netgen against circuit/ilfd_core.sp and its four blocks, extraction into
+build/extracted/ilfd_core.spice, the planted fault of a pair drain on the wrong tank node, and the
+start-up row, whose bench is not written yet.
+
+From the bottom, the core holds the coupling and vtail MIMs, the two cascodes with the gate and cascode
+resistors, the buffer sink, the tail and reference row, the pair, the fixed MIMs, the seven unit pairs of
+the bank, and the off-branch bias resistors and inverters. The pair is one row of 34 fingers in an ABBA
+pattern, in which each drain is shared by two fingers of one device and each source by the two devices,
+with a dummy tied to tail at each end. The reference's four fingers sit between the two halves of the
+tail in one row of 1.2 um fingers, with a dummy at each end, and the buffer sink lies below them. Guard
+rings of substrate taps surround every transistor. The tank nodes run on metal 4 through the top plates
+of the MIM columns on either side of the axis, and each bank switch sits on the axis between its two
+units. The ports are labelled on metal as follows.
+
+| Port | Metal | Place |
+|---|---|---|
+| tankp, tankn | met4 | the left and right tank straps, beside the pair |
+| inj | met4 | top plate of the coupling MIM, bottom left |
+| ibias | met3 | beside the cascode resistor, bottom right |
+| ibuf | met2 | left of the sink cascode |
+| code0, code1, code2 | met3 | top edge |
+| vdd, vss | met3 | the right and left trunks, top |
+
+![Core layout](doc/ilfd_core_layout.png)
 
 ## Changes from the published divider
 
@@ -133,4 +171,5 @@ CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) too
 `signoff run` took 324 s. The run times of the benches in that run, summed over their runs, were: divide
 23 s (1 run), lock 225 s (4 runs, longest 57 s), sensitivity 85 s (4 runs), startup 55 s (4 runs), duty
 614 s (30 samples, longest 22 s) and edges 165 s (1 run, two bisections in parallel). The planted fault
-took 42 s. The figures in the results table are the same in that run and in the one named above.
+took 42 s. That run was on the circuit before the pair went to 84 um, and before CI drew and judged the
+core. Outside CI, `make layout` and `signoff run signoff/ilfd_core.toml` together took 9 s on 8 cores.

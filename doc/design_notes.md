@@ -137,3 +137,37 @@ at ss_cold and 1.71 V.
 
 Power at ff_cold is 1.477 mW while locked, inside the 1.5 mW limit but over its 1.32 mW budget in the architecture,
 because the wider tail's rectified current grows most where the devices are fastest.
+
+## Extracted wiring of the first core layout
+
+The first cut of layout/ilfd_core.tcl passes DRC in the kit's KLayout deck and in Magic's full rules, and
+LVS in Netgen (`signoff run signoff/ilfd_core.toml`, 2026-12-23). The cell is 44.5 um by 138.1 um
+(6146 um2). It is tall because each side of the bank is a single column of seven units above its fixed
+MIM, which keeps the tank straps straight. For an even common centroid the pair went from 85 um in 17
+fingers to 84 um in 16 fingers. `signoff extract` gives the wiring capacitance below, in fF, beside the
+part that Magic already reports for the generated devices alone.
+
+| Net | Total | To vss | Largest couplings | Part in the generated devices |
+|---|---|---|---|---|
+| tail | 59.2 | 14.6 | tankp 20.0, tankn 20.0, gate 4.2 | about 26 of the coupling to the tank nodes |
+| tankp | 84.8 | 12.2 | tankn 28.4, tail 20.0, a2 13.5, a1 6.7 | 19.0 of tankn, 12.2 of a2 and 6.1 of a1 |
+| tankn | 86.9 | 13.9 | tankp 28.4, tail 20.0, b2 13.4, b1 6.7 | as for tankp |
+| inj | 28.0 | 1.7 | gate 26.2 | all 26.2 of gate |
+| vtail | 51.4 | 14.8 | vdd 26.5, ibias 3.3, gate 2.6 | 26.2 of vdd |
+| ibuf | 4.8 | 0.6 | casb 3.0, ibias 1.1 | none |
+| gate (tail device) | 54.8 | 20.5 | inj 26.2, tail 4.2, vtail 2.6 | 26.2 of inj, 7.7 of vss |
+
+Magic reports a plate-to-plate capacitance for a lone generated cap_mim_m3_1 besides the device itself
+(9.5 fF at 10 um, 26.2 fF at 17 um and 3.1 fF for a 5.45 um unit), and 0.8 fF between each pair of
+adjacent source and drain columns of the bare 34-finger pair, whose m1 and li run the full finger
+height. Whether the kit's MIM model already holds part of the plate-to-plate figure has not been checked.
+The schematic estimated 10 fF for each tank node and 5 fF for tail, so at a given code the extracted
+core will run below the schematic's free-running frequency, and its tail will shunt more of the
+injection. Shorter m1 on the pair's columns and narrower straps are the levers for tail; neither has been
+tried.
+
+The schematic itself moved with this change. With the pair at 84 um and the core's 10 fF tank estimates
+removed, the sign-off run trims tt to code 4, ss_hot to 1, ss_cold to 2 and ff_cold to 7, one code higher
+than before at every corner but ss_hot, so ff_cold now sits on the bank's top code. The extracted tank
+wiring will pull every corner the other way, by roughly one to two steps, depending on how much of
+Magic's MIM plate-to-plate figure is real.
