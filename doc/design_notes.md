@@ -118,21 +118,25 @@ Only ss_hot misses, above 3.30 GHz at 400 mVpp, as the attempts in Lock window a
 RV3 (a locked run whose pin read a little low was failed then and is rescaled and rerun now), and part
 is the new bank and pair; no run separates the two.
 
-## Dies between two codes at tt
+## Dies between two codes
 
 `make between` holds the trimmed code and scales the fixed MIMs (XCf1, XCf2) until that code's f0 sits
-half a step above or below 1.60 GHz. Its run at tt on the schematic (`make between CORNERS=tt`, 95 s)
-trimmed to code 3 at 1.6167 GHz with a 2.58% step, and each search met its target within 0.1% on its
-first free-running run.
+half a step above or below 1.60 GHz. On the first build its tt run (`make between CORNERS=tt`) trimmed to
+code 3 at 1.6167 GHz with a 2.58% step, and both dies locked in every case.
 
-| Die | Plate area | f0 | Residual | 3.10 GHz | 3.20 GHz | 3.30 GHz | 3.20 GHz, 150 mVpp |
-|---|---|---|---|---|---|---|---|
-| plus | 0.9931 | 1.6206 GHz | +1.29% | 0.0031 deg | 0.0008 deg | 0.0004 deg | 0.0009 deg |
-| minus | 1.0683 | 1.5795 GHz | -1.28% | 0.0008 deg | 0.0001 deg | 0.0002 deg | 0.0014 deg |
+Its run on the second build (2026-12-23, `make between`, schematic with floorplan wire estimates) gave
+the following at tt and ss_hot, in degrees of drift.
 
-Both dies lock in every case at tt. The shifted window of the edges run puts the plus die's lower edge
-at 150 mVpp near 3.200 GHz, which agrees with its lock there. ss_hot, ss_cold and ff_cold have not been
-run.
+| Corner | Die | f0, residual | 3.10 GHz | 3.20 GHz | 3.30 GHz | 3.20 GHz, 150 mVpp |
+|---|---|---|---|---|---|---|
+| tt | plus | 1.6158 GHz, +0.99% | 0.0030 | 0.0004 | 0.0015 | 0.00001 |
+| tt | minus | 1.5854 GHz, -0.91% | 0.0010 | 0.0001 | 0.0006 | 0.0006 |
+| ss_hot | plus | 1.6157 GHz, +0.98% | 0.0021 | 0.0002 | 0.0020 | 0.0002 |
+| ss_hot | minus | 1.5843 GHz, -0.98% | 0.0007 | 0.0001 | 692 (unlocked) | 0.0002 |
+
+The minus die at ss_hot loses 3.30 GHz, as its shifted window predicts. The same run's ss_cold and
+ff_cold cases read the core's level file after its wire estimates had been removed for the layout, so
+they simulated a different schematic and are not kept. The extracted core is run again below.
 
 ## Crossings
 
