@@ -1,10 +1,10 @@
 * ILFD centring bank
 
 .subckt ilfd_bank tankp tankn code0 code1 code2 vdd vss
-* fixed tank capacitance, 0.93 pF a side as 0.47 pF across the tank
+* fixed tank capacitance, 0.85 pF a side as 0.43 pF across the tank
 * the halves face opposite ways so each tank node sees one top and one bottom plate
-XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
-XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
+XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
 
 * bit 0, 1 unit of 47 fF a side
 XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
@@ -18,8 +18,8 @@ XRb0 b0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 * the inverter lifts an off branch to vdd so the tank swing cannot turn its switch on
 XMd0 off0 code0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu0 off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu0 off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 units of 47 fF a side
 XCp1_0 tankp a1 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
@@ -32,8 +32,8 @@ XRa1 a1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb1 b1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XMd1 off1 code1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1 off1 code1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu1 off1 code1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 2, 4 units of 47 fF a side
 XCp2_0 tankp a2 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
@@ -50,6 +50,6 @@ XRa2 a2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb2 b2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XMd2 off2 code2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2 off2 code2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu2 off2 code2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ilfd_bank

@@ -1,7 +1,7 @@
 # InilockDivider core layout
 
 # device sizes, um
-set pair_w 84
+set pair_w 64
 set pair_nf 16
 set pair_l 0.15
 
@@ -11,8 +11,8 @@ set ref_w 4.8
 set ref_nf 4
 set ref_cascode_w 2.4
 set ref_cascode_nf 2
-set sink_w 26.4
-set sink_nf 22
+set sink_w 24
+set sink_nf 20
 set sink_cascode_w 13.2
 set sink_cascode_nf 11
 set mirror_l 0.25
@@ -25,19 +25,19 @@ set gate_res_l 4.4
 set cascode_res_l 9.9
 set res_w 0.35
 
-set fixed_cap_w 10
-set fixed_cap_l 10
-set unit_cap_w 5.45
-set unit_cap_l 5.45
-set switch_w_per_unit 7
+set fixed_cap_w 10.16
+set fixed_cap_l 10.16
+set unit_cap_w 4.57
+set unit_cap_l 4.57
+set switch_w_per_unit 5
 set switch_nf_per_unit 2
 set switch_l 0.15
 set off_res_l 52.9
 set off_res_segments 3
 set inverter_w 1
 set inverter_l 0.15
-set load_w 0.42
-set load_l 15
+set load_w 1
+set load_l 0.15
 
 set gds_out build/layout/ilfd_core.gds
 
@@ -125,9 +125,9 @@ proc finger_pitch {nf l} {
 }
 proc ring_half {nf l} {expr {$nf * [finger_pitch $nf $l] / 2.0 + 0.145 + 0.425}}
 array set dev {}
-proc mos {name x y nf w l} {
+proc mos {name x y nf w l {device sky130_fd_pr__nfet_01v8}} {
     global dev
-    place $name $x $y 0 sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 1 viagl 100 viagr 100
+    place $name $x $y 0 $device w $w l $l nf $nf guard 1 viagl 100 viagr 100
     set dev($name,x) $x
     set dev($name,y) $y
     set dev($name,nf) $nf
@@ -655,18 +655,21 @@ for {set k 0} {$k < 3} {incr k} {
 
 # off-branch inverters
 set inverter_x [lindex $code_x 1]
-set load_x [expr {$inverter_x + [ring_half 1 $inverter_l] + 1.5 + [ring_half 1 $load_l]}]
+# the pull-ups sit right of the off-node drops, so that their vdd strap crosses none of them
+set load_x [expr {max($inverter_x + [ring_half 1 $inverter_l] + 1.5 + [ring_half 1 $load_l], 2.5)}]
 set row_y [expr {$rb_y + $seg_l / 2.0 + 2.28 + 2.0}]
+set first_row_y $row_y
 for {set k 0} {$k < 3} {incr k} {
     mos inverter$k $inverter_x $row_y 1 $inverter_w $inverter_l
-    mos load$k $load_x $row_y 1 $load_w $load_l
+    mos load$k $load_x $row_y 1 $load_w $load_l sky130_fd_pr__pfet_01v8
     set off_x [lindex {0 -1.6 1.6} $k]
     via 2 $off_x [dict get $off_y $k]
     set y [expr {$row_y + 0.25}]
     vline m3 $off_x [dict get $off_y $k] [expr {$y + 0.25}] 0.4
     via 2 $off_x $y
     set x1 [col_x inverter$k 1]
-    set x2 [col_x load$k 0]
+    # The pull-up's columns are close, so its vias sit off their centres, outward.
+    set x2 [expr {[col_x load$k 0] - 0.06}]
     rect via1 [expr {$x1 - 0.13}] [expr {$row_y + 0.12}] [expr {$x1 + 0.13}] [expr {$row_y + 0.38}]
     rect m1 [expr {$x1 - 0.16}] [expr {$row_y + 0.12}] [expr {$x1 + 0.16}] [expr {$row_y + 0.38}]
     rect m2 [expr {min($x1, $off_x) - 0.19}] [expr {$row_y + 0.09}] [expr {max($x2, $off_x) + 0.19}] [expr {$row_y + 0.41}]
@@ -679,22 +682,22 @@ for {set k 0} {$k < 3} {incr k} {
     ring_via inverter$k left -0.38 -0.12
     rect m2 $vss_x [expr {$row_y - 0.41}] [expr {$x + 0.16}] [expr {$row_y - 0.09}]
     stack $vss_x [expr {$row_y - 0.25}] 2 3
-    hline m1 [expr {$row_y - 0.65}] [ring_right inverter$k] [ring_left load$k] 0.3
     set xc [lindex $code_x $k]
     set y [pad_y inverter$k bottom]
     rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
     set y [pad_y inverter$k top]
     rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
     square via1 $inverter_x $y 0.26
-    hline m2 $y [expr {min($xc, $inverter_x) - 0.16}] [expr {max($xc, $inverter_x) + 0.16}] 0.32
+    hline m2 $y [expr {min($xc, $inverter_x) - 0.16}] [expr {$load_x + 0.16}] 0.32
     via 2 $xc $y
-    set cx [col_x load$k 1]
-    set px [expr {$load_x + $load_l / 2.0 - 0.08}]
-    rect m1 [expr {$cx - 0.115}] [expr {$row_y - $load_w / 2.0 - 0.39}] [expr {$cx + 0.115}] [expr {$row_y + $load_w / 2.0 + 0.39}]
-    foreach side {top bottom} {
-        set y [pad_y load$k $side]
-        rect m1 [expr {$px - 0.2}] [expr {$y - 0.115}] [expr {$cx + 0.115}] [expr {$y + 0.115}]
-    }
+    set py [expr {$row_y + $load_w / 2.0 + 0.32}]
+    rect m1 [expr {$load_x - 0.16}] [expr {$py - 0.13}] [expr {$load_x + 0.16}] [expr {$py + 0.13}]
+    square via1 $load_x $py 0.26
+    rect m2 [expr {$load_x - 0.16}] [expr {$py - 0.16}] [expr {$load_x + 0.16}] [expr {$py + 0.16}]
+    set cx [expr {[col_x load$k 1] + 0.06}]
+    ring_via load$k right -0.13 0.13
+    set y [expr {$row_y - $load_w / 2.0 - 0.32}]
+    rect m1 [expr {$load_x - 0.16}] [expr {$y - 0.13}] [expr {$load_x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$cx - 0.13}] [expr {$row_y - 0.13}] [expr {$cx + 0.13}] [expr {$row_y + 0.13}]
     rect m1 [expr {$cx - 0.16}] [expr {$row_y - 0.13}] [expr {$cx + 0.16}] [expr {$row_y + 0.13}]
     rect m2 [expr {$cx - 0.16}] [expr {$row_y - 0.16}] $vdd_x [expr {$row_y + 0.16}]
@@ -702,6 +705,9 @@ for {set k 0} {$k < 3} {incr k} {
     set row_y [expr {$row_y + 3.6}]
 }
 set top_y [expr {$row_y - 1.0}]
+
+# one well for the three pull-ups
+rect nwell [expr {$load_x - 1.055}] [expr {$first_row_y - 1.595}] [expr {$load_x + 1.055}] [expr {$row_y - 3.6 + 1.595}]
 foreach k {0 1 2} {
     vline m3 [lindex $code_x $k] [expr {[dict get $switch_bottom $k] - 0.25}] $top_y 0.4
 }
