@@ -3,8 +3,9 @@ Design review
 
 The plan, InilockDivider architecture, was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only the faults that they could show.
-A second reading of the plan and the specification added cases R2-1 to R2-3. The table keeps
-each fault, its severity, the fix carried into the design, and the test or run that covers it.
+A second reading of the plan and the specification added cases R2-1 to R2-3, and a review of the
+first build, with runs on copies of it, added RV1 to RV5. The table keeps each fault, its severity,
+the fix carried into the design, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,8 @@ each fault, its severity, the fix carried into the design, and the test or run t
        at cap high and the upper lock edge at ss_hot misses 3.30 GHz.
      - serious
      - A 9.5% lock-range budget at every corner, and a bank whose nearest code is 1 to 6 at
-       every corner. Every trim prints its code and residual.
+       every corner. Every trim prints its code and residual. The second build replaced this
+       bank (case RV1).
      - rows ``lock_3g10`` and ``lock_3g30``; trim code and residual per corner in the design
        notes; known-answer decks ``trim_nearer_lower``, ``trim_nearer_upper`` and
        ``trim_top_code``
@@ -87,15 +89,15 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - moderate
      - A calibration run scales the source so that the pin sees 100.3% of the stated
        amplitude. A locked run whose pin amplitude is low, or more than 1% high, fails its
-       drift.
+       drift. Case RV3 moved the scale into the locked run.
      - every run prints ``pin``; known-answer deck ``drift_offset`` holds the pin within 1%
        through a 2:1 divider, and ``pin_low`` fails every figure of a run whose pin sags
    * - DR10
      - A gm margin of 2 at ss_hot needs a 200 um pair whose capacitance breaks the device
        share and doubles the source-node loss.
      - moderate
-     - A margin of 1.5 at ss_hot with an 85 um pair, now 84 um in 16 fingers for the common
-       centroid.
+     - A margin of 1.5 at ss_hot with an 85 um pair. The second build cut it to 64 um in 16
+       fingers (case RV2), with a gm of 2.17 mS a device at ss_hot (``make operating``).
      - row ``startup`` at ss_hot
    * - R2-1
      - A lock row can pass on a lucky trim residual while a die with slightly different MIM
@@ -104,9 +106,9 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - serious
      - Measure the lock edges of the extracted core at every corner and require them to clear
        3.10 and 3.30 GHz by half a bank step after correcting for that corner's residual.
-     - on the schematic, the shifted windows and clearances of ``make risk`` and the
-       between-code dies of ``make between``; after extraction not built yet (needs the
-       extracted core), listed in ``signoff/pending``
+     - the shifted windows and clearances of ``make risk`` and the between-code dies of
+       ``make between``, on the schematic and on the extracted core, recorded in the design
+       notes; no row gates it
    * - R2-2
      - With the phase taken against half the injection phase, the injected term of a
        divide-by-2 sits at twice that phase, so a model that uses sin(theta) slews by half a
@@ -138,9 +140,9 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - The wire loads were guesses. With 45 fF on the common-source node and 30 fF on each tank
        node the ss_hot window fell from 8.35% to 7.91%.
      - serious
-     - The pair was cut to 64 um with its drains on the outer strips, which holds the
-       common-source node near 0.15 pF with its wire. The wire loads were replaced by floorplan
-       estimates, and then by the extracted core.
+     - The pair was cut to 64 um, which held the common-source node at 0.15 pF with a 20 fF
+       wire estimate. The wire loads were replaced by floorplan estimates, and then by the
+       extracted core, whose common-source node is 0.23 pF.
      - ``make risk`` before and after extraction; every lock row on the extracted core
    * - RV3
      - The injection source was calibrated with the tank kicked but not locked, so a locked run
@@ -148,16 +150,19 @@ each fault, its severity, the fix carried into the design, and the test or run t
      - serious
      - The scale is taken from the locked run. A run whose pin lies outside 1.000 to 1.010 of
        the stated amplitude is rescaled by the measured ratio and rerun, at most twice.
-     - known-answer deck ``pin_rescaled`` (a pin 0.5% low is rescaled and passes) and
-       ``pin_low`` (a pin that stays low fails); 150 mVpp edges re-measured by ``make risk``
+     - known-answer decks ``pin_low_rescaled`` and ``pin_high_rescaled`` (a pin 0.5% low or
+       1.5% high is rescaled and passes) and ``pin_low`` (a pin held 5% low fails after two
+       reruns); ``tests/check_edges.py`` reruns such a run in the edges bench; 150 mVpp edges
+       re-measured by ``make risk``
    * - RV4
      - A tank trimmed within 0.028% of 1.60 GHz drifts less than 10 degrees over 100 output
        cycles with no injection, so divide_typical could pass with the injection path open.
      - moderate
      - The divide bench advances the injection by half an input period and requires the output
        to move by 90 +- 10 degrees, modulo 180.
-     - row ``divide_typical``; known-answer decks of a free-running wave that does not follow,
-       of one that follows, and of one that moves by the wrong amount
+     - row ``divide_typical``; known-answer decks ``follow_free_running`` (fails),
+       ``follow_half_period`` (passes), ``follow_quarter_period`` and ``follow_late_start``
+       (fail)
    * - RV5
      - The vtail MIM returns to vdd, so a supply step or droop moves the locked phase, and a
        divide-by-2 relocks in either of two states 180 degrees apart.
