@@ -316,30 +316,46 @@ schematic: 0.260 mA, Vdsat 122 mV, gate 0.883 of the pin), short of the 1.5 that
 attempts have not reached the window goal at ss_hot, so it stays open with these figures, and the
 extracted core is measured the same way.
 
-## Extracted wiring of the first core layout
+## Core layout and its extraction
 
-The first cut of layout/ilfd_core.tcl passes DRC in the kit's KLayout deck and in Magic's full rules, and
-LVS in Netgen (`signoff run signoff/ilfd_core.toml`, 2026-12-23). The cell is 44.5 um by 138.1 um
-(6146 um2). It is tall because each side of the bank is a single column of seven units above its fixed
-MIM, which keeps the tank straps straight. For an even common centroid the pair went from 85 um in 17
-fingers to 84 um in 16 fingers. `signoff extract` gives the wiring capacitance below, in fF, beside the
-part that Magic already reports for the generated devices alone.
+The first cut of layout/ilfd_core.tcl was drawn at the first build's sizes (84 um pair, 66 fF units,
+NMOS diode loads in the switch bias) and passed DRC in the kit's KLayout deck and in Magic's full rules,
+and LVS in Netgen (`signoff run signoff/ilfd_core.toml`, 2026-12-23). The second build changed only the
+size variables at the top of the script, except for the switch bias, whose three pfet_01v8 pull-ups need
+an n-well. They share one well, because three wells 0.41 um apart broke the 1.27 um well spacing, and
+they sit right of the off-node drops, because their vdd strap on metal 2 shorted two off nodes to vdd
+when the 0.15 um pull-up took the place of the 15 um load.
 
-| Net | Total | To vss | Largest couplings | Part in the generated devices |
-|---|---|---|---|---|
-| tail | 59.2 | 14.6 | tankp 20.0, tankn 20.0, gate 4.2 | about 26 of the coupling to the tank nodes |
-| tankp | 84.8 | 12.2 | tankn 28.4, tail 20.0, a2 13.5, a1 6.7 | 19.0 of tankn, 12.2 of a2 and 6.1 of a1 |
-| tankn | 86.9 | 13.9 | tankp 28.4, tail 20.0, b2 13.4, b1 6.7 | as for tankp |
-| inj | 28.0 | 1.7 | gate 26.2 | all 26.2 of gate |
-| vtail | 51.4 | 14.8 | vdd 26.5, ibias 3.3, gate 2.6 | 26.2 of vdd |
-| ibuf | 4.8 | 0.6 | casb 3.0, ibias 1.1 | none |
-| gate (tail device) | 54.8 | 20.5 | inj 26.2, tail 4.2, vtail 2.6 | 26.2 of inj, 7.7 of vss |
+The drawn core is 44.5 um by 130.8 um. `signoff extract signoff/ilfd_core.toml` on it gives the wiring
+capacitance below, in fF.
+
+| Net | Total | Largest couplings |
+|---|---|---|
+| tail | 50.0 | tankp 15.7, tankn 15.6, vss 14.1, tail gate 4.2 |
+| tankp | 74.2 | tankn 28.5, tail 15.7, vss 11.8, bit-2 branch 10.1 |
+| tankn | 76.3 | tankp 28.5, tail 15.6, vss 13.5, bit-2 branch 10.0 |
+| inj | 28.0 | tail gate 26.2, vss 1.7 |
+| vtail | 50.7 | vdd 26.5, vss 14.3, ibias 3.3 |
+| ibuf | 4.8 | sink cascode source 3.0, ibias 1.1 |
+| tail gate | 54.8 | inj 26.2, vss 20.5, tail 4.2 |
 
 Magic reports a plate-to-plate capacitance for a lone generated cap_mim_m3_1 besides the device itself
-(9.5 fF at 10 um, 26.2 fF at 17 um and 3.1 fF for a 5.45 um unit), and 0.8 fF between each pair of
-adjacent source and drain columns of the bare 34-finger pair, whose m1 and li run the full finger
-height. Whether the kit's MIM model already holds part of the plate-to-plate figure has not been checked.
-The schematic estimated 10 fF for each tank node and 5 fF for tail, so at a given code the extracted
-core will run below the schematic's free-running frequency, and its tail will shunt more of the
-injection. Shorter m1 on the pair's columns and narrower straps are the levers for tail; neither has been
-tried.
+(9.5 fF at 10 um, 26.2 fF at 17 um and 3.1 fF for a 5.45 um unit), which accounts for most of the
+coupling between the tank nodes and all of that from inj to the tail gate. Whether the kit's MIM model
+already holds part of it has not been checked, and signoff simulates the netlist as extracted. The pair's
+interdigitated source and drain columns give most of the coupling from tail to the tank nodes.
+
+The tail node as a whole, from an AC run at tt of the divider at the balanced operating point with the
+tank nodes held (a scratch deck, not kept), is 227 fF on the extracted core against 133 fF for the
+schematic's devices alone, so it is over its 0.15 pF budget. Magic extracts every finger as its own
+device with its own diffusion, and the dummies at the ends of the pair are tied to tail. Shorter m1 on
+the pair's columns and narrower straps are the levers left; neither has been tried.
+
+Per side, the extracted tank carries about 100 fF more than the floorplan estimate, so with the fixed
+MIM of the schematic the extracted core ran two codes low at tt (code 1 at -0.005% in a `core_startup`
+run). At 10.02 um plates `make bank` on the extracted core put ss_hot at 1.6130 GHz on code 0 and ff_cold
+at 1.6177 GHz on code 7, both high, so the plates were set to 10.16 um (0.85 pF a side), which the
+figures below were made with.
+
+The extracted netlist has 132 nfet_01v8 fingers where the schematic has 16 devices, so a 300 ns locked
+run takes about five times as long as on the schematic.
