@@ -16,7 +16,8 @@ TOLERANCE = 0.001
 MAX_SEARCH_RUNS = 6
 FIXED_SHARE_GUESS = 0.7
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-BANK = "ilfd_bank"
+# the bank in the schematic, or the flat core once it is extracted
+HOLDERS = ("ilfd_bank", "ilfd_core")
 TANK_NODES = {"tankp", "tankn"}
 
 # the lock bench's case and the sensitivity bench's case
@@ -77,12 +78,12 @@ def logical_lines(text):
 
 
 def scaled_netlist(text, scale):
-    """The netlist with the bank's fixed tank MIMs at scale times their plate area, and those MIMs' names."""
+    """The netlist with the fixed tank MIMs at scale times their plate area, and those MIMs' names."""
     factor = scale ** 0.5
     lines, names, inside = [], [], False
     for line in logical_lines(text):
         words = line.split()
-        if words[:2] == [".subckt", BANK]:
+        if words[:1] == [".subckt"] and words[1:2] and words[1] in HOLDERS:
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
@@ -99,7 +100,7 @@ def scaled_netlist(text, scale):
             names.append(words[0])
         lines.append(line)
     if not names:
-        raise SimulationFailed(f"no MIM of {BANK} joins tankp and tankn, so there is no fixed MIM to scale")
+        raise SimulationFailed("no MIM of the bank or of the extracted core joins tankp and tankn, so there is no fixed MIM to scale")
     return "\n".join(lines) + "\n", names
 
 

@@ -137,8 +137,36 @@ def expect_failure(run_deck, netlist_text=None, reason=""):
     return [f"{reason} did not stop the bench"]
 
 
+EXTRACTED = """* ilfd_core, extracted by Magic
+.subckt ilfd_core tankp tankn inj ibias ibuf code0 code1 code2 vdd vss
+X0 tankp xbank_a0 sky130_fd_pr__cap_mim_m3_1 l=4.57 w=4.57
+X1 tankn tankp sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X2 xbank_a0 code0 xbank_b0 vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=2.5 l=0.15
+X3 tankp tankn sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+C0 tankp tankn 28f
+.ends
+"""
+
+
+def check_extracted():
+    """The fixed MIMs of a flat extracted core are found and scaled, and nothing else is."""
+    try:
+        text, names = between.scaled_netlist(EXTRACTED, 0.81)
+    except between.SimulationFailed as error:
+        return [f"the extracted core stopped the bench: {error}"]
+    problems = [] if names == ["X1", "X3"] else [f"scaled {names}, expected X1 and X3"]
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] in (["X1"], ["X3"]) and "w=9" not in words:
+            problems.append(f"{words[0]} reads {line}, expected W and L of 9")
+        if words[:1] == ["X0"] and "w=4.57" not in words:
+            problems.append(f"the unit X0 was scaled: {line}")
+    return problems
+
+
 CHECKS = {
     "between_dies": check_dies,
+    "between_extracted": check_extracted,
     "between_scaling": check_scaling,
     "between_no_fixed_mim": lambda: expect_failure(None, "* bank\n.subckt ilfd_bank tankp tankn\n"
                                                    "XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends\n",
