@@ -107,17 +107,18 @@ While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt` runs one ben
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `circuit/`. The level `ilfd_core` holds only instances,
-because LVS compares it with the drawn core, and `ilfd` holds instances and estimated wire loads.
+because LVS compares it with the drawn core, and `ilfd` holds the core, the buffer and the buffer's
+estimated wire loads.
 
 | Cell | File | Contents |
 |---|---|---|
-| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 84 um in 16 fingers at L 0.15 um |
+| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 64 um in 16 fingers at L 0.15 um |
 | ilfd_inject | circuit/ilfd_inject.sp | 48 um tail nfet_01v8, 0.6 pF coupling MIM, 5 kohm res_high_po gate resistor |
-| ilfd_bias | circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror with a resistor-set cascode, 0.6 pF vtail capacitor to vdd, 0.11 mA buffer sink |
-| ilfd_bank | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, three binary switched bits of 66 fF units, each with an NMOS inverter that biases an off branch high |
-| ilfd_buffer | circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.25 um, 1.8 kohm res_high_po loads |
+| ilfd_bias | circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror with a resistor-set cascode, 0.6 pF vtail capacitor to vdd, 0.10 mA buffer sink |
+| ilfd_bank | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, three binary switched bits of 47 fF units, each with a CMOS inverter that lifts an off branch to vdd |
+| ilfd_buffer | circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.25 um, 2 kohm res_high_po loads (not drawn) |
 | ilfd_core | circuit/ilfd_core.sp | the four core blocks |
-| ilfd | circuit/ilfd.sp | top level: core, buffer and wire loads |
+| ilfd | circuit/ilfd.sp | top level: core, buffer and the buffer's wire loads |
 | tank_inductor | circuit/tank_inductor.sp | 8 nH with 8.04 ohm a side, uncoupled, outside the core |
 
 ## Layout
@@ -127,22 +128,23 @@ wires them with plain boxes and vias. `make layout` runs it into build/layout/il
 `make layout-png` redraws the picture below from that GDS. Every device size is a variable at the top of
 the script, so a resized bank unit, switch, fixed MIM or pair needs only those variables and the matching
 schematic. The script stops with a message for a size that its drawing cannot follow, such as a pair
-finger count that is not a multiple of 4.
+finger count that is not a multiple of 4. The cell is 44.5 um by 130.8 um.
 
 signoff/ilfd_core.toml judges the core alone: DRC in the kit's KLayout deck and in Magic's full rules,
-LVS in Netgen against circuit/ilfd_core.sp and its four blocks, extraction into
+LVS in Netgen against circuit/ilfd_core.sp and its four blocks, extraction of capacitance into
 build/extracted/ilfd_core.spice, the planted fault of a pair drain on the wrong tank node, and the
-start-up row, whose bench is not written yet.
+start-up row, whose bench `core_startup` runs bench/startup.sp on the extracted core with its inductors
+and the schematic buffer as load. signoff/ilfd.toml simulates the same extracted core in every bench.
 
 From the bottom, the core holds the coupling and vtail MIMs, the two cascodes with the gate and cascode
 resistors, the buffer sink, the tail and reference row, the pair, the fixed MIMs, the seven unit pairs of
-the bank, and the off-branch bias resistors and inverters. The pair is one row of 34 fingers in an ABBA
-pattern, in which each drain is shared by two fingers of one device and each source by the two devices,
-with a dummy tied to tail at each end. The reference's four fingers sit between the two halves of the
-tail in one row of 1.2 um fingers, with a dummy at each end, and the buffer sink lies below them. Guard
-rings of substrate taps surround every transistor. The tank nodes run on metal 4 through the top plates
-of the MIM columns on either side of the axis, and each bank switch sits on the axis between its two
-units. The ports are labelled on metal as follows.
+the bank, and the off-branch bias resistors and inverters, whose three pfet pull-ups share one n-well.
+The pair is one row of 34 fingers in an ABBA pattern, in which each drain is shared by two fingers of one
+device and each source by the two devices, with a dummy tied to tail at each end. The reference's four
+fingers sit between the two halves of the tail in one row of 1.2 um fingers, with a dummy at each end,
+and the buffer sink lies below them. Guard rings of substrate taps surround every nfet. The tank nodes
+run on metal 4 through the top plates of the MIM columns on either side of the axis, and each bank switch
+sits on the axis between its two units. The ports are labelled on metal as follows.
 
 | Port | Metal | Place |
 |---|---|---|
@@ -172,6 +174,13 @@ kicks the tank for each code it tries, checks that the amplitude has settled wit
 nearer of the two codes that bracket 1.60 GHz. A locked run lasts 300 ns, and its drift is the spread of
 the output phase against half the injection phase over the last 101 rising crossings.
 
+A 12 ns run with the tank kicked gives the first guess of the injection scale. A locked run whose pin
+lies outside 1.000 to 1.010 of the stated amplitude is rescaled by its own ratio (aiming 0.3% high) and
+rerun, at most twice, and its figures fail only if it is still outside. Every run prints its pin
+amplitude and rerun count, and the edges bench reruns such a run instead of counting it as unlocked. The
+divide bench advances the injection by half an input period at 150 ns and fails its drift unless the
+output moves by 90 +- 10 degrees, modulo 180, which it prints as `follow_deg`.
+
 The trim also prints the bank step at the trimmed code (trim_step_pct). It is the f0 difference of the two
 codes that bracket 1.60 GHz as a share of 1.60 GHz, or the step to the inner neighbour when the trim stops
 at code 0 or 7. A die exactly between two codes then has a residual of half the step. The edges bench
@@ -196,19 +205,23 @@ residual and drifts, such as plus_drift_3g10_deg and minus_drift_150mv_deg. The 
 this, because a die between the MIM corners cannot be had from the kit's parameters in ngspice.
 
 The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset
-(with the pin amplitude through a 2:1 divider and a known supply power), a pin that sags after its calibration, a 40/60 wave, waves at twice and
+(with the pin amplitude through a 2:1 divider and a known supply power), a 40/60 wave, waves at twice and
 half the frequency, three swings in both orders, a flat, a truncated, a garbled and a missing output, a
 trim whose nearer code lies above, below or past the top of the bank, a dead tank, a known start-up
-envelope, a tank that never starts and one still growing, and a seeded and an unseeded tank. Others give
+envelope, a tank that never starts and one still growing, and a seeded and an unseeded tank. A pin 0.5%
+low and one 1.5% high in the first locked run are rescaled and pass, and a pin held 5% low fails after
+two reruns. A wave that moves by half an input period with the injection passes, and a free-running wave,
+one that moves by a quarter period and one that starts too late to measure before the step fail. Others give
 an uneven bank whose step is taken between the bracketing codes, at code 0 and at code 7, the failing step
 of a dead tank, and a free-running run at a preset code with a live and a dead tank.
 `tests/check_edges.py` runs the edges bisection against stand-in lock windows, a centre that does not
-lock, a failed simulation and a garbled figure, and checks the shifted window and its clearances for a
+lock, a failed simulation and a garbled figure, runs the real locked run through ngspice on a synthetic pin
+that is rescaled once and on one that stays low, and checks the shifted window and its clearances for a
 positive and a negative residual (each with unequal clearances, in both orders), at 150 mVpp, and with a
 missing residual, a missing step and a zero step, which must fail. `tests/check_between.py` runs the
 between bench against a stand-in tank whose f0 follows the fixed MIMs' W and L in the written netlist,
 with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.30 GHz. It also checks the
-netlist scaling, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
+netlist scaling in the schematic bank and in a flat extracted core, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
 free run and a MIM that moves no f0 all stop the bench.
 
 CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) took 353 s, of which

@@ -359,3 +359,25 @@ figures below were made with.
 
 The extracted netlist has 132 nfet_01v8 fingers where the schematic has 16 devices, so a 300 ns locked
 run takes about five times as long as on the schematic.
+
+## Windows of the extracted core
+
+`make risk` on the extracted core (2026-12-23, `signoff sim signoff/ilfd.toml edges --corner
+tt,ss_hot,ss_cold,ff_cold --at edge_vpp=0.4,0.15 -j 4`, the bench's limit then 30 minutes) gave the
+figures below. With four corners and a second bench sharing 8 cores, five of its eight runs reached that
+limit before their last bisection step. For those the edge given is the last locked frequency of its
+log, and the first unlocked one lies at most the bracket given beyond it. Clearances are in MHz against
+half the local step at the input, and a positive one meets the goal. The bench's limit is now 60 minutes.
+
+| Corner | Code, residual, step | 400 mVpp edges | Clearance low, high | 150 mVpp edges | Clearance low, high |
+|---|---|---|---|---|---|
+| tt | 3, -0.03%, 1.59% | 3.0625 to 3.3281 GHz (8.30%) | +11.0, +3.7 | 3.1281 to 3.2625 GHz (brackets 1.5 and 3.1 MHz) | +45.3, +38.1 |
+| ss_hot | 0, -0.32%, 1.88% | 3.0828 to 3.3047 GHz (6.93%) | -23.2, -15.2 | 3.1359 to 3.2422 GHz (3.32%) | +23.7, +22.3 |
+| ss_cold | 0, +0.24%, 1.88% | 3.0703 to 3.3406 GHz (brackets 1.5 and 3.2 MHz) | +7.2, +2.9 | 3.1313 to 3.2750 GHz (brackets 3.2 and 6.2 MHz) | +46.2, +37.3 |
+| ff_cold | 7, +0.21%, 1.31% | 3.0406 to 3.3438 GHz (brackets 1.5 and 3.1 MHz) | +45.0, +16.2 | 3.1187 to 3.2750 GHz (brackets 6.2 and 12.5 MHz) | +66.9, +47.4 |
+
+Every corner locks from 3.10 to 3.30 GHz at its own trim, but ss_hot does so by 17 MHz below and 4.7 MHz
+above, and its window shifted to zero residual misses half the local step on both sides. The extraction
+took the ss_hot window from 8.15% to 6.93% and the tt window from 9.33% to 8.30%. Most of the loss is the
+common-source node, 227 fF extracted against 150 fF with the floorplan estimate, which shunts the 2f0
+tail current before the pair can mix it down.
