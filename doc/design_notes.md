@@ -170,6 +170,18 @@ The crossed passives move f0 the other way from the transistors, so the trim lan
 The bank therefore covers the crossings too. The slowest start-up, 50 ns at ff_hot_crossed, comes from
 the weak pair at 105 C with the bank's full loss, and is within the 100 ns limit.
 
+The divide and startup benches ran again at the six crossings on the extracted core (2026-12-23,
+`signoff sim bench/crossings.toml divide startup` at all six with `-j 3`). Every crossing locks and follows the injection, and every start-up is within the limit.
+
+| Crossing | Code, residual | Divide drift | Swing | Power | t90 |
+|---|---|---|---|---|---|
+| ss_cold_nominal | 3, +0.08% | 0.0022 deg | 463 mVpp | 1.168 mW | 40.1 ns |
+| ff_hot_nominal | 3, -0.38% | 0.0002 deg | 463 mVpp | 1.035 mW | 43.8 ns |
+| ss_hot_crossed | 6, +0.58% | 0.0001 deg | 393 mVpp | 1.001 mW | 40.9 ns |
+| ss_cold_crossed | 7, -0.17% | 0.0012 deg | 419 mVpp | 1.164 mW | 35.3 ns |
+| ff_cold_crossed | 0, +0.72% | 0.0017 deg | 518 mVpp | 1.431 mW | 36.1 ns |
+| ff_hot_crossed | 0, -0.17% | 0.0004 deg | 503 mVpp | 1.036 mW | 52.0 ns |
+
 ## Mismatch at the band ends
 
 `make mismatch` runs the lock bench at ss_hot and ff_cold, once without mismatch and on samples 1 to 10.
@@ -381,3 +393,24 @@ above, and its window shifted to zero residual misses half the local step on bot
 took the ss_hot window from 8.15% to 6.93% and the tt window from 9.33% to 8.30%. Most of the loss is the
 common-source node, 227 fF extracted against 150 fF with the floorplan estimate, which shunts the 2f0
 tail current before the pair can mix it down.
+
+## Dies between two codes, extracted
+
+`make between` on the extracted core (2026-12-23, tt and ss_hot in one `signoff sim ... between` run,
+ss_cold and ff_cold in a second with `-j 2`) gave the drifts below, in degrees.
+
+| Corner | Die | f0, residual | 3.10 GHz | 3.20 GHz | 3.30 GHz | 3.20 GHz, 150 mVpp |
+|---|---|---|---|---|---|---|
+| tt | plus | 1.6127 GHz, +0.79% | 0.0038 | 0.0006 | 0.0033 | 0.0002 |
+| tt | minus | 1.5873 GHz, -0.79% | 0.0014 | 0.0001 | 0.0075 | 0.0004 |
+| ss_hot | plus | 1.6151 GHz, +0.94% | 1186 (unlocked) | 0.0001 | 0.0054 | 0.0001 |
+| ss_hot | minus | 1.5837 GHz, -1.02% | 0.0014 | 0.00002 | 915 (unlocked) | 0.0001 |
+| ss_cold | plus | 1.6164 GHz, +1.03% | 0.0072 | 0.0013 | 0.0031 | 0.000002 |
+| ss_cold | minus | 1.5849 GHz, -0.94% | 0.0013 | 0.0001 | 0.0032 | 0.0005 |
+| ff_cold | plus | 1.6096 GHz, +0.60% | 0.0041 | 0.0029 | 0.0057 | 0.0001 |
+| ff_cold | minus | 1.5895 GHz, -0.66% | 0.0013 | 0.0013 | 0.0075 | 0.0004 |
+
+A die at ss_hot whose MIM falls half a step from its code loses one band edge, as the shifted window
+predicts: 3.10 GHz when its f0 is high and 3.30 GHz when it is low. Every other corner holds both dies,
+and every die locks at 3.20 GHz at 150 mVpp. The first run's ss_cold and ff_cold cases were stopped
+before they printed, and the second run's figures are given.
