@@ -24,8 +24,10 @@ the fix carried into the design, and the test or run that covers it.
      - The seed is a 1 mV step just after t = 0, and at the end of the supply ramp in the
        start-up run. Each trim step kicks the tank near its final amplitude and checks that the
        amplitude has settled within 5% before it takes the frequency.
-     - known-answer deck ``seeded_start`` (seeded tank starts, unseeded one stays still);
-       every trim step prints its settled amplitude; row ``startup`` at every corner
+     - known-answer deck ``seeded_start`` (seeded tank starts, unseeded one stays still), a
+       listed miss on the second build because its operating point is unbalanced by 0.2 nV (see
+       ``signoff/pending``); every trim step prints its settled amplitude; row ``startup`` at
+       every corner
    * - DR2
      - A failed ngspice measure keeps its old value, and a run that never crosses voids the
        bench, so a dead circuit or the planted pair fault cannot fail a row.

@@ -414,3 +414,14 @@ A die at ss_hot whose MIM falls half a step from its code loses one band edge, a
 predicts: 3.10 GHz when its f0 is high and 3.30 GHz when it is low. Every other corner holds both dies,
 and every die locks at 3.20 GHz at 150 mVpp. The first run's ss_cold and ff_cold cases were stopped
 before they printed, and the second run's figures are given.
+
+## Unseeded tank started from the operating point
+
+The known-answer deck seeded_start checks that the divider's tank stays still without the 1 mV seed,
+which is why every bench seeds it. On the second build its unseeded run grew to 564 mVpp in 60 ns. An
+operating point of the same netlist at code 3 puts the off branch of bit 2 0.2 nV out of balance
+(v(a2) - v(b2)), now that the CMOS switch bias holds both its nodes at vdd, and the tank grows from that.
+With the first build's NMOS-load switch bias and every other block of the second build the deck reads
+2e-11 mVpp. The imbalance is a residue of the solver, far below the seed, so the bench design is kept,
+and the deck stays in as a listed miss. The start-up run is not affected, because it starts every node
+at zero with uic and seeds the tank at the end of the ramp.
