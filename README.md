@@ -2,7 +2,7 @@
 
 InilockDivider is a divide-by-2 tail-injection-locked prescaler for the clock PLL of a processor core, in
 SKY130. It takes the PLL's 3.10 to 3.30 GHz LC VCO signal at one injection pin and gives the PLL's CML
-divider chain a 1.55 to 1.65 GHz differential clock, at about 1.2 mW. It replaces a CML flip-flop divider
+divider chain a 1.55 to 1.65 GHz differential clock, at about 1.15 mW. It replaces a CML flip-flop divider
 that takes most of the divider current and misses timing when slow and hot.
 
 The core is an NMOS cross-coupled LC oscillator at 1.60 GHz whose tail transistor is also the injection
@@ -23,33 +23,36 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 ## Results
 
-Every figure below is from the schematic: the five blocks as transistors with estimated wire loads at the
-top level, no layout extracted. They come from one `signoff run signoff/ilfd.toml` on 2026-12-23, after the
-pair went to 84 um in 16 fingers and the core lost its wire-load estimates. The core is drawn and passes
-DRC and LVS, but no row is simulated after extraction yet, which the specification asks for.
+Every figure below is from the extracted core: the drawn core's transistors with the capacitance that
+Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
+CI run of 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and
+signoff/ilfd.toml). Both configurations ended as the open items allow (SIGNOFF PASS for the core,
+SIGNOFF OPEN for the divider with only the model rows open).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0007 | | | | met, schematic |
-| lock_3g10, drift | at most 10 deg | 0.001 | 0.002 | 0.002 | 0.001 | met, schematic |
-| lock_3g20, drift | at most 10 deg | 0.0007 | 0.002 | 0.0003 | 0.001 | met, schematic |
-| lock_3g30, drift | at most 10 deg | 0.0007 | 0.002 | 0.00003 | 0.003 | met, schematic |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.001 | 0.002 | 0.001 | 0.0007 | met, schematic |
-| startup, t90 from the supply ramp | at most 100 ns | 33.4 | 45.3 | 41.6 | 22.0 | met, schematic |
-| swing, smallest locked output | at least 300 mVpp | 423 | 382 | 490 | 382 | met, schematic |
-| duty, 30 mismatch samples at tt | 44 to 56% | 49.2 to 50.8 | | | | met, schematic |
-| power at tt | at most 1.44 mW | 1.20 | | | | met, schematic |
-| power_corners | at most 1.5 mW | 1.20 | 1.04 | 1.24 | 1.48 | met, schematic |
+| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0001 | | | | met, extracted |
+| lock_3g10, drift | at most 10 deg | 0.003 | 0.003 | 0.004 | 0.003 | met, extracted |
+| lock_3g20, drift | at most 10 deg | 0.001 | 0.0003 | 0.0002 | 0.001 | met, extracted |
+| lock_3g30, drift | at most 10 deg | 0.008 | 0.007 | 0.008 | 0.007 | met, extracted |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.0007 | 0.0001 | 0.0005 | 0.00003 | met, extracted |
+| startup of the divider, t90 from the supply ramp | at most 100 ns | 35.0 | 55.8 | 45.7 | 24.2 | met, extracted |
+| startup of the core alone (signoff/ilfd_core.toml) | at most 100 ns | 35.0 | 55.8 | 45.7 | 24.2 | met, extracted |
+| swing, smallest locked output | at least 300 mVpp | 380 | 405 | 409 | 360 | met, extracted |
+| duty, 30 mismatch samples at tt | 44 to 56% | 49.5 to 50.7 | | | | met, extracted |
+| power at tt | at most 1.44 mW | 1.15 | | | | met, extracted |
+| power_corners | at most 1.5 mW | 1.15 | 0.98 | 1.18 | 1.41 | met, extracted |
 | model_edge_low, model_edge_high | at most 25 MHz | | | | | pending: no model yet |
-| lock_range (stretch) | at least 10% | 9.91 | | | | missed, schematic |
-| power_stretch (stretch) | at most 0.7 mW | 1.20 | | | | missed, schematic |
+| lock_range (stretch) | at least 10% | 8.30 | | | | missed, extracted |
+| power_stretch (stretch) | at most 0.7 mW | 1.15 | | | | missed, extracted |
 
-The trim in that run chooses code 4 at tt, 1 at ss_hot, 2 at ss_cold and 7 at ff_cold. On the circuit
-before the change (the 85 um pair and the core's wire loads), the trim chose code 3 at tt, 1 at both slow
-corners and 6 at ff_cold, and the transistor lock edges at 400 mVpp, bisected to 2 MHz by `make risk`,
-were 3.077 to 3.383 GHz at tt, 3.080 to 3.347 GHz at ss_hot, 3.070 to 3.383 GHz at ss_cold and 3.036 to
-3.378 GHz at ff_cold. `make risk` has not been run since. The design notes give the residuals, the edges
-at 150 mVpp and the attempts behind these sizes.
+The trim keeps code 3 at tt (-0.03%), code 0 at ss_hot (-0.32%) and at ss_cold (+0.24%), and code 7 at
+ff_cold (+0.21%). Every corner locks from 3.10 to 3.30 GHz, but at ss_hot only by 17 MHz below 3.10 GHz
+and 4.7 MHz above 3.30 GHz (`make risk` on the extracted core), so a die at ss_hot whose MIM falls between
+two codes loses a band edge: `make between` shows the die half a step high losing 3.10 GHz and the one
+half a step low losing 3.30 GHz. The other corners hold such dies. That window and one mismatch sample
+at ff_cold that draws 1.521 mW on the schematic are open in `signoff/pending`. The design notes give the
+windows, the dies between codes, the crossings and the mismatch runs, on the schematic and extracted.
 
 ## Using it
 
@@ -224,9 +227,13 @@ with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.3
 netlist scaling in the schematic bank and in a flat extracted core, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
 free run and a MIM that moves no f0 all stop the bench.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) took 353 s, of which
-`signoff run` took 324 s. The run times of the benches in that run, summed over their runs, were: divide
-23 s (1 run), lock 225 s (4 runs, longest 57 s), sensitivity 85 s (4 runs), startup 55 s (4 runs), duty
-614 s (30 samples, longest 22 s) and edges 165 s (1 run, two bisections in parallel). The planted fault
-took 42 s. That run was on the circuit before the pair went to 84 um, and before CI drew and judged the
-core. Outside CI, `make layout` and `signoff run signoff/ilfd_core.toml` together took 9 s on 8 cores.
+CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) took 3064 s and closed on
+56 passed, 0 failed. Of that, `signoff run signoff/ilfd_core.toml` took 99 s (each core_startup run 79 to
+95 s) and `signoff run signoff/ilfd.toml` took 2911 s, of which the planted pair fault took 298 s. The
+run times of that configuration's benches, summed over their runs and each measured from its first deck
+to its last log, were: divide 153 s (1 run), lock 1660 s (4 runs, longest 435 s), sensitivity 671 s
+(4 runs), startup 381 s (4 runs), duty 5372 s (30 samples, longest 208 s) and edges 1674 s (1 run, two
+bisections in parallel). The edges run started about 940 s after the others and is the longest chain,
+so CI is well over its 30-minute aim, which `signoff/pending` lists. The extracted core has 132 nfet
+fingers where the schematic has 16 devices, so every run takes about five times as long as on the
+schematic.
