@@ -10,7 +10,10 @@ CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_co
 MISMATCH_CORNERS := ss_hot,ff_cold
 SAMPLES := 10
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch layout layout-png clean
+MODEL := model/ilfd_model.sv model/ilfd_injection.sv
+MODEL_PARAMS := tests/cases/model_params_case.svh
+
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch layout layout-png model-test clean
 
 # trimmed divide at the typical corner
 sim:
@@ -66,6 +69,23 @@ crossings:
 # lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
 mismatch:
 	signoff sim $(CONFIG) lock --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j 2 --out build/mismatch
+
+# model testbench on the test parameters, a short harness run, then a missing and a malformed
+# parameter file, which must stop the build and the testbench
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -DILFD_PARAMS='"$(MODEL_PARAMS)"' -o build/model/tb.vvp $(MODEL) tests/model/tb_ilfd_model.sv
+	vvp -n build/model/tb.vvp
+	iverilog -g2012 -DILFD_PARAMS='"$(MODEL_PARAMS)"' -o build/model/run.vvp $(MODEL) model/ilfd_model_run.sv
+	vvp -n build/model/run.vvp +freq_hz=3.2e9 +vpp=0.4 +code=3 +stop_ns=100 >build/model/run.txt
+	grep -c '^cross ' build/model/run.txt
+	tail -n 1 build/model/run.txt | grep -qx done
+	@echo "PASS harness: a 100 ns run prints its crossings and ends in done"
+	! iverilog -g2012 -DILFD_PARAMS='"build/model/no_such_params.svh"' -o build/model/missing.vvp $(MODEL) tests/model/tb_ilfd_model.sv
+	@echo "PASS missing parameter file: the build stops"
+	iverilog -g2012 -DILFD_PARAMS='"tests/model/model_params_missing_k.svh"' -o build/model/malformed.vvp $(MODEL) tests/model/tb_ilfd_model.sv
+	! vvp -n build/model/malformed.vvp
+	@echo "PASS malformed parameter file: the testbench exits non-zero"
 
 clean:
 	rm -rf build
