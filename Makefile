@@ -10,7 +10,10 @@ CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_co
 MISMATCH_CORNERS := ss_hot,ff_cold
 SAMPLES := 10
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch layout layout-png clean
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+REFERENCE := build/reference
+
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference layout layout-png clean
 
 # trimmed divide at the typical corner
 sim:
@@ -66,6 +69,32 @@ crossings:
 # lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
 mismatch:
 	signoff sim $(CONFIG) lock --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j 2 --out build/mismatch
+
+# least passing power of the static CML reference divider at tt and ss_hot, for the datasheet (outside CI)
+# ngspice expands no environment variables, so each corner's header has the kit's path written out.
+# The kit offers high res and cap only with typical transistors, so ss_hot copies the ss section and swaps them in.
+reference:
+	test -f $(KIT_LIB)
+	mkdir -p $(REFERENCE)/tt $(REFERENCE)/ss_hot
+	rm -f $(REFERENCE)/tt/run.log $(REFERENCE)/ss_hot/run.log
+	printf '.lib %s tt\n.temp 27\n.param vdd=1.8\n.control\nset reference_corner = tt\n.endc\n' $(KIT_LIB) >$(REFERENCE)/tt/corner.inc
+	awk -v dir=$(dir $(KIT_LIB)) '/^\.lib ss[ \t]*$$/ { on = 1; next } on && /^\.endl/ { exit } \
+	  on && /^\.include / { sub(/^\.include /, ".include " dir); gsub(/res_nom/, "res_high"); gsub(/cap_nom/, "cap_high"); \
+	  gsub(/res_typical__cap_typical/, "res_high__cap_high") } on && /^\./ { print }' $(KIT_LIB) >$(REFERENCE)/ss_hot/corner.inc
+	printf '.temp 105\n.param vdd=1.71\n.control\nset reference_corner = ss_hot\n.endc\n' >>$(REFERENCE)/ss_hot/corner.inc
+	grep -q res_high__cap_high $(REFERENCE)/ss_hot/corner.inc
+	@echo "tt and ss_hot side by side, 12 tail settings at 3.30 and 3.10 GHz each"
+	@for corner in tt ss_hot; do \
+	  (cd $(REFERENCE)/$$corner && ngspice -b $(CURDIR)/bench/reference/cml_divider_bench.sp 2>&1 | tee run.log | \
+	   grep --line-buffered f_ghz) & \
+	done; wait
+	@for corner in tt ss_hot; do \
+	  grep -q "^$$corner least_power_mw" $(REFERENCE)/$$corner/run.log || { tail -n 20 $(REFERENCE)/$$corner/run.log; exit 1; }; \
+	done
+	@grep -h divides $(REFERENCE)/tt/run.log $(REFERENCE)/ss_hot/run.log
+	@for corner in tt ss_hot; do \
+	  awk -v corner=$$corner '$$1 == corner && $$2 == "least_power_mw" { print "least_power_" corner "_mw " $$3 }' $(REFERENCE)/$$corner/run.log; \
+	done
 
 clean:
 	rm -rf build

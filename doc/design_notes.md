@@ -425,3 +425,55 @@ With the first build's NMOS-load switch bias and every other block of the second
 2e-11 mVpp. The imbalance is a residue of the solver, far below the seed, so the bench design is kept,
 and the deck stays in as a listed miss. The start-up run is not affected, because it starts every node
 at zero with uic and seeds the tank at the end of the ramp.
+
+## Reference CML divider
+
+The datasheet compares the divider's power with a static CML divide-by-2 in the same kit, run under the
+same drive, load, swing and corners. It is a bench reference, not part of the IP, and it is placed in
+bench/reference/: cml_divider.sp holds the circuit and cml_divider_bench.sp the testbench, which
+`make reference` runs at tt and ss_hot. Two CML D-latches (clock pair, input pair, hold pair and
+res_high_po loads, every switching device nfet_01v8) form a master-slave loop with the slave's output
+fed back crossed. Each latch's tail is eight copies of a 2 um mirror reference fed by the bench's
+reference current Iref from vdd, so Iref is counted in the supply power. Iref also sets the clock
+common mode through a res_high_po above the mirror reference, and both clock pins are DC-blocked with
+200 fF of cap_mim_m3_1.
+
+One clock pin is driven single-ended with a 400 mVpp sine through 100 ohm, and the other is returned to
+ground through its own 100 ohm, so it sits at the same DC common mode. This matches the single-ended
+injection of the ILFD. The pin measured 398 to 399 mVpp in every run. Each output has 30 fF to ground.
+
+Every tail setting scales the whole latch with the nominal tail current I (8 Iref): the clock pair is
+1 um per 10 uA, the input pair 1 um per 20 uA and the hold pair 1 um per 40 uA, and each load drops
+0.6 V at I. The tail itself runs about 5% below 8 Iref because its drain sits lower than the
+reference's. The bench runs 12 settings of I from 30 to 85 uA, at 3.30 and 3.10 GHz each. A setting
+divides when, after 100 ns, the last 101 rising crossings of the differential output stay within
+10 degrees of fin/2 and the output is at least 300 mVpp, both at 3.30 and 3.10 GHz. The table gives
+the supply power, the smaller swing and the larger drift of the two frequencies.
+
+| I (uA) | tt power (mW) | tt swing (mVpp) | tt drift (deg) | tt divides | ss_hot power (mW) | ss_hot swing (mVpp) | ss_hot drift (deg) | ss_hot divides |
+|---|---|---|---|---|---|---|---|---|
+| 30 | 0.110 | 107 | 0.04 | no | 0.105 | 183 | 360 | no |
+| 35 | 0.129 | 140 | 0.02 | no | 0.123 | 143 | 360 | no |
+| 40 | 0.147 | 168 | 0.03 | no | 0.140 | 153 | 0.01 | no |
+| 45 | 0.166 | 193 | 0.03 | no | 0.158 | 189 | 0.01 | no |
+| 50 | 0.184 | 217 | 0.09 | no | 0.176 | 218 | 0.01 | no |
+| 55 | 0.203 | 242 | 0.06 | no | 0.194 | 244 | 0.01 | no |
+| 60 | 0.222 | 264 | 0.11 | no | 0.211 | 268 | 0.01 | no |
+| 65 | 0.241 | 285 | 0.04 | no | 0.229 | 290 | 0.01 | no |
+| 70 | 0.259 | 304 | 0.03 | yes | 0.247 | 310 | 0.01 | yes |
+| 75 | 0.278 | 324 | 0.01 | yes | 0.265 | 329 | 0.01 | yes |
+| 80 | 0.296 | 343 | 0.03 | yes | 0.282 | 347 | 0.01 | yes |
+| 85 | 0.315 | 362 | 0.01 | yes | 0.301 | 364 | 0.01 | yes |
+
+The least passing power is 0.259 mW at tt and 0.247 mW at ss_hot, both at I = 70 uA, against
+1.15 mW and 0.98 mW for the ILFD on its extracted core. The swing at 3.30 GHz sets the threshold at
+both corners. The phase follows fin/2 to within 0.2 degrees from 40 uA up, and below 70 uA the output
+does not reach 300 mVpp on 30 fF within a cycle. ss_hot passes at the same current as tt with slightly
+more swing, and its power is lower by about the supply ratio (1.71 V against 1.80 V). At ss_hot, 30 and 35 uA leave an output that does not follow fin/2, which the drift's failing value of
+360 degrees shows.
+
+These figures come from one `make reference` run on the schematic, with two ngspice runs of one
+thread each side by side, which took 4 min 22 s. The step of 5 uA puts the true threshold between 65
+and 70 uA, at most about 0.02 mW below the figures. ss_cold, ff_cold, mismatch samples, a layout with its
+extraction or wire-load estimates, 3.20 GHz, drive below 400 mVpp and phase noise were not run, so the
+comparison sets a schematic reference against the ILFD's extracted core.
