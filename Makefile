@@ -15,17 +15,18 @@ MODEL_PARAMS := tests/cases/model_params_case.svh
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 REFERENCE := build/reference
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference layout layout-png model-test clean
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference layout layout-png model-test model-lock params clean
 
 # trimmed divide at the typical corner
 sim:
 	signoff sim $(CONFIG) divide --corner tt
 
-# known-answer decks of the measurement include, and checks of the edges and between benches
+# known-answer decks of the measurement include, and checks of the edges, between and model benches
 cases:
 	python3 tests/run_cases.py
 	python3 tests/check_edges.py
 	python3 tests/check_between.py
+	python3 tests/check_model_params.py
 
 # core layout from the kit's device generators; Magic exits 0 even when the script fails, so check the GDS
 layout:
@@ -88,6 +89,24 @@ model-test:
 	iverilog -g2012 -DILFD_PARAMS='"tests/model/model_params_missing_k.svh"' -o build/model/malformed.vvp $(MODEL) tests/model/tb_ilfd_model.sv
 	! vvp -n build/model/malformed.vvp
 	@echo "PASS malformed parameter file: the testbench exits non-zero"
+
+# model parameters at every corner from the extracted core, every code, into model/params (outside CI)
+params:
+	signoff sim $(CONFIG) model --corner $(CORNERS) --at model_codes=all -j 4 --out build/params
+	mkdir -p model/params
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  cp build/params/spec/model/$$corner/ilfd_params_$$corner.svh model/params/ || exit 1; \
+	done
+
+# the model, built from the schematic's block runs at tt, must lock 3.10, 3.20 and 3.30 GHz
+model-lock:
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner tt --schematic --out build/model_lock >build/model_lock.txt 2>&1; status=$$?; \
+	  cat build/model_lock.txt; test $$status -eq 0
+	@awk '/model_drift_3g10_deg *=/ { v = $$NF } END { \
+	  if (v == "") { print "model-lock: no model drift at 3.10 GHz was printed"; exit 1 } \
+	  if (v + 0 >= 10) { print "model-lock: the model does not lock 3.10 GHz (drift " v " deg)"; exit 1 } \
+	  print "model-lock: the model locks 3.10 GHz (drift " v " deg)" }' build/model_lock/spec/model/tt/command.log
 
 # least passing power of the static CML reference divider at tt and ss_hot, for the datasheet (outside CI)
 # ngspice expands no environment variables, so each corner's header has the kit's path written out.

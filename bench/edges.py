@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """ILFD lock edges by bisection."""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import model_params as model
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 3.2e9
@@ -16,6 +19,8 @@ FIRST_STEP_HZ = 0.4e9
 RESOLUTION_HZ = 2e6
 MAX_WIDENINGS = 2
 LOCK_LIMIT_DEG = 10.0
+SENSITIVITY_VPP = 0.15
+PHASE_HZ = (3.15e9, 3.25e9)
 FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
 
 DECK = """* ILFD lock edge run
@@ -78,13 +83,14 @@ def locked(folder, label, frequency, vpp, code):
     return drift < LOCK_LIMIT_DEG
 
 
-def edge(folder, side, vpp, code):
+def edge(folder, side, vpp, code, label=None):
     """Bisect one edge to RESOLUTION_HZ and return the last locked frequency, or None."""
     sign = -1 if side == "low" else 1
+    label = label or side
     inside = CENTRE_HZ
     outside = CENTRE_HZ + sign * FIRST_STEP_HZ
     for widening in range(MAX_WIDENINGS + 1):
-        if not locked(folder, f"{side}_out{widening}", outside, vpp, code):
+        if not locked(folder, f"{label}_out{widening}", outside, vpp, code):
             break
         inside, outside = outside, outside + sign * FIRST_STEP_HZ
     else:
@@ -92,7 +98,7 @@ def edge(folder, side, vpp, code):
     step = 0
     while abs(outside - inside) > RESOLUTION_HZ:
         middle = (inside + outside) / 2
-        if locked(folder, f"{side}_step{step}", middle, vpp, code):
+        if locked(folder, f"{label}_step{step}", middle, vpp, code):
             inside = middle
         else:
             outside = middle
@@ -119,11 +125,15 @@ def main():
     print(f"step_pct = {100 * step:.6g}")
     print(f"centre_drift_deg = {drift:.6g}", flush=True)
 
-    low = high = None
+    low = high = low_small = None
+    with_model = abs(vpp - FULL_BAND_VPP) < 1e-9
+    table = phases = None
     if drift < LOCK_LIMIT_DEG:
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=7) as pool:
             low_job = pool.submit(edge, folder, "low", vpp, code)
             high_job = pool.submit(edge, folder, "high", vpp, code)
+            if with_model:
+                table, phases, low_small = model_runs(folder, pool, vpp, code)
             low, high = low_job.result(), high_job.result()
 
     # A missing edge gives a failing range, not a void run.
@@ -147,7 +157,60 @@ def main():
     print(f"goal_high_ghz = {(goal_high + half_step) / 1e9:.6g}")
     print(f"low_clear_mhz = {(goal_low - half_step - low_shifted) / 1e6:.6g}")
     print(f"high_clear_mhz = {(high_shifted - goal_high - half_step) / 1e6:.6g}")
+    if with_model:
+        compare_model(folder, table, phases, code, vpp, low, high, low_small)
     return 0
+
+
+def model_runs(folder, pool, vpp, code):
+    """The model's block runs, two interior locked runs and the 150 mVpp edge, alongside the two edges."""
+    small_job = pool.submit(edge, folder, "low", SENSITIVITY_VPP, code, "small_low")
+    corner = model.Corner(folder)
+    phase_jobs = [pool.submit(corner.locked, f"phase_{round(frequency / 1e7)}", vpp, code, frequency=frequency)
+                  for frequency in PHASE_HZ]
+    table = model.parameters(corner, code, pool)
+    return table, [job.result() for job in phase_jobs], small_job.result()
+
+
+def compare_model(folder, table, phases, code, vpp, low, high, low_small):
+    """Print the model's parameters, its phase check and its edges against the transistors'."""
+    model.print_parameters(table)
+    corner_name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    path = folder / f"ilfd_params_{corner_name}.svh"
+    model.write_parameters(table, path, corner_name, "this corner's block runs")
+    binary = model.compile_model(folder, path)
+
+    # change of locked phase between two interior frequencies
+    measured = [model.output_phase_deg(found["crossings"], frequency) for found, frequency in zip(phases, PHASE_HZ)]
+    modelled = [model.model_locked_phase_deg(binary, frequency, vpp, code) for frequency in PHASE_HZ]
+    change = wrap_half_turn(measured[1] - measured[0])
+    model_change = wrap_half_turn(modelled[1] - modelled[0])
+    print(f"phase_change_deg = {change:.6g}")
+    print(f"model_phase_change_deg = {model_change:.6g}")
+    print(f"model_phase_err_deg = {abs(model_change - change):.6g}", flush=True)
+
+    # edges at 400 mVpp, and the lower one at 150 mVpp
+    model_low = model.model_edge(binary, "low", vpp, code, RESOLUTION_HZ)
+    model_high = model.model_edge(binary, "high", vpp, code, RESOLUTION_HZ)
+    if model_low is None or model_high is None:
+        print("the model did not lock at the centre or held lock past the widest bracket")
+        return
+    print(f"model_low_ghz = {model_low / 1e9:.6g}")
+    print(f"model_high_ghz = {model_high / 1e9:.6g}")
+    print(f"model_low_err_mhz = {abs(model_low - low) / 1e6:.6g}")
+    print(f"model_high_err_mhz = {abs(model_high - high) / 1e6:.6g}")
+    model_small = model.model_edge(binary, "low", SENSITIVITY_VPP, code, RESOLUTION_HZ)
+    if low_small is None or model_small is None:
+        print("an edge at 150 mVpp was not found")
+        return
+    print(f"low_150_ghz = {low_small / 1e9:.6g}")
+    print(f"model_low_150_ghz = {model_small / 1e9:.6g}")
+    print(f"model_low_150_err_mhz = {abs(model_small - low_small) / 1e6:.6g}")
+
+
+def wrap_half_turn(degrees):
+    """Reduce to -90 to 90 degrees, since a divide-by-2 may lock in either of two states."""
+    return degrees - 180 * math.floor((degrees + 90) / 180)
 
 
 if __name__ == "__main__":

@@ -36,6 +36,9 @@ def window(low, high, **trim):
 def run(simulate, vpp=0.4):
     """The figures that main() prints, as {name: value}."""
     edges.simulate = simulate
+    # The model's part runs ngspice and Icarus, and has its own checks in check_model_params.py.
+    edges.model_runs = lambda folder, pool, vpp, code: (None, None, None)
+    edges.compare_model = lambda *arguments: None
     printed = io.StringIO()
     with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(printed):
         os.environ["SIGNOFF_DIR"] = folder

@@ -27,6 +27,16 @@ count() {
 count cases python3 tests/run_cases.py
 count edges-checks python3 tests/check_edges.py
 count between-checks python3 tests/check_between.py
+count model-checks python3 tests/check_model_params.py
+
+# model testbench in Icarus
+echo "== make model-test"
+if make model-test; then
+  passed=$((passed + 1))
+else
+  failed=$((failed + 1))
+  echo "make model-test failed"
+fi
 
 # sign-off of one configuration, whole
 judge() {
