@@ -10,7 +10,7 @@ CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_co
 MISMATCH_CORNERS := ss_hot,ff_cold
 SAMPLES := 10
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch layout layout-png clean
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch datasheet-runs layout layout-png clean
 
 # trimmed divide at the typical corner
 sim:
@@ -66,6 +66,10 @@ crossings:
 # lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
 mismatch:
 	signoff sim $(CONFIG) lock --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j 2 --out build/mismatch
+
+# supply step and droop, relock after a gap in the injection, and the phase noise estimate, at tt on the schematic (outside CI)
+datasheet-runs:
+	signoff sim $(CONFIG) supply_step relock noise --corner tt --schematic -j 3 --out build/datasheet
 
 clean:
 	rm -rf build

@@ -425,3 +425,108 @@ With the first build's NMOS-load switch bias and every other block of the second
 2e-11 mVpp. The imbalance is a residue of the solver, far below the seed, so the bench design is kept,
 and the deck stays in as a listed miss. The start-up run is not affected, because it starts every node
 at zero with uic and seeds the tank at the end of the ramp.
+
+## Datasheet figures: supply, relock and noise
+
+Three benches give the datasheet its supply sensitivity, relock time and phase noise. Each trims the code
+and calibrates the pin through bench/ilfd_measure.inc with one locked 300 ns run at 3.20 GHz and
+400 mVpp, then runs its own analysis at the trimmed code (code 5 at tt, f0 1.6139 GHz). They have no spec
+rows, so `signoff run` never runs them. You run all three with `make datasheet-runs`, which calls
+`signoff sim signoff/ilfd.toml supply_step relock noise --corner tt --schematic -j 3 --out build/datasheet`.
+The figures below are from that run, which took 82 s on three cores (supply_step 45 s, relock 82 s,
+noise 21 s). Only the schematic at tt was run. There are no extracted runs and no other corners.
+
+Every phase is that of the rising crossings of v(outp) - v(outn) against fin/2,
+360 (fin/2)(t_k - t_0 - 2k/fin), as in the include's drift, so a cycle slip shows as a move of 180 degrees
+or more.
+
+### Supply step and droop
+
+bench/supply_step.sp locks at 3.20 GHz and 400 mVpp. At 200 ns vdd steps up by 20 mV with a 1 ns edge, and
+at 350 ns it droops by 90 mV for 10 ns with 1 ns edges, before returning to the stepped level. The run
+ends at 450 ns.
+
+| Figure | Value |
+|---|---|
+| Output phase against fin/2 before the step (base_phase_deg) | 179.13 deg |
+| Spread over the 30 ns before the step (quiet_pp_deg) | 0.0011 deg |
+| Peak move after the step (step_peak_deg) | -0.54 deg |
+| Settled move, 130 to 150 ns after the step (step_settled_deg) | -0.16 deg |
+| Peak-to-peak move during and after the droop (droop_pp_deg) | 8.35 deg |
+| Cycle slips (slips) | 0 |
+| Pin amplitude before the step (step_pin_mvpp) | 401.1 mVpp |
+
+A negative move is a lag of the output. The phase trace of the same deck, written out in a run with the
+step at 150 ns and the droop at 300 ns, shows the peak within 10 ns of the step's edge and the phase
+within 0.01 degree of its settled move about 40 ns after it. The vtail MIM returns to vdd (RV5 in
+doc/design_review.rst), so the step reaches the tail bias until the reference pulls vtail back. The
+droop's move is back within 0.1 degree about 40 ns after the droop begins. The design review's 12.4 degrees was taken at 3.10 GHz, where
+the lock is weaker, and this bench runs only at 3.20 GHz.
+
+### Relock after a gap in the injection
+
+bench/relock.sp locks at 3.10 GHz and at 3.30 GHz in two runs at 400 mVpp. The injection stops at 150 ns
+and resumes at 180 ns with the same frequency and phase grid. The run ends at 330 ns. The fixture's SIN
+source cannot stop, so the deck turns Vinj into a PWL of the same sine, 32 samples a period, held at zero
+inside the gap. The gap starts and ends on zero crossings of the input. Each run first calibrates the pin
+on a 12 ns run of the same PWL. The output has relocked once its phase stays within 10 degrees of its
+value over the last 30 ns. The state is that final phase minus the phase before the gap, from -90 to
+270 degrees, so it reads near 0 or near 180.
+
+| Figure | 3.10 GHz | 3.30 GHz |
+|---|---|---|
+| Relock time after the gap (relock_3g10_ns, relock_3g30_ns) | 1.59 ns | 0.40 ns |
+| Lock state after relock (state_3g10_deg, state_3g30_deg) | 0.0 deg | 0.0 deg |
+| Phase move during the gap (wander_3g10_deg, wander_3g30_deg) | -707.6 deg | +381.5 deg |
+| Spread over the 30 ns before the gap (quiet_3g10_deg, quiet_3g30_deg) | 2e-8 deg | 9e-9 deg |
+| Pin amplitude before the gap (pin_3g10_mvpp, pin_3g30_mvpp) | 401.2 mVpp | 401.1 mVpp |
+
+During the gap the output free-runs at f0, 64 MHz above fin/2 at 3.10 GHz and 36 MHz below it at
+3.30 GHz, so it ran almost two and about one output cycles away. In both runs it came back 12 and 22
+degrees from its old state and returned to that state. The relock time depends on where the gap leaves the
+phase. A gap that ends near 90 degrees from both states relocks slowest, and the review's runs relocked
+within 10 ns into either state. A user of the divider must therefore expect either state after any loss
+of injection.
+
+### Phase noise estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so bench/noise.sp gives a
+linear estimate. At the trimmed code, with no injection and the tail at its DC operating point, a .noise
+run from 1 to 2 GHz takes v(tankp,tankn) as output and a test current source across the tank (Itank,
+0 A in every transient) as input. The input-referred noise at f0 is then the total noise current density
+i_n^2 across the tank. An AC run through the same source gives the tank admittance. Its susceptance
+crosses zero at the tank's resonance, and half its slope there is the differential tank capacitance C.
+The pair's -gm/2 (from the operating point) is added back to the conductance there, which leaves the
+loaded tank with the pair's output conductance as its loss, and gives Rp and the loaded Q. The amplitude A
+is the free-running peak differential tank amplitude from the trim's kicked run. The free-running phase
+noise is Leeson's
+
+L(df) = 10 log10( i_n^2 Rp^2 / A^2 (f0 / (2 Q df))^2 ) = 10 log10( i_n^2 / (A 4 pi C df)^2 ).
+
+Within the lock window the locked output follows the input's phase noise less 6 dB. The divider's own
+noise is suppressed by the injection, to first order by (df / df_lock)^2, with df_lock = 65 MHz, the
+output-referred half-window at tt (the extracted 400 mVpp edges of `make risk` give 66 MHz). The added
+figures are that suppressed free-running noise.
+
+| Figure | Value |
+|---|---|
+| Noise current across the tank at f0 (tank_noise_pa) | 6.13 pA/sqrt(Hz) |
+| Tank capacitance, differential (tank_c_ff) | 608 fF |
+| Resonance at the DC operating point (tank_res_ghz) | 1.597 GHz |
+| Loaded Q (tank_q) | 8.25 |
+| Parallel resistance, differential (tank_rp_ohm) | 1337 ohm |
+| Noise factor against 4kT/Rp (noise_factor) | 3.03 |
+| Share of the noise from the inductor loss (coil_share_pct) | 26.8% |
+| Share from the kit's poly resistors (poly_share_pct) | 0.36% |
+| Free-running phase noise at 1 MHz (free_1mhz_dbc) | -110.4 dBc/Hz |
+| Free-running phase noise at 10 MHz (free_10mhz_dbc) | -130.4 dBc/Hz |
+| Added by the locked divider at 1 MHz (added_1mhz_dbc) | -146.7 dBc/Hz |
+| Added by the locked divider at 10 MHz (added_10mhz_dbc) | -146.7 dBc/Hz |
+
+The added noise is flat, because the free-running noise falls as 1/df^2 and the suppression rises as
+df^2. The bench fails its figures if the poly resistors make no noise at the tank, which would make the
+estimate optimistic. Here they do, mostly from the off branch of the bank. Note that this is an estimate
+with known gaps. The tail's noise is common mode at the balanced DC point and never reaches the tank, so
+its down-conversion from 2f0 is missing. No flicker noise is upconverted, so the 1/df^3 region below
+1 MHz is absent. The pair's noise is taken at its full balanced gm rather than averaged over its
+switching, which overstates it. The buffer's own noise at the output is not included.
