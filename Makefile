@@ -15,7 +15,8 @@ MODEL_PARAMS := tests/cases/model_params_case.svh
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 REFERENCE := build/reference
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference layout layout-png model-test model-lock params clean
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params clean
+
 
 # trimmed divide at the typical corner
 sim:
@@ -133,6 +134,10 @@ reference:
 	@for corner in tt ss_hot; do \
 	  awk -v corner=$$corner '$$1 == corner && $$2 == "least_power_mw" { print "least_power_" corner "_mw " $$3 }' $(REFERENCE)/$$corner/run.log; \
 	done
+
+# supply step and droop, relock after a gap in the injection, and the phase noise estimate, at tt on the schematic (outside CI)
+datasheet-runs:
+	signoff sim $(CONFIG) supply_step relock noise --corner tt --schematic -j 3 --out build/datasheet
 
 clean:
 	rm -rf build
