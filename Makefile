@@ -15,7 +15,7 @@ MODEL_PARAMS := tests/cases/model_params_case.svh
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 REFERENCE := build/reference
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params clean
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map clean
 
 
 # trimmed divide at the typical corner
@@ -98,6 +98,12 @@ params:
 	for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	  cp build/params/spec/model/$$corner/ilfd_params_$$corner.svh model/params/ || exit 1; \
 	done
+
+# lock-in map of the model at tt, with the parameters and transistor edges of an edges run (by default the one that make test leaves)
+# It needs matplotlib (python3 -m pip install matplotlib); outside CI.
+MAP_RUN ?= build/signoff/ilfd/spec/edges/tt
+map:
+	python3 model/lock_map.py --params $(MAP_RUN)/ilfd_params_tt.svh --edges $(MAP_RUN)/command.log --out build/map --png doc/lock_in_map.png
 
 # the model, built from the schematic's block runs at tt, must lock 3.10, 3.20 and 3.30 GHz
 model-lock:

@@ -2,8 +2,10 @@
 
 InilockDivider is a divide-by-2 tail-injection-locked prescaler for the clock PLL of a processor core, in
 SKY130. It takes the PLL's 3.10 to 3.30 GHz LC VCO signal at one injection pin and gives the PLL's CML
-divider chain a 1.55 to 1.65 GHz differential clock, at about 1.15 mW. It replaces a CML flip-flop divider
-that takes most of the divider current and misses timing when slow and hot.
+divider chain a 1.55 to 1.65 GHz differential clock, at about 1.15 mW. It is meant to replace a CML
+flip-flop divider that takes most of the divider current and misses timing when slow and hot. Note that a
+static CML divider sized in this kit to the same drive and load divides the band at about a quarter of
+this power on the schematic, and the datasheet (doc/datasheet.md) compares the two.
 
 The core is an NMOS cross-coupled LC oscillator at 1.60 GHz whose tail transistor is also the injection
 device. The 2f0 voltage on the tail gate becomes a 2f0 tail current, which the switching pair mixes down to
@@ -25,9 +27,11 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below is from the extracted core: the drawn core's transistors with the capacitance that
 Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
-CI run of 2026-12-23 (`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and
-signoff/ilfd.toml). Both configurations ended as the open items allow (SIGNOFF PASS for the core,
-SIGNOFF OPEN for the divider with only the model rows open).
+CI run of commit ec2f07f on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
+signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF FAIL
+for the divider, on model_edge_high alone (50 MHz against 25), which was not yet listed as open; it is
+now in `signoff/pending` as attempt 2 of 3. The three planted faults were all caught. CI took 3762 s and
+closed on 65 passed, 1 failed. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -42,7 +46,8 @@ SIGNOFF OPEN for the divider with only the model rows open).
 | duty, 30 mismatch samples at tt | 44 to 56% | 49.5 to 50.7 | | | | met, extracted |
 | power at tt | at most 1.44 mW | 1.15 | | | | met, extracted |
 | power_corners | at most 1.5 mW | 1.15 | 0.98 | 1.18 | 1.41 | met, extracted |
-| model_edge_low, model_edge_high | at most 25 MHz | | | | | pending: no model yet |
+| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 20.3 | | | | met, extracted and model |
+| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 50 | | | | missed, extracted and model, pending (attempt 2 of 3) |
 | lock_range (stretch) | at least 10% | 8.30 | | | | missed, extracted |
 | power_stretch (stretch) | at most 0.7 mW | 1.15 | | | | missed, extracted |
 
@@ -168,11 +173,33 @@ divider lost tank Q that way. The buffer uses small input devices, because outpu
 design. A centring bank is added, because the kit's MIM corners alone move f0 by about 13% between ss_hot
 and ff_cold.
 
+## Model
+
+model/ilfd_model.sv is a real-number SystemVerilog model for the PLL's simulations. It integrates
+Adler's equation in its strong-injection form for psi = 2 phi_out - phi_inj, takes the injection as
+clock edges with a real amplitude at the pin and the static code, and gives outp and outn edges and an
+unlock flag. Its parameters (f0 at each code, the loaded Q and K at 150, 250 and 400 mVpp) are loaded
+from an include written by bench/model_params.py from block runs at one corner. `make model-test` runs
+its self-checking testbench in Icarus on typed-in test parameters (tests/cases/model_params_case.svh),
+and `make model-lock` builds the model from the schematic's block runs at tt and fails unless it locks
+3.10 GHz. The edges bench builds the model from its own runs of the extracted core and prints the
+model's edges beside the transistors' (model_low_err_mhz and model_high_err_mhz). The design notes
+give the method and its attempts.
+
+| Port | Direction | Type |
+|---|---|---|
+| inj | input | logic, the VCO's clock edges |
+| inj_vpp | input | real, the amplitude at the pin in Vpp |
+| code | input | [2:0], static |
+| outp, outn | output | logic |
+| unlock | output | logic, high while the phase slips |
+
 ## Benches and CI
 
 Every bench is a plain ngspice deck in `bench/` except `edges` and `between`, Python command benches. Each deck includes
 `bench/ilfd_fixture.inc` (supplies, 1 kohm code pins, the 100 ohm injection source, the seed and the
-30 fF loads) and `bench/ilfd_measure.inc`, which holds the binary trim and every measurement. The trim
+30 fF loads) and `bench/ilfd_measure.inc`, which runs the stages and includes the binary trim
+(`bench/ilfd_trim.inc`) and the locked-run measurements (`bench/ilfd_locked.inc`). The trim
 kicks the tank for each code it tries, checks that the amplitude has settled within 5%, and keeps the
 nearer of the two codes that bracket 1.60 GHz. A locked run lasts 300 ns, and its drift is the spread of
 the output phase against half the injection phase over the last 101 rising crossings.

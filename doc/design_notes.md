@@ -426,6 +426,12 @@ With the first build's NMOS-load switch bias and every other block of the second
 and the deck stays in as a listed miss. The start-up run is not affected, because it starts every node
 at zero with uic and seeds the tank at the end of the ramp.
 
+A trial of a 0 V source at the inductors' centre tap in the bench fixture (for a tail current probe,
+later replaced by probes in the model bench's own netlist copy) made the same deck read 6e-11 mVpp
+unseeded and 605 mVpp seeded. Only the node order changed, which supports the reading that the
+unseeded start comes from the solver's residue and not from the circuit. The fixture was left as it was,
+and the deck stays a listed miss.
+
 ## Reference CML divider
 
 The datasheet compares the divider's power with a static CML divide-by-2 in the same kit, run under the
@@ -582,3 +588,74 @@ with known gaps. The tail's noise is common mode at the balanced DC point and ne
 its down-conversion from 2f0 is missing. No flicker noise is upconverted, so the 1/df^3 region below
 1 MHz is absent. The pair's noise is taken at its full balanced gm rather than averaged over its
 switching, which overstates it. The buffer's own noise at the output is not included.
+
+## Model parameters from block runs
+
+The model (model/ilfd_model.sv) integrates Adler's equation in its strong-injection form, and
+bench/model_params.py takes its parameters from runs of the divider at the same corner. Those runs use
+a copy of the netlist with a 0 V source between each pair device's sources and the tail node, so the
+currents that the pair actually takes (after the common-source node has shunted part of the injection)
+can be read. The copy is written by the bench, as the between bench does with the fixed MIM, and the
+figures of the rows come from the untouched netlist.
+
+For each amplitude (150, 250 and 400 mVpp) at the trimmed code the bench runs
+
+- a locked run at 3.20 GHz, giving the pair's mean current I0, its 2f0 current against the square of
+  the tank's phase, and the pair's steering s(theta) fitted as (ib - ia) = (ia + ib) s(theta), whose odd
+  harmonics c1 and c3 say how hard the pair switches,
+- a free-running run with the bias reference scaled until the pair's mean current equals the locked I0
+  within 1% (at most two corrections), giving f0, the tank amplitude and the pair's in-phase drive,
+- an AC run of the inductor at that f0, giving the differential tank capacitance C.
+
+Then Q is omega0 C V over the pair's in-phase drive of the free-running tank. The injected 2f0 current is
+the locked one less the free-running one, both against the tank's phase. Against the tank, c1 - c3 of
+it pulls the phase and c1 + c3 adds to the amplitude, and K is the ratio whose strong-injection
+half-range K/sqrt(1 - K^2) equals that of the pair's two parts. The free-running frequency is moved by
+the locked run's own phase, psi, which gives the tank frequency at which the locked state would sit at
+psi = 0. Every code's f0 is moved by the same amount at each amplitude. Checks of the harmonics, the
+steering fit, the drift rule, the output phase and the probe are in tests/check_model_params.py, with
+signals of known answer, a sign flip and garbled or missing input.
+
+### Attempts on the model's edges
+
+Attempt 1 took f0 from the free-running run at the mean locked current, Q from a hard-switched pair
+(2/pi of I0 at f0) and K = I2/(2 I0). On the schematic at tt (signoff sim model --schematic), the
+model's window was 3.103 to 3.388 GHz against the transistors' 3.0422 to 3.3734 GHz (signoff sim edges
+--schematic), 61 MHz off below and 15 MHz above. The free-running run at the same mean current has 25%
+less amplitude than the locked one (543 against 724 mV) and none of its injected harmonics, and its f0
+sat 38 MHz above the transistors' centre at the input.
+
+Attempt 2 is the method above (measured steering, measured loss current and the locked phase for the
+centre). On the schematic at tt the edges bench gives the model 3.0406 to 3.3516 GHz against the
+transistors' 3.0422 to 3.3734 GHz, so model_low_err_mhz = 1.6 and model_high_err_mhz = 21.9. The change
+of locked phase from 3.15 to 3.25 GHz is -26.7 degrees on the transistors and -41.2 in the model
+(model_phase_err_deg = 14.5), and the lower edge at 150 mVpp is 3.1359 GHz on the transistors and
+3.1188 GHz in the model (17.2 MHz). The model's half-window is 9 MHz narrower than the transistors' and
+its centre 12 MHz lower.
+
+On the extracted core at tt (the CI run of commit ec2f07f) the same method gives the model 3.0828 to
+3.2781 GHz against the transistors' 3.0625 to 3.3281 GHz: model_low_err_mhz = 20.3 (met) and
+model_high_err_mhz = 50 (missed, limit 25). The phase change from 3.15 to 3.25 GHz is -40.9 degrees on
+the transistors and -51.9 in the model (11.0 degrees apart), and the lower edge at 150 mVpp is 3.1281 GHz
+on the transistors and 3.1094 GHz in the model (18.8 MHz). The extracted pair steers far more softly than
+the schematic one (fitted c3/c1 of -0.05 at 400 mVpp against -0.23), so the pulling part of K falls to
+K = 0.52 (0.68 on the schematic) and the model's half-window to 98 MHz against the transistors' 133 MHz.
+The locked run's phase at 3.20 GHz is -20.5 degrees, which moves the model's centre 15 MHz below the
+transistors'. The steering fit weights by the tail current, and on the extracted core much of the pair's
+2f0 current at the sources is the extra source-node capacitance's, which the fit reads as soft steering.
+A third attempt would fit the steering over the instants where the tail conducts well only, or take the
+pull from the transistors' locked phase at two frequencies (which would leave the phase check with no
+independent figure). The row stays in signoff/pending as attempt 2 of 3.
+
+Note that the model's phase slope is steeper than the transistors': the model uses one K for the pull
+and the amplitude, so its phase moves faster near the centre for the same edges.
+
+## Coupling MIM fault
+
+tests/faults/coupling_cap_small.patch draws and netlists the coupling MIM at a tenth of its area (5.38 um
+square), in the schematic and the layout alike, so DRC and LVS of the patched core still pass (signoff
+run signoff/ilfd_core.toml --only drc,lvs on a patched copy). The layout places the small capacitor
+under the gate's drop and moves the inj label onto it. On the schematic at tt, make model-lock on the
+patched copy printed a model drift of 176.9 degrees at 3.10 GHz and failed, while on the clean project
+it prints 0.0005 degrees and passes. The first fault entry reruns lock_3g10 at every corner on the
+patched, extracted core.
