@@ -168,6 +168,11 @@ schematic, so its layout will cost it some margin, but not a factor of four.
   the lock-in map (`make map`) is not written.
 - The supply, relock and noise figures are from the schematic at tt only.
 - The static CML divider was run at tt and ss_hot only, on the schematic.
-- No plot other than the layout (doc/ilfd_core_layout.png) is committed yet.
+- Of the plots, only the lock-in map and the layout are committed. The lock-in map was drawn by `make
+  map` from the tt edges run of the CI run of commit ec2f07f (model from that run's extracted block
+  runs at code 3, transistor edges at 400 mVpp and the lower one at 150 mVpp). The transistor edges at
+  250 mVpp and the upper one at 150 mVpp were not run.
+
+![Lock-in map at tt](lock_in_map.png)
 
 ![Core layout](ilfd_core_layout.png)
