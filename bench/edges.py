@@ -3,8 +3,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -48,30 +46,15 @@ print edge_drift_deg edge_pin_mvpp edge_pin_reruns
 """
 
 
-class SimulationFailed(Exception):
-    pass
-
-
-def value(text, name):
-    found = re.findall(rf"(?m)^{name}[ \t]*=[ \t]*(\S+)[ \t]*$", text)
-    if not found:
-        raise SimulationFailed(f"no {name} in the ngspice output")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise SimulationFailed(f"{name} = {found[-1]} is not a number") from None
+SimulationFailed = model.SimulationFailed
+value = model.value
 
 
 def simulate(folder, label, frequency, vpp, code):
     """Run one locked run and return (drift in degrees, the log's text)."""
-    deck = folder / f"{label}.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                fixture=FIXTURE, root=ROOT, frequency=frequency, vpp=vpp, code=code))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{label}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
-        raise SimulationFailed(f"ngspice failed in {label}; see {folder / (label + '.log')}")
+    text = model.run_ngspice(folder, label, DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=FIXTURE, root=ROOT,
+        frequency=frequency, vpp=vpp, code=code))
     return value(text, "edge_drift_deg"), text
 
 
@@ -195,17 +178,19 @@ def compare_model(folder, table, phases, code, vpp, low, high, low_small):
     if model_low is None or model_high is None:
         print("the model did not lock at the centre or held lock past the widest bracket")
         return
-    print(f"model_low_ghz = {model_low / 1e9:.6g}")
-    print(f"model_high_ghz = {model_high / 1e9:.6g}")
-    print(f"model_low_err_mhz = {abs(model_low - low) / 1e6:.6g}")
-    print(f"model_high_err_mhz = {abs(model_high - high) / 1e6:.6g}")
+    print_pair("low", low, model_low)
+    print_pair("high", high, model_high)
     model_small = model.model_edge(binary, "low", SENSITIVITY_VPP, code, RESOLUTION_HZ)
     if low_small is None or model_small is None:
         print("an edge at 150 mVpp was not found")
         return
     print(f"low_150_ghz = {low_small / 1e9:.6g}")
-    print(f"model_low_150_ghz = {model_small / 1e9:.6g}")
-    print(f"model_low_150_err_mhz = {abs(model_small - low_small) / 1e6:.6g}")
+    print_pair("low_150", low_small, model_small)
+
+
+def print_pair(name, transistors, modelled):
+    print(f"model_{name}_ghz = {modelled / 1e9:.6g}")
+    print(f"model_{name}_err_mhz = {abs(modelled - transistors) / 1e6:.6g}")
 
 
 def wrap_half_turn(degrees):
