@@ -27,11 +27,11 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below is from the extracted core: the drawn core's transistors with the capacitance that
 Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
-CI run of commit ec2f07f on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
-signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF FAIL
-for the divider, on model_edge_high alone (50 MHz against 25), which was not yet listed as open; it is
-now in `signoff/pending` as attempt 2 of 3. The three planted faults were all caught. CI took 3762 s and
-closed on 65 passed, 1 failed. The datasheet is doc/datasheet.md.
+CI run of commit cb32761 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
+signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF OPEN
+for the divider, with only model_edge_high open (50 MHz against 25, attempt 2 of 3 in
+`signoff/pending`). The three planted faults were all caught. An earlier run of commit ec2f07f, before
+that row was listed, gave the same figures and ended SIGNOFF FAIL on it. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -254,13 +254,11 @@ with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.3
 netlist scaling in the schematic bank and in a flat extracted core, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
 free run and a MIM that moves no f0 all stop the bench.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23) took 3064 s and closed on
-56 passed, 0 failed. Of that, `signoff run signoff/ilfd_core.toml` took 99 s (each core_startup run 79 to
-95 s) and `signoff run signoff/ilfd.toml` took 2911 s, of which the planted pair fault took 298 s. The
-run times of that configuration's benches, summed over their runs and each measured from its first deck
-to its last log, were: divide 153 s (1 run), lock 1660 s (4 runs, longest 435 s), sensitivity 671 s
-(4 runs), startup 381 s (4 runs), duty 5372 s (30 samples, longest 208 s) and edges 1674 s (1 run, two
-bisections in parallel). The edges run started about 940 s after the others and is the longest chain,
-so CI is well over its 30-minute aim, which `signoff/pending` lists. The extracted core has 132 nfet
+CI (`bash .ci/run` on a clean clone of commit cb32761 with an empty HOME, 8 cores, 2026-12-23) took
+3635 s and closed on 66 passed, 0 failed. Of that, `signoff run signoff/ilfd_core.toml` took 117 s and
+`signoff run signoff/ilfd.toml` took 3415 s, of which the spec benches took 2705 s and the three planted
+faults 709 s. The edges bench, now with the model's block runs and the 150 mVpp edge beside the two
+bisections, began its first deck about 1080 s after the configuration started and ran 1706 s. It is the
+longest chain, so CI is well over its 30-minute aim, which `signoff/pending` lists. The extracted core has 132 nfet
 fingers where the schematic has 16 devices, so every run takes about five times as long as on the
 schematic.

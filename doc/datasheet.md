@@ -20,7 +20,7 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below says where it comes from: the extracted core (the drawn core's transistors with the
 capacitance that Magic extracts, under the schematic buffer with its estimated wire loads), the schematic,
-or the model. Figures marked "CI" come from the clean-clone CI run of commit ec2f07f on 2026-12-23
+or the model. Figures marked "CI" come from the clean-clone CI run of commit cb32761 on 2026-12-23
 (`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and signoff/ilfd.toml).
 
 ## Pins
@@ -169,7 +169,7 @@ schematic, so its layout will cost it some margin, but not a factor of four.
 - The supply, relock and noise figures are from the schematic at tt only.
 - The static CML divider was run at tt and ss_hot only, on the schematic.
 - Of the plots, only the lock-in map and the layout are committed. The lock-in map was drawn by `make
-  map` from the tt edges run of the CI run of commit ec2f07f (model from that run's extracted block
+  map` from the tt edges run of the CI run of commit cb32761 (model from that run's extracted block
   runs at code 3, transistor edges at 400 mVpp and the lower one at 150 mVpp). The transistor edges at
   250 mVpp and the upper one at 150 mVpp were not run.
 

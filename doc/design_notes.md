@@ -633,7 +633,7 @@ of locked phase from 3.15 to 3.25 GHz is -26.7 degrees on the transistors and -4
 3.1188 GHz in the model (17.2 MHz). The model's half-window is 9 MHz narrower than the transistors' and
 its centre 12 MHz lower.
 
-On the extracted core at tt (the CI run of commit ec2f07f) the same method gives the model 3.0828 to
+On the extracted core at tt (the CI runs of commits ec2f07f and cb32761, which agree) the same method gives the model 3.0828 to
 3.2781 GHz against the transistors' 3.0625 to 3.3281 GHz: model_low_err_mhz = 20.3 (met) and
 model_high_err_mhz = 50 (missed, limit 25). The phase change from 3.15 to 3.25 GHz is -40.9 degrees on
 the transistors and -51.9 in the model (11.0 degrees apart), and the lower edge at 150 mVpp is 3.1281 GHz
