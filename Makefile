@@ -15,7 +15,7 @@ MODEL_PARAMS := tests/cases/model_params_case.svh
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 REFERENCE := build/reference
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map clean
+.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
 
 
 # trimmed divide at the typical corner
@@ -93,17 +93,31 @@ model-test:
 
 # model parameters at every corner from the extracted core, every code, into model/params (outside CI)
 params:
-	signoff sim $(CONFIG) model --corner $(CORNERS) --at model_codes=all -j 4 --out build/params
+	signoff sim $(CONFIG) model --corner $(CORNERS) --at model_codes=8 -j 4 --out build/params
 	mkdir -p model/params
 	for corner in $$(echo $(CORNERS) | tr , ' '); do \
-	  cp build/params/spec/model/$$corner/ilfd_params_$$corner.svh model/params/ || exit 1; \
+	  cp build/params/spec/model/$${corner}_model_codes_8.0/ilfd_params_$$corner.svh model/params/ || exit 1; \
 	done
 
-# lock-in map of the model at tt, with the parameters and transistor edges of an edges run (by default the one that make test leaves)
-# It needs matplotlib (python3 -m pip install matplotlib); outside CI.
+# lock-in map of the model at tt, from the parameters and the code of an edges run (by default the one that make test leaves)
 MAP_RUN ?= build/signoff/ilfd/spec/edges/tt
+MAP_PARAMS ?= $(MAP_RUN)/ilfd_params_tt.svh
 map:
-	python3 model/lock_map.py --params $(MAP_RUN)/ilfd_params_tt.svh --edges $(MAP_RUN)/command.log --out build/map --png doc/lock_in_map.png
+	python3 model/lock_map.py --params $(MAP_PARAMS) --edges $(MAP_RUN)/command.log --out build/map
+
+# runs that the datasheet's plots are drawn from, at tt on the extracted core and f0 at every corner (outside CI)
+plot-runs: bank
+	signoff sim $(CONFIG) startup_wave locked_wave --corner tt -j 2 --out build/waves
+	signoff sim $(CONFIG) duty --corner tt --samples 30 -j $(JOBS) --out build/duty30
+	signoff sim $(CONFIG) edges --corner tt --at edge_vpp=0.25,0.15 -j 2 --out build/map_edges
+
+# the datasheet's plots from those runs, make map and the 400 mVpp edges run of MAP_RUN
+# It needs matplotlib (python3 -m pip install matplotlib); outside CI.
+plots:
+	python3 doc/plot_datasheet.py --bank build/bank/spec/bank --startup build/waves/spec/startup_wave/tt \
+	  --locked build/waves/spec/locked_wave/tt --duty build/duty30/spec/duty --map build/map/lock_map.csv \
+	  --edges $(MAP_RUN)/command.log build/map_edges/spec/edges/tt_edge_vpp_0.25/command.log \
+	  build/map_edges/spec/edges/tt_edge_vpp_0.15/command.log --out doc
 
 # the model, built from the schematic's block runs at tt, must lock 3.10, 3.20 and 3.30 GHz
 model-lock:

@@ -147,10 +147,13 @@ while stage lt 5
   let total = vecmax(count)
   let end_time = time[$&last]
 
-  * write the locked or free-running wave for the model's parameters
+  * write the locked, start-up or free-running wave for the model's parameters and the datasheet's plots
   if $?ilfd_wave
     let keep = 0
     if stage eq 3
+      let keep = 1
+    end
+    if stage eq 4
       let keep = 1
     end
     if $?ilfd_free_run

@@ -21,6 +21,18 @@ MODEL_RUN_NS = 300
 CURRENT_TOLERANCE = 0.01
 MAX_CURRENT_CORRECTIONS = 2
 PAIR_PROBES = ("vpaira", "vpairb")
+# forced-tank runs: the core's admittance with the tank held to a sine of set amplitude, against the
+# injection's phase (every 30 degrees, then 15 degrees either side of each extreme) and the amplitude
+FORCED_NS = 25
+FORCED_CYCLES = 8
+FORCED_PHASES_DEG = tuple(range(0, 360, 30))
+FORCED_REFINE_DEG = 15
+FORCED_SCALES = (0.3, 0.5, 0.7, 0.9, 1.1)
+FORCED_BALANCE_PASSES = 4
+CALIBRATION_SOURCE_V = 0.1
+COIL_HZ = tuple(1.35e9 + 0.05e9 * step for step in range(11))
+# fixture lines that the forced deck keeps: the reference current, the injection's source resistance, the loads
+FORCED_FIXTURE_LINES = (".param", "rinj", "cloadp", "cloadn")
 # instance path of each cell that may hold the pair's fingers
 PROBED_CELLS = {"ilfd_core": "xdut.xcore", "ilfd_pair": "xdut.xcore.xpair"}
 DRIFT_NAMES = {3.1e9: "model_drift_3g10_deg", 3.2e9: "model_drift_3g20_deg", 3.3e9: "model_drift_3g30_deg"}
@@ -61,6 +73,30 @@ let coil_v = v(tankp) - v(tankn)
 let coil_g = real(1 / coil_v)
 let coil_b = imag(1 / coil_v)
 print coil_g coil_b
+.endc
+.end
+"""
+
+
+FORCED_DECK = """* ILFD core with its tank held to a differential sine
+.include {header}
+.include {netlist}
+.include {root}/circuit/ilfd.sp
+{fixture_lines}
+Vsup vdd 0 {{vdd}}
+Ibias vdd ibias DC {{ibias_source}}
+Vcode0 code0 0 {{vdd*{bit0}}}
+Vcode1 code1 0 {{vdd*{bit1}}}
+Vcode2 code2 0 {{vdd*{bit2}}}
+Vinj inj_drive 0 SIN(0 {source:.6e} {injection:.9e} 0 0 {phase:.4f})
+Xdut vdd 0 inj ibias code0 code1 code2 tankp tankn outp outn ilfd
+Vtankp tankp 0 SIN({{vdd}} {half:.6e} {frequency:.9e} 0 0 90)
+Vtankn tankn 0 SIN({{vdd}} {half:.6e} {frequency:.9e} 0 0 -90)
+.control
+tran 2p {stop}n
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} v(tankp) v(tankn) v(inj) i(vtankp) i(vtankn)
 .endc
 .end
 """
@@ -188,56 +224,11 @@ def mean(times, wave, start, stop):
     return phasor(times, wave, 0.0, start, stop).real / 2
 
 
-def switching(times, tank, difference, total, frequency, unit, start, stop):
-    """Odd harmonics c1, c3, c5 of the pair's steering, fitted as (ib - ia) = (ia + ib) s(theta).
-
-    The fit is weighted by the tail current itself, so instants where the tail is cut off by a
-    strong injection carry no weight."""
-    offset = cmath.phase(unit)
-    normal = [[0.0] * 3 for _ in range(3)]
-    right = [0.0] * 3
-    for index in range(1, len(times)):
-        t0, t1 = times[index - 1], times[index]
-        if t1 <= start or t0 >= stop:
-            continue
-        width = min(t1, stop) - max(t0, start)
-        middle = (max(t0, start) + min(t1, stop)) / 2
-        share = (middle - t0) / (t1 - t0)
-        tail = total[index - 1] + share * (total[index] - total[index - 1])
-        steer = difference[index - 1] + share * (difference[index] - difference[index - 1])
-        theta = 2 * math.pi * frequency * middle + offset
-        basis = [tail * math.cos(order * theta) for order in (1, 3, 5)]
-        for row in range(3):
-            right[row] += basis[row] * steer * width
-            for column in range(3):
-                normal[row][column] += basis[row] * basis[column] * width
-    return solve(normal, right)
-
-
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting for a small system."""
-    size = len(vector)
-    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise SimulationFailed("the steering fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    result = [0.0] * size
-    for row in reversed(range(size)):
-        result[row] = (rows[row][size] - sum(rows[row][k] * result[k] for k in range(row + 1, size))) / rows[row][row]
-    return result
-
-
 def tank_harmonics(columns, probes, cycles, frequency=None):
-    """Tank frequency and differential amplitude, and the pair's currents against the tank's phase.
+    """Tank frequency and differential amplitude, and the pair's mean and differential currents.
 
-    The tail's 2f phasor is taken against the square of the tank's own phase, so that a run's
-    self-made 2f current and its injected one can be told apart. The pair's differential current
-    (ib - ia) / 2 is the current that it drives into the tank's differential port."""
+    The pair's differential current (ib - ia) / 2, against the tank's phase, is the current that it
+    drives into the tank's differential port."""
     times = columns["time"]
     tank = [p - n for p, n in zip(columns["v(tankp)"], columns["v(tankn)"])]
     current_a, current_b = columns[probes[0]], columns[probes[1]]
@@ -253,11 +244,86 @@ def tank_harmonics(columns, probes, cycles, frequency=None):
     if abs(fundamental) == 0:
         raise SimulationFailed("the tank does not swing")
     unit = fundamental / abs(fundamental)
-    second = phasor(times, total, 2 * frequency, start, stop) / unit ** 2
     drive = phasor(times, difference, frequency, start, stop) / unit / 2
-    steering = switching(times, tank, difference, total, frequency, unit, start, stop)
     return {"frequency": frequency, "amplitude": abs(fundamental), "dc": mean(times, total, start, stop),
-            "second": second, "drive": drive, "steering": steering}
+            "drive": drive}
+
+
+# lock window from forced-tank runs
+
+def interpolate(table, frequency, column):
+    """Linear interpolation of a (frequency, conductance, susceptance) table sorted by frequency."""
+    for low, high in zip(table, table[1:]):
+        if low[0] <= frequency <= high[0]:
+            share = (frequency - low[0]) / (high[0] - low[0])
+            return low[column] + share * (high[column] - low[column])
+    raise SimulationFailed(f"{frequency / 1e9:.4f} GHz is outside the inductor's table")
+
+
+def balance(points, run_frequency, coil):
+    """Output frequency and tank amplitude at which the core, at one injection phase, sustains the tank.
+
+    points are (amplitude, G, B) of the core's differential admittance, held at run_frequency, at
+    rising amplitudes. The amplitude is where the core's in-phase current G V cancels the inductor's
+    loss, taken between the two points that straddle it; the frequency is where B, as a capacitance,
+    cancels the inductor's susceptance. Returns None where no amplitude of the table balances."""
+    # An inductor's susceptance times frequency is nearly flat, so that is what is interpolated.
+    scaled = [(frequency, conductance, frequency * susceptance) for frequency, conductance, susceptance in coil]
+
+    def coil_b(frequency):
+        return interpolate(scaled, frequency, 2) / frequency
+
+    frequency = run_frequency
+    found = None
+    for _ in range(FORCED_BALANCE_PASSES):
+        loss = interpolate(coil, frequency, 1)
+        found = None
+        for (v1, g1, b1), (v2, g2, b2) in zip(points, points[1:]):
+            h1, h2 = (g1 + loss) * v1, (g2 + loss) * v2
+            if h1 == h2 or h1 * h2 > 0:
+                continue
+            share = h1 / (h1 - h2)
+            found = (v1 + share * (v2 - v1), b1 + share * (b2 - b1))
+            break
+        if found is None:
+            return None
+        low, high = coil[0][0], coil[-1][0]
+        if not (found[1] * low / run_frequency + coil_b(low) < 0 < found[1] * high / run_frequency + coil_b(high)):
+            raise SimulationFailed(f"the core's susceptance {found[1]:.4g} S resonates outside the inductor's table")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if found[1] * middle / run_frequency + coil_b(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        frequency = (low + high) / 2
+    return frequency, found[0]
+
+
+def extreme(curve, phase, sign):
+    """The curve's extreme near phase (sign 1 for a maximum, -1 for a minimum), by a parabola through
+    the phase and its neighbours at FORCED_REFINE_DEG, or the point itself where a neighbour is missing."""
+    step = FORCED_REFINE_DEG
+    middle = curve[phase % 360]
+    before, after = curve.get((phase - step) % 360), curve.get((phase + step) % 360)
+    if before is None or after is None:
+        return middle
+    bend = before - 2 * middle + after
+    if sign * bend >= 0:
+        return sign * max(sign * before, sign * middle, sign * after)
+    offset = (before - after) / (2 * bend)
+    return middle - (before - after) * offset / 4
+
+
+def window(curve):
+    """Lowest and highest output frequency of a curve {phase in degrees: frequency or None}, each from
+    a parabola through its extreme and the neighbours either side."""
+    found = {phase: frequency for phase, frequency in curve.items() if frequency is not None}
+    if len(found) < 3:
+        raise SimulationFailed(f"only {len(found)} injection phases sustain the tank")
+    low_phase = min(found, key=found.get)
+    high_phase = max(found, key=found.get)
+    return extreme(found, low_phase, -1), extreme(found, high_phase, 1), low_phase, high_phase
 
 
 # drift with the lock rule of the transistor benches
@@ -351,6 +417,11 @@ class Corner:
         self.netlist = folder / "probed_cells.spice"
         self.netlist.write_text(netlist)
         self.probes = [f"v.{path}.{name}#branch" for name in PAIR_PROBES]
+        kept = [line for line in FIXTURE.read_text().splitlines() if line.split()[:1]
+                and line.split()[0].lower() in FORCED_FIXTURE_LINES]
+        if len(kept) != len(FORCED_FIXTURE_LINES):
+            raise SimulationFailed(f"the fixture holds {len(kept)} of the {len(FORCED_FIXTURE_LINES)} lines that the forced runs keep")
+        self.fixture_lines = "\n".join(kept)
         print(f"pair probes placed on {moved} pair devices in {path}", flush=True)
 
     def run(self, label, frequency, vpp, code, extra="", run_ns=PARAMETER_RUN_NS):
@@ -371,7 +442,7 @@ class Corner:
         output = [p - n for p, n in zip(columns["v(outp)"], columns["v(outn)"])]
         found["crossings"] = rising_crossings(columns["time"], output)[-101:]
         found["text"] = text
-        print(f"  {label}: pair current {1e3 * found['dc']:.4f} mA, 2f {1e3 * abs(found['second']):.4f} mA, "
+        print(f"  {label}: pair current {1e3 * found['dc']:.4f} mA, "
               f"tank {1e3 * found['amplitude']:.1f} mV", flush=True)
         return found
 
@@ -394,6 +465,37 @@ class Corner:
             scale *= target / found["dc"]
         raise SimulationFailed(f"{label}: the free-running pair current stays {found['dc'] / target:.4f} of the locked one")
 
+    def forced(self, label, code, amplitude, frequency, source, phase):
+        """Differential admittance of the core with its tank held to amplitude cos(2 pi frequency t),
+        the injection's source at phase degrees against the square of that, and the pin's amplitude."""
+        wave = self.folder / f"{label}.wave"
+        wave.unlink(missing_ok=True)
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        run_ngspice(self.folder, label, FORCED_DECK.format(
+            header=self.header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, fixture_lines=self.fixture_lines,
+            bit0=bits[0], bit1=bits[1], bit2=bits[2], source=source, injection=2 * frequency, phase=phase,
+            half=amplitude / 2, frequency=frequency, stop=FORCED_NS, wave=wave))
+        columns = read_wave(wave)
+        times = columns["time"]
+        # a source's current flows from the circuit into its positive node, so the core takes its negative
+        into_core = [(b - a) / 2 for a, b in zip(columns["i(vtankp)"], columns["i(vtankn)"])]
+        tank = [p - n for p, n in zip(columns["v(tankp)"], columns["v(tankn)"])]
+        stop = times[-1]
+        start = stop - FORCED_CYCLES / frequency
+        held = phasor(times, tank, frequency, start, stop)
+        if not abs(held) > 0:
+            raise SimulationFailed(f"{label}: the tank is not held")
+        pin = 2 * abs(phasor(times, columns["v(inj)"], 2 * frequency, start, stop))
+        return phasor(times, into_core, frequency, start, stop) / held, pin
+
+    def coil_table(self):
+        """The inductor's differential conductance and susceptance over COIL_HZ."""
+        table = []
+        for index, frequency in enumerate(COIL_HZ):
+            text = run_ngspice(self.folder, f"coil_table_{index}", COIL_DECK.format(root=ROOT, frequency=frequency))
+            table.append((frequency, value(text, "coil_g"), value(text, "coil_b")))
+        return table
+
     def coil_capacitance(self, frequency, label):
         """Differential tank capacitance that resonates the inductor at frequency."""
         text = run_ngspice(self.folder, label, COIL_DECK.format(root=ROOT, frequency=frequency))
@@ -403,17 +505,84 @@ class Corner:
         return -susceptance / (2 * math.pi * frequency), value(text, "coil_g")
 
 
+def forced_windows(corner, code, locked, coil, pool):
+    """Output-frequency lock window at each amplitude, from the core's admittance with its tank forced.
+
+    The tank is held to a sine at amplitudes FORCED_SCALES of the locked run's own, and the injection
+    swept in phase. At each phase, balance() gives the amplitude and frequency at which the core
+    would sustain the tank, and the lowest and highest of those are the window. A first pass holds
+    the tank at half the centre frequency; a second reruns the two extreme phases, and those
+    FORCED_REFINE_DEG either side, at the frequency found for the extreme."""
+    half_centre = CENTRE_HZ / 2
+    calibrations = {vpp: pool.submit(corner.forced, f"forced_{round(vpp * 1000)}_cal", code, held["amplitude"],
+                                     half_centre, CALIBRATION_SOURCE_V, 0.0) for vpp, held in locked.items()}
+    # One source amplitude an amplitude, as in the transistor benches: it gives the stated pin with the
+    # tank at its locked amplitude, and the pin then moves with the core's load at other phases and amplitudes.
+    sources = {}
+    for vpp, job in calibrations.items():
+        pin = job.result()[1]
+        if not pin > 0:
+            raise SimulationFailed(f"the forced calibration run at {vpp} Vpp sees no injection at the pin")
+        sources[vpp] = CALIBRATION_SOURCE_V * vpp / pin
+
+    def grid(vpp, phases, frequencies, tag):
+        held = locked[vpp]["amplitude"]
+        return {(phase, scale): pool.submit(corner.forced, f"forced_{round(vpp * 1000)}_{tag}{phase}_{round(scale * 100)}",
+                                            code, held * scale, frequencies[phase], sources[vpp], phase)
+                for phase in phases for scale in FORCED_SCALES}
+
+    def curve(vpp, jobs, phases, frequencies):
+        found, pins = {}, []
+        for phase in phases:
+            points = []
+            for scale in FORCED_SCALES:
+                admittance, pin = jobs[(phase, scale)].result()
+                pins.append(pin)
+                points.append((locked[vpp]["amplitude"] * scale, admittance.real, admittance.imag))
+            solved = balance(points, frequencies[phase], coil)
+            found[phase] = None if solved is None else solved[0]
+        print(f"  forced runs at {1000 * vpp:.0f} mVpp: pin {1000 * min(pins):.1f} to {1000 * max(pins):.1f} mVpp, "
+              f"{sum(value is not None for value in found.values())} of {len(found)} phases sustain the tank", flush=True)
+        return found
+
+    first_frequencies = {phase: half_centre for phase in FORCED_PHASES_DEG}
+    first_jobs = {vpp: grid(vpp, FORCED_PHASES_DEG, first_frequencies, "") for vpp in locked}
+    first = {vpp: curve(vpp, first_jobs[vpp], FORCED_PHASES_DEG, first_frequencies) for vpp in locked}
+    print(f"  forced runs: first pass done, {len(first_jobs) * len(FORCED_PHASES_DEG) * len(FORCED_SCALES)} runs", flush=True)
+
+    second_plan = {}
+    for vpp, found in first.items():
+        _, _, low_phase, high_phase = window(found)
+        frequencies = {}
+        for centre in (low_phase, high_phase):
+            for phase in (centre - FORCED_REFINE_DEG, centre, centre + FORCED_REFINE_DEG):
+                frequencies[phase % 360] = found[centre]
+        second_plan[vpp] = (frequencies, low_phase, high_phase, grid(vpp, list(frequencies), frequencies, "r"))
+    windows = {}
+    for vpp, (frequencies, low_phase, high_phase, jobs) in second_plan.items():
+        refined = curve(vpp, jobs, list(frequencies), frequencies)
+        if refined[low_phase] is None or refined[high_phase] is None:
+            raise SimulationFailed(f"forced runs at {vpp} Vpp: an extreme phase no longer sustains the tank")
+        merged = {phase: frequency for phase, frequency in refined.items() if frequency is not None}
+        windows[vpp] = (extreme(merged, low_phase, -1), extreme(merged, high_phase, 1), low_phase, high_phase)
+        print(f"  forced window at {1000 * vpp:.0f} mVpp: {2 * windows[vpp][0] / 1e9:.4f} to "
+              f"{2 * windows[vpp][1] / 1e9:.4f} GHz at the input", flush=True)
+    return windows
+
+
 def parameters(corner, code, pool, locked_400=None, all_codes=False):
     """f0, Q and K at each amplitude at the trimmed code, and f0 at every code when asked."""
     jobs = {vpp: pool.submit(corner.locked, f"locked_{round(vpp * 1000)}", vpp, code)
             for vpp in AMPLITUDES_VPP if not (locked_400 and vpp == 0.4)}
     nominal = pool.submit(corner.free, "free_nominal", code, 1.0)
+    coil_job = pool.submit(corner.coil_table)
     locked = {vpp: job.result() for vpp, job in jobs.items()}
     if locked_400:
         locked[0.4] = locked_400
     base = nominal.result()
     free_jobs = {vpp: pool.submit(corner.free_at_current, f"free_{round(vpp * 1000)}", code, locked[vpp]["dc"],
                                   locked[vpp]["dc"] / base["dc"]) for vpp in AMPLITUDES_VPP}
+    windows = forced_windows(corner, code, locked, coil_job.result(), pool)
     free = {vpp: job.result() for vpp, job in free_jobs.items()}
 
     table = {"code": code, "amplitudes": list(AMPLITUDES_VPP), "f0": {}, "q": [], "k": [], "rows": [], "shift": []}
@@ -425,28 +594,19 @@ def parameters(corner, code, pool, locked_400=None, all_codes=False):
         # loaded Q: the pair's in-phase drive of the free-running tank is its loss current
         quality = omega * capacitance * running["amplitude"] / running["drive"].real
 
-        # injection: the pair mixes the injected 2f current down through its steering s(theta).
-        # Against the tank, c1 - c3 of it pulls the phase and c1 + c3 adds to the amplitude, so
-        # K is the ratio whose strong-injection half-range K/sqrt(1 - K^2) matches that pair.
-        injected = held["second"] - running["second"]
-        c1, c3, _ = held["steering"]
-        base = abs(injected) / (2 * held["dc"])
-        pulling, swelling = base * (1 - c3 / c1), base * (1 + c3 / c1)
-        if not 0 <= swelling < 1:
-            raise SimulationFailed(f"the injection's in-phase ratio {swelling:.4g} at {vpp} Vpp is outside 0 to 1")
-        reach = pulling / math.sqrt(1 - swelling ** 2)
+        # centre and K from the forced window: the strong-injection half-range (f0 / 2Q) K / sqrt(1 - K^2)
+        # of the output equals the window's half-width
+        low, high, low_phase, high_phase = windows[vpp]
+        centre = (low + high) / 2
+        reach = 2 * quality * (high - low) / 2 / centre
         ratio = reach / math.sqrt(1 + reach ** 2)
-
-        # centre: the locked run's injected phase gives the tank frequency at which it would sit at psi = 0
-        psi = -cmath.phase(injected)
-        pull = running["frequency"] / quality * ratio * math.sin(psi) / (1 + ratio * math.cos(psi))
-        centre = (CENTRE_HZ + pull) / 2
         table["shift"].append(centre - running["frequency"])
         table["q"].append(quality)
         table["k"].append(ratio)
         table["rows"].append({"vpp": vpp, "f0": centre, "f0_free": running["frequency"], "q": quality, "k": ratio,
-                              "i0": held["dc"], "i2": abs(injected), "psi": math.degrees(psi), "c1": c1, "c3": c3,
-                              "amplitude": running["amplitude"], "c": capacitance, "scale": running["scale"]})
+                              "i0": held["dc"], "amplitude": running["amplitude"], "locked": held["amplitude"],
+                              "c": capacitance, "scale": running["scale"], "low": 2 * low, "high": 2 * high,
+                              "low_phase": low_phase, "high_phase": high_phase})
     table["f0"][code] = [free[vpp]["frequency"] + shift for vpp, shift in zip(AMPLITUDES_VPP, table["shift"])]
 
     if all_codes:
@@ -464,14 +624,15 @@ def print_parameters(table):
         tag = round(row["vpp"] * 1000)
         print(f"model_f0_{tag}_ghz = {row['f0'] / 1e9:.6g}")
         print(f"model_f0_free_{tag}_ghz = {row['f0_free'] / 1e9:.6g}")
-        print(f"model_psi_{tag}_deg = {row['psi']:.6g}")
-        print(f"model_c1_{tag} = {row['c1']:.6g}")
-        print(f"model_c3_{tag} = {row['c3']:.6g}")
+        print(f"model_forced_low_{tag}_ghz = {row['low'] / 1e9:.6g}")
+        print(f"model_forced_high_{tag}_ghz = {row['high'] / 1e9:.6g}")
+        print(f"model_forced_low_phase_{tag}_deg = {row['low_phase']}")
+        print(f"model_forced_high_phase_{tag}_deg = {row['high_phase']}")
         print(f"model_q_{tag} = {row['q']:.6g}")
         print(f"model_k_{tag} = {row['k']:.6g}")
         print(f"model_i0_{tag}_ma = {1e3 * row['i0']:.6g}")
-        print(f"model_i2_{tag}_ma = {1e3 * row['i2']:.6g}")
         print(f"model_tank_{tag}_mv = {1e3 * row['amplitude']:.6g}")
+        print(f"model_locked_tank_{tag}_mv = {1e3 * row['locked']:.6g}")
         print(f"model_c_{tag}_ff = {1e15 * row['c']:.6g}")
     half_range = [row["f0"] / row["q"] * row["k"] / math.sqrt(1 - row["k"] ** 2) for row in table["rows"] if row["k"] < 1]
     if len(half_range) == len(table["rows"]):
@@ -506,7 +667,11 @@ def trimmed_code(corner):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner_name = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    all_codes = os.environ.get("SIGNOFF_MODEL_CODES", "trimmed") == "all"
+    # model_codes = 8 (a number, since signoff passes it to ngspice as a parameter too) runs every code
+    codes = os.environ.get("SIGNOFF_MODEL_CODES")
+    if codes is not None and codes.strip() not in ("8", "8.0"):
+        raise SimulationFailed(f"model_codes = {codes}: only 8, every code, is known")
+    all_codes = codes is not None
     print(f"model parameters at {corner_name}", flush=True)
     corner = Corner(folder)
     code, centre = trimmed_code(corner)

@@ -71,10 +71,11 @@ the fix carried into the design, and the test or run that covers it.
      - The model integrates the strong-injection form, with f0 at the mean locked tail
        current, Q with the pair's loading and K from the tail's 2f0 current. Edges are
        bisected to 2 MHz.
-     - rows ``model_edge_low`` and ``model_edge_high`` on the extracted core at tt. The second
-       attempt takes the centre from the locked run's phase and K from the pair's measured
-       steering, because f0 at the mean locked current sat 38 MHz high on the schematic (design
-       notes, Model parameters from block runs)
+     - rows ``model_edge_low`` and ``model_edge_high`` on the extracted core at tt. The third
+       attempt takes the centre and K from the lock window of forced-tank runs of the core,
+       because f0 at the mean locked current sat 38 MHz high on the schematic (first attempt) and
+       the pair's steering read at its sources left the extracted window 35 MHz narrow (second
+       attempt; design notes, Model parameters from block runs)
    * - DR7
      - Eight 60 ns trim runs per trim and a serial edge bisection make CI too long.
      - moderate
@@ -128,8 +129,8 @@ the fix carried into the design, and the test or run that covers it.
      - moderate
      - Extract K and f0 at several amplitudes from 150 to 400 mVpp and interpolate them in the
        model, and check one lock edge at 150 mVpp against the transistors.
-     - ``model_low_150_err_mhz`` printed by the edges bench, gated by no row; the lock-in map is not
-       written yet and is listed in ``signoff/pending``
+     - ``model_low_150_err_mhz`` printed by the edges bench, gated by no row; the lock-in map of
+       the datasheet, with the transistors' edges at 150, 250 and 400 mVpp
    * - RV1
      - At ss_hot the first bank stepped 2.9 to 3.0%, so a die whose MIM falls between two codes
        could be left 1.45% off 1.60 GHz, while the 8.35% window tolerated only -1.08 to +1.02%.

@@ -50,22 +50,67 @@ def check_harmonics():
     assert abs(found["frequency"] / F0 - 1) < 1e-4, f"frequency {found['frequency']}"
     assert abs(found["amplitude"] - 0.5) < 2e-3, f"amplitude {found['amplitude']}"
     assert abs(found["dc"] - 4e-4) < 2e-6, f"mean {found['dc']}"
-    assert abs(abs(found["second"]) - 3e-4) < 3e-6, f"2f amplitude {abs(found['second'])}"
-    assert abs(cmath.phase(found["second"]) - 0.4) < 2e-2, f"2f phase against the tank {cmath.phase(found['second'])}"
-    c1, c3, c5 = found["steering"]
-    assert abs(c1 - 1.2) < 1e-2 and abs(c3 + 0.3) < 1e-2 and abs(c5) < 1e-2, f"steering {found['steering']}"
     # the drive's in-phase part is (c1 I0 + (c1 + c3) I2 cos(phi) / 2) / 2
     wanted = (1.2 * 4e-4 + 0.9 * 3e-4 * math.cos(0.4) / 2) / 2
     assert abs(found["drive"].real - wanted) < 2e-6, f"drive {found['drive']} against {wanted}"
 
 
-def check_second_follows_tank():
-    # the same current shifted with the tank gives the same phasor, and a sign flip gives its negative
-    first = model.tank_harmonics(tank_columns(0.5, 4e-4, 3e-4, tank_phase=0.0), ("a", "b"), 20)["second"]
-    moved = model.tank_harmonics(tank_columns(0.5, 4e-4, 3e-4, tank_phase=1.1), ("a", "b"), 20)["second"]
-    flipped = model.tank_harmonics(tank_columns(0.5, 4e-4, -3e-4, tank_phase=1.1), ("a", "b"), 20)["second"]
-    assert abs(first - moved) < 1e-5, f"{first} against {moved}"
-    assert abs(first + flipped) < 1e-5, f"{first} against {flipped}"
+# forced-tank window: an inductor L with a constant loss, and a core whose in-phase current is
+# saturated, -I (1 + m cos(phase)), and whose susceptance is a capacitance C (1 + n sin(phase))
+L_H, LOSS_S, CORE_A, CORE_F, RUN_HZ = 16.5e-9, 6e-4, 3e-4, 6e-13, 1.6e9
+
+
+def coil(loss=LOSS_S):
+    return [(frequency, loss, -1 / (2 * math.pi * frequency * L_H)) for frequency in model.COIL_HZ]
+
+
+def core_points(phase_deg, m=0.3, n=0.02, amplitudes=(0.2, 0.35, 0.5, 0.65, 0.8)):
+    phase = math.radians(phase_deg)
+    return [(v, -CORE_A * (1 + m * math.cos(phase)) / v, 2 * math.pi * RUN_HZ * CORE_F * (1 + n * math.sin(phase)))
+            for v in amplitudes]
+
+
+def wanted_frequency(phase_deg, n=0.02):
+    return 1 / (2 * math.pi * math.sqrt(L_H * CORE_F * (1 + n * math.sin(math.radians(phase_deg)))))
+
+
+def check_balance():
+    for phase in (0, 90, 200):
+        frequency, amplitude = model.balance(core_points(phase), RUN_HZ, coil())
+        # the table is linear between points, and the current I is constant, so the amplitude is exact
+        assert abs(amplitude - CORE_A * (1 + 0.3 * math.cos(math.radians(phase))) / LOSS_S) < 1e-9, f"amplitude {amplitude}"
+        assert abs(frequency / wanted_frequency(phase) - 1) < 1e-4, f"{frequency} at {phase} degrees"
+    # a loss that no amplitude of the table balances gives no point, not a guess
+    assert model.balance(core_points(0), RUN_HZ, coil(loss=1e-4)) is None
+
+
+def check_window():
+    curve = {phase: model.balance(core_points(phase), RUN_HZ, coil())[0] for phase in range(0, 360, 15)}
+    low, high, low_phase, high_phase = model.window(curve)
+    assert (low_phase, high_phase) == (90, 270), f"extremes at {low_phase} and {high_phase} degrees"
+    assert abs(low / wanted_frequency(90) - 1) < 2e-5 and abs(high / wanted_frequency(270) - 1) < 2e-5, f"{low} {high}"
+    # the susceptance's sign flipped swaps the phases, not the window; twice the swing doubles its width
+    flipped = {phase: model.balance(core_points(phase, n=-0.02), RUN_HZ, coil())[0] for phase in range(0, 360, 15)}
+    got = model.window(flipped)
+    assert got[2:] == (270, 90) and abs(got[0] - low) < 1e3 and abs(got[1] - high) < 1e3, f"flipped {got}"
+    doubled = {phase: model.balance(core_points(phase, n=0.04), RUN_HZ, coil())[0] for phase in range(0, 360, 15)}
+    got = model.window(doubled)
+    ratio = (got[1] - got[0]) / (high - low)
+    assert 1.9 < ratio < 2.1, f"twice the swing gave {ratio:.3f} of the width"
+    # an extreme off the phase grid is found by the parabola to within a fraction of the swing
+    shifted = {phase: wanted_frequency(phase - 7) for phase in range(0, 360, 15)}
+    got = model.window(shifted)
+    assert abs(got[1] / wanted_frequency(270) - 1) < 2e-5, f"shifted peak {got[1]} against {wanted_frequency(270)}"
+
+
+def check_window_too_few():
+    curve = {phase: None for phase in range(0, 360, 30)}
+    curve[0], curve[30] = 1.6e9, 1.61e9
+    try:
+        model.window(curve)
+    except model.SimulationFailed:
+        return
+    raise AssertionError("a window was read from two phases")
 
 
 def check_drift():
@@ -136,8 +181,8 @@ def check_half_turn():
         assert abs(got - wanted) < 1e-9, f"{given} gave {got}"
 
 
-CHECKS = [check_phasor, check_harmonics, check_second_follows_tank, check_drift, check_output_phase,
-          check_probe, check_probe_missing, check_wave_garbled, check_half_turn]
+CHECKS = [check_phasor, check_harmonics, check_balance, check_window, check_window_too_few, check_drift,
+          check_output_phase, check_probe, check_probe_missing, check_wave_garbled, check_half_turn]
 
 
 def main():

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""The datasheet's plots, drawn from the run folders of signoff sim and make map.
+
+Every plot names, in small print at its foot, the run folder that it was drawn from. A missing
+folder, log or figure stops the script with a message; nothing is drawn from a guess.
+It needs matplotlib (python3 -m pip install matplotlib); outside CI."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import model_params as model  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+DUTY_LIMITS_PCT = (44, 56)
+TARGET_GHZ = 1.60
+BAND_GHZ = (3.10, 3.30)
+
+
+class Missing(Exception):
+    pass
+
+
+def text_of(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"no {path}")
+    return path.read_text(errors="replace")
+
+
+def printed(text, name, where):
+    """The last figure printed as 'name = number'."""
+    try:
+        return model.value(text, name)
+    except model.SimulationFailed as error:
+        raise Missing(f"{error} of {where}") from None
+
+
+def wave(path, names):
+    """Columns of a wrdata file with a header of vector names."""
+    try:
+        columns = model.read_wave(Path(path))
+    except model.SimulationFailed as error:
+        raise Missing(str(error)) from None
+    if any(name not in columns for name in names):
+        raise Missing(f"{path} lacks one of {', '.join(names)}")
+    return [columns[name] for name in names]
+
+
+def bank_table(folder):
+    """f0 at each code, in the order the bank's sweep printed them."""
+    log = Path(folder) / "run.log"
+    text = text_of(log)
+    codes = [float(value) for value in re.findall(r"(?m)^code\s*=\s*(\S+)\s*$", text)]
+    f0 = [float(value) for value in re.findall(r"(?m)^bank_f0_ghz\s*=\s*(\S+)\s*$", text)]
+    if len(f0) != 8 or [round(code) for code in codes[-8:]] != list(range(8)):
+        raise Missing(f"{log} does not hold f0 for codes 0 to 7 in turn")
+    return f0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bank", required=True, help="bank run folder, one subfolder a corner")
+    parser.add_argument("--startup", required=True, help="startup_wave run folder")
+    parser.add_argument("--locked", required=True, help="locked_wave run folder")
+    parser.add_argument("--duty", required=True, help="duty run folder with tt_sample_N subfolders")
+    parser.add_argument("--map", help="lock_map.csv written by model/lock_map.py; without it no lock-in map is drawn")
+    parser.add_argument("--edges", nargs="+", help="command.log of edges runs at tt, for the lock-in map")
+    parser.add_argument("--source", default="extracted", help="what the transistor runs were run on")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args()
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    source = arguments.source
+
+    def finish(figure, note, name):
+        figure.text(0.01, 0.01, note, fontsize=5)
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        figure.savefig(out / name)
+        plot.close(figure)
+        print(f"plot_datasheet: wrote {out / name}")
+
+    # f0 against code at each corner
+    tables = {corner: bank_table(Path(arguments.bank) / corner) for corner in CORNERS}
+    figure, axes = plot.subplots(figsize=(5.2, 3.4), dpi=110)
+    for corner, f0 in tables.items():
+        axes.plot(range(8), f0, "o-", label=corner, markersize=3)
+    axes.axhline(TARGET_GHZ, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("centring code")
+    axes.set_ylabel("free-running f0 (GHz)")
+    axes.set_title(f"Free-running f0 against code ({source} core)", fontsize=10)
+    axes.legend(fontsize=8)
+    finish(figure, f"bench bank, {arguments.bank}", "f0_code.png")
+
+    # start-up from the supply ramp
+    folder = Path(arguments.startup)
+    t90 = printed(text_of(folder / "run.log"), "t90_ns", folder / "run.log")
+    time, tankp, tankn = wave(folder / "startup.wave", ["time", "v(tankp)", "v(tankn)"])
+    figure, axes = plot.subplots(figsize=(5.2, 3.0), dpi=110)
+    axes.plot([1e9 * t for t in time], [p - n for p, n in zip(tankp, tankn)], linewidth=0.4)
+    axes.axvline(t90, color="r", linewidth=0.8, label=f"90% of the final amplitude, {t90:.1f} ns")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("tank, differential (V)")
+    axes.set_title(f"Start-up from the supply ramp, no injection, tt ({source})", fontsize=10)
+    axes.legend(fontsize=8, loc="lower right")
+    finish(figure, f"bench startup_wave, {folder}", "startup.png")
+
+    # locked output, and its duty over mismatch
+    folder = Path(arguments.locked)
+    duty = printed(text_of(folder / "run.log"), "duty_pct", folder / "run.log")
+    time, outp, outn, inj = wave(folder / "locked.wave", ["time", "v(outp)", "v(outn)", "v(inj)"])
+    start = time[-1] - 2.5e-9
+    kept = [index for index, t in enumerate(time) if t >= start]
+    samples = sorted(Path(arguments.duty).glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(samples) != 30:
+        raise Missing(f"{arguments.duty} holds {len(samples)} samples, not 30")
+    duties = [printed(text_of(path / "run.log"), "duty_pct", path / "run.log") for path in samples]
+    figure, (left, right) = plot.subplots(1, 2, figsize=(6.4, 3.0), dpi=110, gridspec_kw={"width_ratios": [2, 1]})
+    left.plot([1e9 * time[i] - 1e9 * start for i in kept], [outp[i] - outn[i] for i in kept], label="outp - outn")
+    left.plot([1e9 * time[i] - 1e9 * start for i in kept], [inj[i] for i in kept], linewidth=0.6, label="inj pin")
+    left.set_xlabel("time (ns), end of the 300 ns run")
+    left.set_ylabel("V")
+    left.set_title(f"Locked at 3.20 GHz, 400 mVpp, duty {duty:.1f}%", fontsize=9)
+    left.legend(fontsize=7, loc="lower right")
+    right.plot(range(1, 31), duties, "o", markersize=3)
+    for limit in DUTY_LIMITS_PCT:
+        right.axhline(limit, color="r", linewidth=0.8)
+    right.set_ylim(42, 58)
+    right.set_xlabel("mismatch sample")
+    right.set_ylabel("duty (%)")
+    right.set_title(f"{min(duties):.1f} to {max(duties):.1f}%", fontsize=9)
+    finish(figure, f"bench locked_wave, {folder}; bench duty, {arguments.duty} ({source}, tt)", "locked_duty.png")
+
+    # lock-in map: the model's edges against amplitude, with the transistors' edges
+    if arguments.map is None:
+        print("plot_datasheet: no --map given, so the lock-in map is not drawn")
+        return 0
+    if not arguments.edges:
+        raise Missing("a lock-in map needs the edges runs (--edges)")
+    rows = list(csv.DictReader(open(text_path(arguments.map))))
+    if not rows:
+        raise Missing(f"{arguments.map} holds no rows")
+    try:
+        model = [(1000 * float(row["vpp"]), float(row["model_low_hz"]) / 1e9, float(row["model_high_hz"]) / 1e9)
+                 for row in rows]
+    except (KeyError, ValueError):
+        raise Missing(f"{arguments.map} is not a table of vpp, model_low_hz and model_high_hz") from None
+    transistor = []
+    for log in arguments.edges:
+        text = text_of(log)
+        found = re.search(r"(?m)^edges at tt, (\d+) mVpp\s*$", text)
+        if not found:
+            raise Missing(f"{log} is not an edges run at tt")
+        transistor.append((float(found.group(1)), printed(text, "low_ghz", log), printed(text, "high_ghz", log)))
+    figure, axes = plot.subplots(figsize=(5.2, 3.4), dpi=110)
+    axes.plot([low for _, low, _ in model], [vpp for vpp, _, _ in model], "b-", label="model")
+    axes.plot([high for _, _, high in model], [vpp for vpp, _, _ in model], "b-")
+    for vpp, low, high in transistor:
+        axes.plot([low, high], [vpp, vpp], "ro")
+    axes.plot([], [], "ro", label=f"transistors ({source})")
+    axes.axvspan(*BAND_GHZ, color="0.9", zorder=0)
+    axes.set_xlabel("input frequency (GHz)")
+    axes.set_ylabel("amplitude at the pin (mVpp)")
+    axes.set_title("Lock-in map at tt, trimmed code", fontsize=10)
+    axes.legend(fontsize=8, loc="upper center")
+    finish(figure, f"model: {arguments.map}; transistors: {', '.join(arguments.edges)}", "lock_in_map.png")
+    return 0
+
+
+def text_path(path):
+    if not Path(path).is_file():
+        raise Missing(f"no {path}")
+    return path
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Missing as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

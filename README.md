@@ -29,9 +29,11 @@ Every figure below is from the extracted core: the drawn core's transistors with
 Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
 CI run of commit cb32761 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
 signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF OPEN
-for the divider, with only model_edge_high open (50 MHz against 25, attempt 2 of 3 in
-`signoff/pending`). The three planted faults were all caught. An earlier run of commit ec2f07f, before
-that row was listed, gave the same figures and ended SIGNOFF FAIL on it. The datasheet is doc/datasheet.md.
+for the divider, with only model_edge_high open (50 MHz against 25 with the second method of the
+model's parameters). The three planted faults were all caught. The model rows below are from the third
+method (forced-tank runs): its parameter file for tt from `make params` on the extracted core
+(2026-12-23), with the model's edges bisected in Icarus by the edges bench's functions, against the
+transistors' edges of that CI run. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -46,8 +48,8 @@ that row was listed, gave the same figures and ended SIGNOFF FAIL on it. The dat
 | duty, 30 mismatch samples at tt | 44 to 56% | 49.5 to 50.7 | | | | met, extracted |
 | power at tt | at most 1.44 mW | 1.15 | | | | met, extracted |
 | power_corners | at most 1.5 mW | 1.15 | 0.98 | 1.18 | 1.41 | met, extracted |
-| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 20.3 | | | | met, extracted and model |
-| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 50 | | | | missed, extracted and model, pending (attempt 2 of 3) |
+| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 14.1 | | | | met, extracted and model |
+| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 6.3 | | | | met, extracted and model |
 | lock_range (stretch) | at least 10% | 8.30 | | | | missed, extracted |
 | power_stretch (stretch) | at most 0.7 mW | 1.15 | | | | missed, extracted |
 
@@ -91,6 +93,11 @@ design notes keep their results.
 | `make mismatch` | the lock bench, nominal and on mismatch samples 1 to 10, at ss_hot and ff_cold |
 | `make layout` | draws the core into build/layout/ilfd_core.gds (CI runs it too) |
 | `make layout-png` | redraws doc/ilfd_core_layout.png from that GDS |
+| `make model-test`, `make model-lock` | the model's testbench in Icarus (CI runs it too), and the model from the schematic's block runs at tt, which must lock 3.10 GHz |
+| `make params` | the model's parameter files, model/params, from the extracted core at every corner and code |
+| `make reference`, `make datasheet-runs` | the static CML reference divider, and the supply-step, relock and noise benches, for the datasheet |
+| `make map` | the model's lock-in map at tt into build/map, from an edges run's parameters (`MAP_RUN=folder` or `MAP_PARAMS=file`) |
+| `make plot-runs`, `make plots` | the runs that the datasheet's plots are drawn from, and the plots themselves (doc/plot_datasheet.py, which needs matplotlib) |
 
 `signoff run` notes the `bank`, `operating` and `between` benches as not run, because no row uses them.
 `make cases` runs the known-answer decks alone. You can narrow the three newest targets from the command
@@ -182,9 +189,13 @@ unlock flag. Its parameters (f0 at each code, the loaded Q and K at 150, 250 and
 from an include written by bench/model_params.py from block runs at one corner. `make model-test` runs
 its self-checking testbench in Icarus on typed-in test parameters (tests/cases/model_params_case.svh),
 and `make model-lock` builds the model from the schematic's block runs at tt and fails unless it locks
-3.10 GHz. The edges bench builds the model from its own runs of the extracted core and prints the
-model's edges beside the transistors' (model_low_err_mhz and model_high_err_mhz). The design notes
-give the method and its attempts.
+3.10 GHz. The model's centre and K at each amplitude come from the lock window of forced-tank runs:
+the core with its tank held to a sine, swept in amplitude and in the injection's phase, solved for the
+amplitude and frequency at which it would sustain the tank. The edges bench builds the model from its
+own runs of the extracted core and prints the model's edges beside the transistors' (model_low_err_mhz
+and model_high_err_mhz). `make params` writes model/params/ilfd_params_CORNER.svh, one file a corner
+from the extracted core at every code, for the PLL's own simulations; each file says that it is
+generated. The design notes give the method and its three attempts.
 
 | Port | Direction | Type |
 |---|---|---|

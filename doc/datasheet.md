@@ -72,32 +72,42 @@ less than 10 degrees against the injection over the last 100 output cycles of a 
 
 ### Lock edges, transistors and model
 
-The model's parameters come from the edges bench's own block runs at tt on the extracted core. The
-transistors' edges are bisected to 2 MHz, and so are the model's, with the same lock rule.
+The transistors' edges are bisected to 2 MHz by the edges bench, and so are the model's, with the same
+lock rule. The transistors' figures at 400 mVpp and the lower edge at 150 mVpp are from the CI run of
+commit cb32761 (extracted); the core has not changed since. The model's figures are from the parameter
+file model/params/ilfd_params_tt.svh, which `make params` wrote on 2026-12-23 from its block runs of the
+extracted core at tt (the third method of the design notes, forced-tank runs), with the model's edges
+bisected in Icarus by the edges bench's own functions (bench/model_params.py, model_edge) on that file.
 
 | Figure | Transistors | Model | Error | Limit | Source |
 |---|---|---|---|---|---|
-| Lower edge at 400 mVpp | 3.0625 GHz | 3.0828 GHz | 20.3 MHz, met | at most 25 MHz | extracted and model, CI |
-| Upper edge at 400 mVpp | 3.3281 GHz | 3.2781 GHz | 50 MHz, missed | at most 25 MHz | extracted and model, CI |
-| Lower edge at 150 mVpp | 3.1281 GHz | 3.1094 GHz | 18.8 MHz | none | extracted and model, CI |
-| Change of locked phase, 3.15 to 3.25 GHz | -40.9 deg | -51.9 deg | 11.0 deg | none | extracted and model, CI |
+| Lower edge at 400 mVpp | 3.0625 GHz | 3.0766 GHz | 14.1 MHz, met | at most 25 MHz | extracted, CI; model |
+| Upper edge at 400 mVpp | 3.3281 GHz | 3.3344 GHz | 6.3 MHz, met | at most 25 MHz | extracted, CI; model |
+| Lower edge at 150 mVpp | 3.1281 GHz | 3.1391 GHz | 11.0 MHz | none | extracted, CI; model |
+| Change of locked phase, 3.15 to 3.25 GHz | -40.9 deg | -44.8 deg | 3.9 deg | none | extracted, CI; model |
 
-On the schematic at tt the same bench gave the model 3.0406 to 3.3516 GHz against the transistors'
-3.0422 to 3.3734 GHz (errors 1.6 and 21.9 MHz), and 3.1188 against 3.1359 GHz for the lower edge at
-150 mVpp.
+The forced-tank runs themselves give the window that the model is built on: 3.0755 to 3.3355 GHz at
+400 mVpp (`make params`, extracted, tt). On the schematic at tt the same method (signoff sim model
+--schematic) gave 3.069 to 3.388 GHz against the transistors' 3.0422 to 3.3734 GHz (signoff sim edges
+--schematic), 27 and 15 MHz off. The CI run makes the two model rows again from its own block runs.
 
-The windows of the extracted core at each corner, from `make risk` (400 mVpp), are 3.0625 to 3.3281 GHz
-at tt. At ss_hot the band is held by 17 MHz below 3.10 GHz and 4.7 MHz above 3.30 GHz, so a die there
-whose MIM falls between two codes can lose a band edge (`make between`). This is listed as open.
+### Model parameters
+
+From `make params` on 2026-12-23 (extracted core, every corner, every code), at 400 mVpp and the
+trimmed code. The files in model/params hold f0 at every code and Q and K at 150, 250 and 400 mVpp.
+
+| Corner | Code | f0 (GHz) | Q | K | Window from the forced runs (GHz) |
+|---|---|---|---|---|---|
+| tt | 3 | 1.6027 | 9.73 | 0.619 | 3.0755 to 3.3355 |
+| ss_hot | 0 | 1.6017 | 9.90 | 0.551 | 3.0966 to 3.3104 |
+| ss_cold | 0 | 1.6095 | 10.05 | 0.642 | 3.0847 to 3.3532 |
+| ff_cold | 7 | 1.6023 | 9.75 | 0.682 | 3.0517 to 3.3577 |
 
 ### Power by block
 
 At tt, locked at 3.20 GHz with 400 mVpp, the divider draws 1.15 mW (extracted, CI). The pair's mean
 current there is 0.517 mA (the edges bench's pair probes, extracted, CI), 0.93 mW at 1.80 V. The buffer's
 0.10 mA sink and the bias branches take the remaining 0.22 mW.
-
-The model's upper edge misses its limit on the extracted core, and the row is open. Use the model's
-window with that margin, or the transistors' edges, until it is mended.
 
 ## Behaviour outside the rows
 
@@ -164,15 +174,27 @@ schematic, so its layout will cost it some margin, but not a factor of four.
 
 ## What was not run
 
-- The model's parameter files for every corner (model/params, `make params`) are not generated yet, and
-  the lock-in map (`make map`) is not written.
 - The supply, relock and noise figures are from the schematic at tt only.
 - The static CML divider was run at tt and ss_hot only, on the schematic.
-- Of the plots, only the lock-in map and the layout are committed. The lock-in map was drawn by `make
-  map` from the tt edges run of the CI run of commit cb32761 (model from that run's extracted block
-  runs at code 3, transistor edges at 400 mVpp and the lower one at 150 mVpp). The transistor edges at
-  250 mVpp and the upper one at 150 mVpp were not run.
+- The lock-in map and the locked output, start-up and duty plots are at tt only; f0 against code is at
+  every corner.
+- The model's parameter files come from one set of block runs a corner at the nominal die; no mismatch
+  sample was run for them.
+
+## Plots
+
+doc/plot_datasheet.py draws these from the run folders of `make plot-runs` (2026-12-23, extracted core),
+`make map` and the 400 mVpp edges run (`make plots`); each names its folders in small print. The
+transistor edges at 400 mVpp are from the CI run of commit cb32761, those at 250 and 150 mVpp from
+`make plot-runs` (3.0922 to 3.2969 GHz and 3.1281 to 3.2625 GHz). The model's curve is from
+model/params/ilfd_params_tt.svh.
 
 ![Lock-in map at tt](lock_in_map.png)
+
+![f0 against code at every corner](f0_code.png)
+
+![Start-up at tt](startup.png)
+
+![Locked output and duty over mismatch at tt](locked_duty.png)
 
 ![Core layout](ilfd_core_layout.png)
