@@ -9,6 +9,7 @@ import argparse
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -82,8 +83,9 @@ def main():
     source = arguments.source
 
     def finish(figure, note, name):
-        figure.text(0.01, 0.01, note, fontsize=5)
-        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        lines = textwrap.wrap(note, 120)
+        figure.text(0.01, 0.01, "\n".join(lines), fontsize=5)
+        figure.tight_layout(rect=(0, 0.015 + 0.02 * len(lines), 1, 1))
         figure.savefig(out / name)
         plot.close(figure)
         print(f"plot_datasheet: wrote {out / name}")

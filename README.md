@@ -27,13 +27,12 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below is from the extracted core: the drawn core's transistors with the capacitance that
 Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
-CI run of commit cb32761 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
-signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF OPEN
-for the divider, with only model_edge_high open (50 MHz against 25 with the second method of the
-model's parameters). The three planted faults were all caught. The model rows below are from the third
-method (forced-tank runs): its parameter file for tt from `make params` on the extracted core
-(2026-12-23), with the model's edges bisected in Icarus by the edges bench's functions, against the
-transistors' edges of that CI run. The datasheet is doc/datasheet.md.
+CI run of commit 9ad85fd on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
+signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF PASS for the divider, and the three planted
+faults were all caught. The model rows come from the
+third method of the model's parameters (forced-tank runs), which the edges bench ran on the extracted
+core in that CI run. The second method, in the CI run of commit cb32761, had left model_edge_high at
+50 MHz against 25. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -48,8 +47,8 @@ transistors' edges of that CI run. The datasheet is doc/datasheet.md.
 | duty, 30 mismatch samples at tt | 44 to 56% | 49.5 to 50.7 | | | | met, extracted |
 | power at tt | at most 1.44 mW | 1.15 | | | | met, extracted |
 | power_corners | at most 1.5 mW | 1.15 | 0.98 | 1.18 | 1.41 | met, extracted |
-| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 14.1 | | | | met, extracted and model |
-| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 6.3 | | | | met, extracted and model |
+| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 14.06 | | | | met, extracted and model |
+| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 6.25 | | | | met, extracted and model |
 | lock_range (stretch) | at least 10% | 8.30 | | | | missed, extracted |
 | power_stretch (stretch) | at most 0.7 mW | 1.15 | | | | missed, extracted |
 
@@ -265,11 +264,12 @@ with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.3
 netlist scaling in the schematic bank and in a flat extracted core, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
 free run and a MIM that moves no f0 all stop the bench.
 
-CI (`bash .ci/run` on a clean clone of commit cb32761 with an empty HOME, 8 cores, 2026-12-23) took
-3635 s and closed on 66 passed, 0 failed. Of that, `signoff run signoff/ilfd_core.toml` took 117 s and
-`signoff run signoff/ilfd.toml` took 3415 s, of which the spec benches took 2705 s and the three planted
-faults 709 s. The edges bench, now with the model's block runs and the 150 mVpp edge beside the two
-bisections, began its first deck about 1080 s after the configuration started and ran 1706 s. It is the
+CI (`bash .ci/run` on a clean clone of commit 9ad85fd with an empty HOME, 8 cores, 2026-12-23) took
+4191 s and closed on 68 passed, 0 failed. Of that, `signoff run signoff/ilfd_core.toml` took 130 s and
+`signoff run signoff/ilfd.toml` took 3924 s, of which the spec benches took 3126 s and the three planted
+faults 797 s. The edges bench, with the model's block runs (now 273 forced-tank runs among them) and the
+150 mVpp edge beside the two bisections, began its first deck about 1110 s after the first deck of the
+configuration and ran about 2015 s. It is the
 longest chain, so CI is well over its 30-minute aim, which `signoff/pending` lists. The extracted core has 132 nfet
 fingers where the schematic has 16 devices, so every run takes about five times as long as on the
 schematic.

@@ -20,7 +20,7 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below says where it comes from: the extracted core (the drawn core's transistors with the
 capacitance that Magic extracts, under the schematic buffer with its estimated wire loads), the schematic,
-or the model. Figures marked "CI" come from the clean-clone CI run of commit cb32761 on 2026-12-23
+or the model. Figures marked "CI" come from the clean-clone CI run of commit 9ad85fd on 2026-12-23
 (`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and signoff/ilfd.toml).
 
 ## Pins
@@ -73,11 +73,10 @@ less than 10 degrees against the injection over the last 100 output cycles of a 
 ### Lock edges, transistors and model
 
 The transistors' edges are bisected to 2 MHz by the edges bench, and so are the model's, with the same
-lock rule. The transistors' figures at 400 mVpp and the lower edge at 150 mVpp are from the CI run of
-commit cb32761 (extracted); the core has not changed since. The model's figures are from the parameter
-file model/params/ilfd_params_tt.svh, which `make params` wrote on 2026-12-23 from its block runs of the
-extracted core at tt (the third method of the design notes, forced-tank runs), with the model's edges
-bisected in Icarus by the edges bench's own functions (bench/model_params.py, model_edge) on that file.
+lock rule. Every figure in this table is from the edges bench at tt in the CI run of commit 9ad85fd:
+the transistors on the extracted core, and the model built from that bench's own block runs of the
+extracted core (the third method of the design notes, forced-tank runs) and bisected in Icarus. The
+model file model/params/ilfd_params_tt.svh, from `make params` on 2026-12-23, gives the same edges.
 
 | Figure | Transistors | Model | Error | Limit | Source |
 |---|---|---|---|---|---|
@@ -89,7 +88,7 @@ bisected in Icarus by the edges bench's own functions (bench/model_params.py, mo
 The forced-tank runs themselves give the window that the model is built on: 3.0755 to 3.3355 GHz at
 400 mVpp (`make params`, extracted, tt). On the schematic at tt the same method (signoff sim model
 --schematic) gave 3.069 to 3.388 GHz against the transistors' 3.0422 to 3.3734 GHz (signoff sim edges
---schematic), 27 and 15 MHz off. The CI run makes the two model rows again from its own block runs.
+--schematic), 27 and 15 MHz off.
 
 ### Model parameters
 
@@ -183,11 +182,12 @@ schematic, so its layout will cost it some margin, but not a factor of four.
 
 ## Plots
 
-doc/plot_datasheet.py draws these from the run folders of `make plot-runs` (2026-12-23, extracted core),
-`make map` and the 400 mVpp edges run (`make plots`); each names its folders in small print. The
-transistor edges at 400 mVpp are from the CI run of commit cb32761, those at 250 and 150 mVpp from
-`make plot-runs` (3.0922 to 3.2969 GHz and 3.1281 to 3.2625 GHz). The model's curve is from
-model/params/ilfd_params_tt.svh.
+doc/plot_datasheet.py draws these from the run folders of `make plot-runs` (2026-12-23, extracted core)
+and `make map` (`make plots`); each names its folders in small print. In the lock-in map the model's
+curve is from model/params/ilfd_params_tt.svh, the transistors' edges at 400 mVpp from the edges bench
+of the CI run of commit 9ad85fd (its log copied to build/map), and those at 250 and 150 mVpp from `make
+plot-runs` (3.0922 to 3.2969 GHz and 3.1281 to 3.2625 GHz). At those two amplitudes the model gives
+3.1078 to 3.2953 GHz and 3.1391 to 3.2609 GHz.
 
 ![Lock-in map at tt](lock_in_map.png)
 

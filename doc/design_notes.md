@@ -589,6 +589,17 @@ its down-conversion from 2f0 is missing. No flicker noise is upconverted, so the
 1 MHz is absent. The pair's noise is taken at its full balanced gm rather than averaged over its
 switching, which overstates it. The buffer's own noise at the output is not included.
 
+## Datasheet plots
+
+`make plot-runs` (2026-12-23, extracted core) ran the bank at every corner, the start-up and locked runs
+with their waves at tt, the duty bench on 30 mismatch samples at tt and the edges at 250 and 150 mVpp at
+tt. The bank's free-running f0 spans 1.5016 to 1.6865 GHz at tt, 1.4098 to 1.5949 GHz at ss_hot, 1.4185 to
+1.6038 GHz at ss_cold and 1.6033 to 1.7878 GHz at ff_cold, codes 7 to 0. The start-up run gave t90 =
+35.0 ns and the locked run a duty of 50.0%, the same as the CI rows. The 30 samples' duty ran from 49.5
+to 50.7%. The transistors' edges were 3.0922 to 3.2969 GHz at 250 mVpp and 3.1281 to 3.2625 GHz at
+150 mVpp. The two wave benches (startup_wave, locked_wave) are the start-up and duty benches with the
+wave written; no row reads them.
+
 ## Model parameters from block runs
 
 The model (model/ilfd_model.sv) integrates Adler's equation in its strong-injection form, and
@@ -683,7 +694,9 @@ against 3.1281 GHz (11.0 MHz), and the phase change from 3.15 to 3.25 GHz is -44
 transistors' -40.9 (3.9 degrees apart, 11.0 in attempt 2). On the schematic at tt the edges bench gave
 the model 3.0688 to 3.3875 GHz against 3.0422 to 3.3734 GHz (26.6 and 14.1 MHz; signoff sim edges
 --schematic), so on the schematic the lower edge misses by 1.6 MHz, where attempt 2 met it. The rows are
-judged on the extracted core. The CI run makes both figures again from its own block runs.
+judged on the extracted core. The edges bench of the CI run of commit 9ad85fd made the same figures
+from its own block runs (model_low_err_mhz = 14.06, model_high_err_mhz = 6.25, model_phase_err_deg =
+3.91, and 10.94 MHz at 150 mVpp), so both rows are met and model_edge_high has left signoff/pending.
 
 Two faults of the bench were found in its first runs. The forced runs first required the pin to stay
 within 3% of the stated amplitude in every run; on the extracted core at 400 mVpp the pin moved from 404
