@@ -502,7 +502,7 @@ class Corner:
         susceptance = value(text, "coil_b")
         if not susceptance < 0:
             raise SimulationFailed(f"the inductor's susceptance {susceptance} is not inductive")
-        return -susceptance / (2 * math.pi * frequency), value(text, "coil_g")
+        return -susceptance / (2 * math.pi * frequency)
 
 
 def forced_windows(corner, code, locked, coil, pool):
@@ -588,7 +588,7 @@ def parameters(corner, code, pool, locked_400=None, all_codes=False):
     table = {"code": code, "amplitudes": list(AMPLITUDES_VPP), "f0": {}, "q": [], "k": [], "rows": [], "shift": []}
     for vpp in AMPLITUDES_VPP:
         held, running = locked[vpp], free[vpp]
-        capacitance, _ = corner.coil_capacitance(running["frequency"], f"coil_{round(vpp * 1000)}")
+        capacitance = corner.coil_capacitance(running["frequency"], f"coil_{round(vpp * 1000)}")
         omega = 2 * math.pi * running["frequency"]
 
         # loaded Q: the pair's in-phase drive of the free-running tank is its loss current
