@@ -6,6 +6,15 @@
 XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
 XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
 
+* tank loss, sized at ss_hot with res high: a lower loaded Q widens the lock window
+XRt tankp tankn vss sky130_fd_pr__res_high_po W=0.35 L=9.8
+
+* off-branch bias at half the supply, about 7.5 uA
+* An off branch held at vdd put the tank swing on top of vdd across its switch, past the
+* kit's 1.95 V. At half the supply the branch stays between the rails through the whole swing.
+XRm1 vdd mid vss sky130_fd_pr__res_high_po W=0.35 L=128
+XRm2 mid vss vss sky130_fd_pr__res_high_po W=0.35 L=128
+
 * bit 0, 1 unit of 47 fF a side
 XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
 XCn0_0 tankn b0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
@@ -15,10 +24,10 @@ XMs0 a0 code0 b0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2
 * 50 kohm to the switch bias keeps the off branch's loss under 1% of the tank's
 XRa0 a0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb0 b0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
-* the inverter lifts an off branch to vdd so the tank swing cannot turn its switch on
+* the inverter lifts an off branch to mid so the tank swing cannot turn its switch on
 XMd0 off0 code0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu0 off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+XMu0 off0 code0 mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 units of 47 fF a side
@@ -32,7 +41,7 @@ XRa1 a1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb1 b1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XMd1 off1 code1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1 off1 code1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+XMu1 off1 code1 mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 2, 4 units of 47 fF a side
@@ -50,6 +59,6 @@ XRa2 a2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb2 b2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XMd2 off2 code2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2 off2 code2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+XMu2 off2 code2 mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ilfd_bank
