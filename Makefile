@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_cold_crossed,ff_hot_crossed
+CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_cold_crossed,ff_hot_crossed,tt_high_supply
 MISMATCH_CORNERS := ss_hot,ff_cold
 SAMPLES := 10
 
@@ -22,12 +22,13 @@ REFERENCE := build/reference
 sim:
 	signoff sim $(CONFIG) divide --corner tt
 
-# known-answer decks of the measurement include, and checks of the edges, between and model benches
+# known-answer decks of the measurement include, and checks of the edges, between, model and stress benches
 cases:
 	python3 tests/run_cases.py
 	python3 tests/check_edges.py
 	python3 tests/check_between.py
 	python3 tests/check_model_params.py
+	python3 tests/check_stress.py
 
 # core layout from the kit's device generators; Magic exits 0 even when the script fails, so check the GDS
 layout:
@@ -66,9 +67,9 @@ operating:
 between:
 	signoff sim $(CONFIG) between --corner $(CORNERS) -j 1 --out build/between
 
-# operating, bank, startup and divide at the crossings of bench/crossings.toml, which CI never names (outside CI)
+# operating, bank, startup, divide and stress at the crossings of bench/crossings.toml, which CI never names (outside CI)
 crossings:
-	signoff sim bench/crossings.toml operating bank startup divide --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
+	signoff sim bench/crossings.toml operating bank startup divide stress --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
 
 # lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
 mismatch:

@@ -79,6 +79,11 @@
       let power = 1000
     end
   end
+
+  * device voltages of this run
+  if $?ilfd_stress
+.include ilfd_stress.inc
+  end
   set ilfd_rerun = "$&rerun"
   set ilfd_pin_ratio = "$&pin_ratio"
   set ilfd_follow_deg = "$&follow"
@@ -103,6 +108,17 @@
   let run_pin = run_pin * (1 - pick) + $ilfd_pin * pick
   let run_reruns = run_reruns * (1 - pick) + pin_reruns * pick
   let run_follow = run_follow * (1 - pick) + $ilfd_follow_deg * pick
+  if $?ilfd_stress
+    * keep the worst of the runs
+    compose stress_found_gd values $ilfd_stress_gd
+    compose stress_found_gs values $ilfd_stress_gs
+    compose stress_found_ds values $ilfd_stress_ds
+    let stress_first = stress_runs eq 0
+    let stress_gd = stress_first * stress_found_gd + (1 - stress_first) * (stress_gd * (stress_gd ge stress_found_gd) + stress_found_gd * (stress_gd lt stress_found_gd))
+    let stress_gs = stress_first * stress_found_gs + (1 - stress_first) * (stress_gs * (stress_gs ge stress_found_gs) + stress_found_gs * (stress_gs lt stress_found_gs))
+    let stress_ds = stress_first * stress_found_ds + (1 - stress_first) * (stress_ds * (stress_ds ge stress_found_ds) + stress_found_ds * (stress_ds lt stress_found_ds))
+    let stress_runs = stress_runs + 1
+  end
   let pin_reruns = 0
   let run = run + 1
   let stage = 2

@@ -14,6 +14,12 @@ let run_pin = vector(run_count) * 0
 let run_reruns = vector(run_count) * 0
 let run_follow = vector(run_count) * 0
 let startup_t90 = 1000
+if $?ilfd_stress
+  let stress_gd = vector($#ilfd_stress_groups) * 0 + 1000
+  let stress_gs = vector($#ilfd_stress_groups) * 0 + 1000
+  let stress_ds = vector($#ilfd_stress_groups) * 0 + 1000
+  let stress_runs = 0
+end
 
 * trim search state
 let trim_target = 1.6e9
@@ -54,6 +60,22 @@ let pin_reruns = 0
 save v(tankp) v(tankn) v(outp) v(outn) v(inj) i(vsup)
 if $?ilfd_wave
   save $ilfd_wave_extra
+end
+if $?ilfd_stress
+  * the drain, gate and source nets of every listed device
+  let word = 1
+  while word le $#ilfd_stress_devices
+    * words 3 to 5 of each device are its nets
+    let place = word - 5 * floor((word - 1) / 5)
+    if place ge 3
+      set stress_net = $ilfd_stress_devices[$&word]
+      strcmp grounded "$stress_net" "0"
+      if $grounded ne 0
+        save v($stress_net)
+      end
+    end
+    let word = word + 1
+  end
 end
 
 * peak-to-peak of a wave inside a 0/1 window

@@ -8,7 +8,7 @@ passed=0
 failed=0
 started=$(date +%s)
 
-# known-answer decks of the measurement include, and checks of the edges and between benches
+# known-answer decks of the measurement include, and checks of the edges, between, model and stress benches
 count() {
   local name=$1
   shift
@@ -28,6 +28,7 @@ count cases python3 tests/run_cases.py
 count edges-checks python3 tests/check_edges.py
 count between-checks python3 tests/check_between.py
 count model-checks python3 tests/check_model_params.py
+count stress-checks python3 tests/check_stress.py
 
 # model testbench in Icarus
 echo "== make model-test"

@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""ILFD device voltages over a locked run."""
+
+import itertools
+import os
+import re
+import sys
+from pathlib import Path
+
+import model_params as model
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
+TOP_INSTANCE = "xdut"
+CORE_INSTANCE = "xcore"
+GROUPS = ("pair", "tail", "switch", "inverter", "buffer", "mirror")
+SPARE_GROUP = "other"
+MOSFET = re.compile(r"sky130_fd_pr__([np])fet_\w+")
+CODES = {"code0", "code1", "code2"}
+TANK = {"tankp", "tankn"}
+BIAS = {"vtail", "ibias", "ibuf", "xbias_casr", "xbias_casb", "0"}
+
+DECK = """* ILFD device voltage run
+.include {header}
+.include {netlist}
+.include {fixture}
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = -1
+set ilfd_stress
+set ilfd_stress_groups = ( {groups} )
+set ilfd_stress_devices = ( )
+{devices}
+.endc
+
+.include {root}/bench/ilfd_measure.inc
+
+.control
+let drift_deg = run_drift
+let pin_mvpp = run_pin
+print drift_deg pin_mvpp
+{figures}
+.endc
+.end
+"""
+
+
+class SimulationFailed(model.SimulationFailed):
+    pass
+
+
+# netlist reading
+
+def cards(text):
+    """The cards of a SPICE text in lower case, continuations joined, comments dropped."""
+    found = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$\s|;", line)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise SimulationFailed("the netlist begins with a continuation line")
+            found[-1] += " " + line[1:]
+        else:
+            found.append(line)
+    return found
+
+
+def subcircuits(texts):
+    """{name: (ports, instance cards)}, keeping the first definition of a name, as ngspice does."""
+    found = {}
+    for text in texts:
+        current = None
+        for card in cards(text):
+            words = card.split()
+            if words[0] == ".subckt":
+                if len(words) < 2:
+                    raise SimulationFailed(f"a subcircuit has no name: {card}")
+                current = (words[1], [word for word in words[2:] if "=" not in word and word != "params:"], [])
+            elif words[0] == ".ends":
+                if current and current[0] not in found:
+                    found[current[0]] = current[1:]
+                current = None
+            elif current and words[0].startswith("x"):
+                current[2].append(words)
+    return found
+
+
+def leaves(cells, name, path, outer):
+    """(instance path, model, nets) of every kit device under a subcircuit, nets named as ngspice names them."""
+    ports, instances = cells[name]
+
+    def net(local):
+        if local in ("0", "gnd"):
+            return "0"
+        return outer[local] if local in outer else f"{path}.{local}"
+
+    for words in instances:
+        head = list(itertools.takewhile(lambda word: "=" not in word, words))
+        if len(head) < 3:
+            raise SimulationFailed(f"cannot read the instance {' '.join(words)} in {name}")
+        instance, nodes, model_name = head[0], head[1:-1], head[-1]
+        if model_name in cells:
+            inner_ports = cells[model_name][0]
+            if len(nodes) != len(inner_ports):
+                raise SimulationFailed(f"{instance} in {name} has {len(nodes)} nodes where {model_name} has {len(inner_ports)} ports")
+            yield from leaves(cells, model_name, f"{path}.{instance}", dict(zip(inner_ports, map(net, nodes))))
+        else:
+            yield f"{path}.{instance}", model_name, [net(node) for node in nodes]
+
+
+def fixture_texts():
+    """The fixture's own cards and the files that it includes, in its order."""
+    text = FIXTURE.read_text()
+    included = []
+    for card in cards(text):
+        match = re.match(r"\.inc\w*\s+['\"]?([^'\"\s]+)", card)
+        if match:
+            included.append((FIXTURE.parent / match[1]).read_text())
+    return text, included
+
+
+def devices(netlist_text):
+    """Every MOSFET of the divider as (group, n or p, drain, gate, source), with the nets as ngspice names them."""
+    fixture, included = fixture_texts()
+    cells = subcircuits([netlist_text, *included])
+    top = [card.split() for card in cards(fixture) if card.split()[0] == TOP_INSTANCE]
+    if len(top) != 1:
+        raise SimulationFailed(f"the fixture holds {len(top)} instances named {TOP_INSTANCE}")
+    words = list(itertools.takewhile(lambda word: "=" not in word, top[0]))
+    nodes, cell = words[1:-1], words[-1]
+    if cell not in cells or len(cells[cell][0]) != len(nodes):
+        raise SimulationFailed(f"the fixture's {TOP_INSTANCE} does not match a subcircuit {cell}")
+    outer = {port: "0" if node in ("0", "gnd") else node for port, node in zip(cells[cell][0], nodes)}
+    found = []
+    for instance, model_name, nets in leaves(cells, cell, TOP_INSTANCE, outer):
+        kind = MOSFET.fullmatch(model_name)
+        if not kind:
+            continue
+        if len(nets) != 4:
+            raise SimulationFailed(f"the MOSFET {instance} has {len(nets)} nodes, not 4")
+        drain, gate, source = nets[:3]
+        found.append((group(drain, gate, source), kind[1], drain, gate, source))
+    if not found:
+        raise SimulationFailed("the netlist holds no MOSFET")
+    return found
+
+
+# device groups
+
+def local(net):
+    """A net as the core names it, with the schematic's hierarchy flattened as the extracted core has it."""
+    for prefix in (f"{TOP_INSTANCE}.{CORE_INSTANCE}.", f"{TOP_INSTANCE}."):
+        if net.startswith(prefix):
+            return net[len(prefix):].replace(".", "_")
+    return net
+
+
+def group(drain, gate, source):
+    """The group of a device from the nets on its terminals, the same in the schematic and the extracted core."""
+    drain, gate, source = local(drain), local(gate), local(source)
+    channel = {drain, source}
+    if drain == gate == source:
+        return SPARE_GROUP
+    if gate in CODES and all(re.fullmatch(r"xbank_[ab]\d", net) for net in channel):
+        return "switch"
+    if gate in CODES and any(re.fullmatch(r"xbank_off\d", net) for net in channel):
+        return "inverter"
+    if gate in TANK and "tail" in channel and channel <= TANK | {"tail"}:
+        return "pair"
+    if gate in TANK and channel <= {"outp", "outn", "ibuf"}:
+        return "buffer"
+    if gate == "xinject_gate" and channel == {"tail", "0"}:
+        return "tail"
+    if {drain, gate, source} <= BIAS:
+        return "mirror"
+    return SPARE_GROUP
+
+
+def distinct(found):
+    """One device of each set of fingers that share their group, type, gate and channel nets."""
+    kept = {}
+    for device in found:
+        name, kind, drain, gate, source = device
+        kept.setdefault((name, kind, gate, frozenset((drain, source))), device)
+    return list(kept.values())
+
+
+# run
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    found = devices(netlist.read_text())
+    counts = {name: sum(device[0] == name for device in found) for name in (*GROUPS, SPARE_GROUP)}
+    print(f"stress at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}: {len(found)} MOSFETs in {netlist.name}, "
+          + ", ".join(f"{count} {name}" for name, count in counts.items()), flush=True)
+
+    # A named group with no device goes to the include, which fails it; an empty spare group has nothing to fail.
+    groups = [*GROUPS, SPARE_GROUP] if counts[SPARE_GROUP] else list(GROUPS)
+    lines = [f"set ilfd_stress_devices = ( $ilfd_stress_devices {' '.join(device)} )" for device in distinct(found)]
+    figures = []
+    for index, name in enumerate(groups):
+        for quantity in ("gd", "gs", "ds"):
+            figures.append(f"let {name}_v{quantity} = vecmax(stress_{quantity} * (vector({len(groups)}) eq {index}))")
+        figures.append(f"print {name}_vgd {name}_vgs {name}_vds")
+    text = model.run_ngspice(folder, "stress", DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups),
+        devices="\n".join(lines), figures="\n".join(figures)))
+
+    # figures of each group, and the largest of the three
+    for name in ("trim_code", "drift_deg", "pin_mvpp"):
+        print(f"{name} = {model.value(text, name):.6g}")
+    for line in text.splitlines():
+        if line.startswith("stress:"):
+            print(line)
+    for name in groups:
+        values = [model.value(text, f"{name}_v{quantity}") for quantity in ("gd", "gs", "ds")]
+        for quantity, figure in zip(("gd", "gs", "ds"), values):
+            print(f"{name}_v{quantity} = {figure:.6g}")
+        print(f"{name}_v = {max(values):.6g}")
+        print(f"{name}_devices = {counts[name]}")
+    if SPARE_GROUP not in groups:
+        print(f"every MOSFET is in a named group, so the {SPARE_GROUP} group is empty")
+        for quantity in ("gd", "gs", "ds"):
+            print(f"{SPARE_GROUP}_v{quantity} = 0")
+        print(f"{SPARE_GROUP}_v = 0")
+        print(f"{SPARE_GROUP}_devices = 0")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except model.SimulationFailed as error:
+        print(f"stress: {error}", file=sys.stderr)
+        sys.exit(1)

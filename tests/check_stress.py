@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Known-answer checks of the stress bench's device groups."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import stress  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+FLAT = {
+    ("pair", "n", "tankp", "tankn", "xdut.xcore.tail"),
+    ("pair", "n", "xdut.xcore.tail", "tankp", "tankn"),
+    ("pair", "n", "xdut.xcore.tail", "tankn", "tankp"),
+    ("tail", "n", "0", "xdut.xcore.xinject_gate", "xdut.xcore.tail"),
+    ("mirror", "n", "xdut.xcore.xbias_casb", "ibias", "xdut.ibuf"),
+    ("switch", "n", "xdut.xcore.xbank_b1", "code1", "xdut.xcore.xbank_a1"),
+    ("inverter", "p", "xdut.xcore.xbank_mid", "code1", "xdut.xcore.xbank_off1"),
+    ("other", "n", "xdut.xcore.tail", "xdut.xcore.tail", "xdut.xcore.tail"),
+    ("other", "n", "xdut.xcore.xbank_off1", "vdd", "xdut.xcore.xbias_casr"),
+    ("buffer", "n", "outn", "tankp", "xdut.ibuf"),
+}
+
+HIERARCHY = {
+    ("switch", "n", "xdut.xcore.xbank.a1", "code1", "xdut.xcore.xbank.b1"),
+    ("inverter", "p", "xdut.xcore.xbank.off1", "code1", "xdut.xcore.xbank.mid"),
+    ("pair", "n", "tankp", "tankn", "xdut.xcore.tail"),
+    ("buffer", "n", "outp", "tankn", "xdut.ibuf"),
+}
+
+
+def check(name, action):
+    try:
+        problem = action()
+    except stress.SimulationFailed as error:
+        problem = f"stopped: {error}"
+    print(f"{'pass' if not problem else 'FAIL'}  {name}{': ' + problem if problem else ''}", flush=True)
+    return not problem
+
+
+def same(found, expected):
+    found = set(found)
+    if found == expected:
+        return None
+    return f"unexpected {sorted(found - expected)}, missing {sorted(expected - found)}"
+
+
+def stops(text):
+    def action():
+        try:
+            stress.devices(text)
+        except stress.SimulationFailed:
+            return None
+        return "the bench read a netlist that it should have refused"
+    return action
+
+
+def main():
+    flat = (CASES / "stress_flat.spice").read_text()
+    hierarchy = (CASES / "stress_hierarchy.spice").read_text()
+    results = [
+        # every MOSFET of a flat core, fingers drawn either way round, a dummy and a stray device
+        check("flat core in the extracted form", lambda: same(stress.devices(flat), FLAT)),
+        # the same groups from the schematic's hierarchy, with its nets named through the instances
+        check("hierarchical core", lambda: same(stress.devices(hierarchy), HIERARCHY)),
+        # fingers on the same nets are measured once, whichever way round they are drawn
+        check("fingers merged", lambda: None if len([device for device in stress.distinct(stress.devices(flat))
+                                                     if device[0] == "pair"]) == 2 else "the pair's fingers did not merge into two devices"),
+        # a netlist that cannot be read stops the bench
+        check("instance with a missing port", stops(hierarchy.replace("Xpair tankp tankn tail vss ilfd_pair", "Xpair tankp tankn tail ilfd_pair"))),
+        check("MOSFET with three nodes", stops(flat.replace("X5 xbias_casb ibias ibuf vss", "X5 xbias_casb ibias ibuf"))),
+        check("core with no MOSFET", stops(".subckt ilfd_core tankp tankn inj ibias ibuf code0 code1 code2 vdd vss\n"
+                                           "C1 tankp tankn 1p\n.ends\n.subckt ilfd_buffer tankp tankn outp outn ibuf vdd vss\n.ends\n")),
+        check("continuation with no card", stops("+ w=1\n" + flat)),
+    ]
+    passed = sum(results)
+    print(f"{passed} passed, {len(results) - passed} failed")
+    return 0 if passed == len(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
