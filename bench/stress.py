@@ -19,6 +19,8 @@ MOSFET = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 CODES = {"code0", "code1", "code2"}
 TANK = {"tankp", "tankn"}
 BIAS = {"vtail", "ibias", "ibuf", "xbias_casr", "xbias_casb", "0"}
+LOCK_LIMIT_DEG = 10.0
+FAILING_V = 1000.0
 
 DECK = """* ILFD device voltage run
 .include {header}
@@ -49,8 +51,7 @@ print drift_deg pin_mvpp
 """
 
 
-class SimulationFailed(model.SimulationFailed):
-    pass
+SimulationFailed = model.SimulationFailed
 
 
 # netlist reading
@@ -212,31 +213,38 @@ def main():
     text = model.run_ngspice(folder, "stress", DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups),
         devices="\n".join(lines), figures="\n".join(figures)))
+    report(text, groups, counts)
+    return 0
 
-    # figures of each group, and the largest of the three
+
+def report(text, groups, counts):
+    """Print each group's three figures from the run's log, and the largest of them as the group's figure."""
     for name in ("trim_code", "drift_deg", "pin_mvpp"):
         print(f"{name} = {model.value(text, name):.6g}")
     for line in text.splitlines():
         if line.startswith("stress:"):
             print(line)
+    locked = model.value(text, "drift_deg") < LOCK_LIMIT_DEG
+    if not locked:
+        print("the run did not lock, so its voltages are not a locked run's and every group fails")
     for name in groups:
-        values = [model.value(text, f"{name}_v{quantity}") for quantity in ("gd", "gs", "ds")]
+        values = [model.value(text, f"{name}_v{quantity}") if locked else FAILING_V for quantity in ("gd", "gs", "ds")]
         for quantity, figure in zip(("gd", "gs", "ds"), values):
             print(f"{name}_v{quantity} = {figure:.6g}")
         print(f"{name}_v = {max(values):.6g}")
         print(f"{name}_devices = {counts[name]}")
     if SPARE_GROUP not in groups:
         print(f"every MOSFET is in a named group, so the {SPARE_GROUP} group is empty")
+        figure = 0 if locked else FAILING_V
         for quantity in ("gd", "gs", "ds"):
-            print(f"{SPARE_GROUP}_v{quantity} = 0")
-        print(f"{SPARE_GROUP}_v = 0")
+            print(f"{SPARE_GROUP}_v{quantity} = {figure:.6g}")
+        print(f"{SPARE_GROUP}_v = {figure:.6g}")
         print(f"{SPARE_GROUP}_devices = 0")
-    return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except model.SimulationFailed as error:
+    except SimulationFailed as error:
         print(f"stress: {error}", file=sys.stderr)
         sys.exit(1)

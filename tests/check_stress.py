@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Known-answer checks of the stress bench's device groups."""
 
+import contextlib
+import io
 import sys
 from pathlib import Path
 
@@ -56,6 +58,36 @@ def stops(text):
     return action
 
 
+def printed(text, groups, counts):
+    """The figures that report prints for a stand-in log, as {name: value}."""
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        stress.report(text, groups, counts)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.getvalue().splitlines() if " = " in line}
+
+
+def log(drift, **figures):
+    return f"trim_code = 5\ndrift_deg = {drift}\npin_mvpp = 401\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def reports(name, text, expected):
+    def action():
+        got = printed(text, ["pair", "switch"], {"pair": 2, "switch": 3, "other": 0})
+        wrong = {key: got.get(key) for key, value in expected.items() if got.get(key) is None or abs(got[key] - value) > 1e-9}
+        return f"{name}: got {wrong}" if wrong else None
+    return action
+
+
+def refuses(text):
+    def action():
+        try:
+            printed(text, ["pair", "switch"], {"pair": 2, "switch": 3, "other": 0})
+        except stress.SimulationFailed:
+            return None
+        return "a log with a missing or garbled figure was reported"
+    return action
+
+
 def main():
     flat = (CASES / "stress_flat.spice").read_text()
     hierarchy = (CASES / "stress_hierarchy.spice").read_text()
@@ -73,6 +105,16 @@ def main():
         check("core with no MOSFET", stops(".subckt ilfd_core tankp tankn inj ibias ibuf code0 code1 code2 vdd vss\n"
                                            "C1 tankp tankn 1p\n.ends\n.subckt ilfd_buffer tankp tankn outp outn ibuf vdd vss\n.ends\n")),
         check("continuation with no card", stops("+ w=1\n" + flat)),
+        # the group's figure is the largest of its three, wherever that one lies
+        check("largest of three, gate-drain first", reports("gate-drain", log(0.01, pair_vgd=1.9, pair_vgs=0.3, pair_vds=1.2, switch_vgd=0.2, switch_vgs=0.4, switch_vds=1.7),
+                                                              {"pair_v": 1.9, "switch_v": 1.7, "other_v": 0})),
+        check("largest of three, drain-source first", reports("drain-source", log(0.01, pair_vgd=1.2, pair_vgs=0.3, pair_vds=1.9, switch_vgd=1.7, switch_vgs=0.4, switch_vds=0.2),
+                                                                {"pair_v": 1.9, "switch_v": 1.7, "other_v": 0})),
+        # a run that did not lock fails every group, the empty one too
+        check("unlocked run", reports("unlocked", log(360, pair_vgd=0.9, pair_vgs=0.3, pair_vds=1.2, switch_vgd=0.2, switch_vgs=0.4, switch_vds=1.7),
+                                      {"pair_v": 1000, "switch_v": 1000, "other_v": 1000})),
+        check("missing figure", refuses(log(0.01, pair_vgd=1.9, pair_vgs=0.3, pair_vds=1.2, switch_vgd=0.2, switch_vgs=0.4))),
+        check("garbled figure", refuses(log(0.01, pair_vgd=1.9, pair_vgs=0.3, pair_vds="1.2x", switch_vgd=0.2, switch_vgs=0.4, switch_vds=1.7))),
     ]
     passed = sum(results)
     print(f"{passed} passed, {len(results) - passed} failed")
