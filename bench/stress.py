@@ -55,6 +55,9 @@ SimulationFailed = model.SimulationFailed
 
 
 # netlist reading
+# The bench reads the netlist because a plain deck cannot name the nets of both views. ngspice has no test
+# for whether a vector exists, and signoff renames schematic nets to the extracted form (xdut.x1.n to
+# xdut.x1_n) only under an instance that the deck makes itself, which leaves xdut.xcore.xbank.a0 as it is.
 
 def cards(text):
     """The cards of a SPICE text in lower case, continuations joined, comments dropped."""
