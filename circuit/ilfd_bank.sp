@@ -9,11 +9,13 @@ XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
 * tank loss, sized at ss_hot with res high: a lower loaded Q widens the lock window
 XRt tankp tankn vss sky130_fd_pr__res_high_po W=0.35 L=9.8
 
-* off-branch bias at half the supply, about 7.5 uA
-* An off branch held at vdd put the tank swing on top of vdd across its switch, past the
-* kit's 1.95 V. At half the supply the branch stays between the rails through the whole swing.
+* branch bias divider, about 7.5 uA: mid near half the supply, low near 0.35 V
+* An off branch held at vdd put the tank swing on top of vdd across its switch, past the kit's
+* 1.95 V, so it sits at mid. An on branch picks up the tank's 2f0 common-mode ripple through its
+* MIMs, so it sits at low rather than 0 V to keep that ripple off its switch's gate-source voltage.
 XRm1 vdd mid vss sky130_fd_pr__res_high_po W=0.35 L=128
-XRm2 mid vss vss sky130_fd_pr__res_high_po W=0.35 L=128
+XRm2 mid low vss sky130_fd_pr__res_high_po W=0.35 L=80
+XRm3 low vss vss sky130_fd_pr__res_high_po W=0.35 L=48
 
 * bit 0, 1 unit of 47 fF a side
 XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57
@@ -24,8 +26,8 @@ XMs0 a0 code0 b0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2
 * 50 kohm to the switch bias keeps the off branch's loss under 1% of the tank's
 XRa0 a0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb0 b0 off0 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
-* the inverter lifts an off branch to mid so the tank swing cannot turn its switch on
-XMd0 off0 code0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+* the inverter lifts an off branch to mid so the tank swing cannot turn its switch on, and pulls an on one to low
+XMd0 off0 code0 low vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu0 off0 code0 mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,7 +41,7 @@ XMs1 a1 code1 b1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=4
 + ad=1.45 as=2.175 pd=11.16 ps=16.74
 XRa1 a1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb1 b1 off1 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
-XMd1 off1 code1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMd1 off1 code1 low vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu1 off1 code1 mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,7 +59,7 @@ XMs2 a2 code2 b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=8
 + ad=2.9 as=3.625 pd=22.32 ps=27.9
 XRa2 a2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
 XRb2 b2 off2 vss sky130_fd_pr__res_high_po W=0.35 L=52.9
-XMd2 off2 code2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMd2 off2 code2 low vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2 off2 code2 mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
