@@ -15,7 +15,7 @@ MODEL_PARAMS := tests/cases/model_params_case.svh
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 REFERENCE := build/reference
 
-.PHONY: sim cases signoff test risk bank operating between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
+.PHONY: sim cases signoff test risk bank operating nodes between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
 
 
 # trimmed divide at the typical corner
@@ -60,6 +60,20 @@ bank:
 # tail bias, modulation depth and headroom at the trimmed code, at every corner
 operating:
 	signoff sim $(CONFIG) operating --corner $(CORNERS) --schematic --out build/operating
+
+# capacitance of the tail, tank and tail-gate nodes at the operating point at tt, extracted beside schematic (outside CI)
+# Every other probed node and the injection pin are held at AC ground, so each figure is Im(Y)/omega of one node.
+NODES := build/nodes
+nodes:
+	signoff sim $(CONFIG) nodes --corner tt --out $(NODES)/extracted
+	signoff sim $(CONFIG) nodes --corner tt --schematic --out $(NODES)/schematic
+	@printf '%-12s %14s %14s\n' node extracted_fF schematic_fF
+	@for name in tail tankp tankn tail_gate; do \
+	  extracted=$$(awk -v key=$${name}_ff '$$1 == key && $$2 == "=" { print $$3 }' $(NODES)/extracted/spec/nodes/tt/run.log); \
+	  schematic=$$(awk -v key=$${name}_ff '$$1 == key && $$2 == "=" { print $$3 }' $(NODES)/schematic/spec/nodes/tt/run.log); \
+	  test -n "$$extracted" -a -n "$$schematic" || { echo "nodes: no figure for $$name"; exit 1; }; \
+	  printf '%-12s %14.1f %14.1f\n' $$name $$extracted $$schematic; \
+	done
 
 # lock and sensitivity cases, at the trimmed code, on dies whose fixed MIM puts f0 half a step above and below 1.60 GHz, at every corner (outside CI)
 # The bench runs its two dies side by side, so one corner runs at a time.
