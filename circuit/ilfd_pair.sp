@@ -3,9 +3,17 @@
 .subckt ilfd_pair tankp tankn tail vss
 * 64 um holds the shared tail node near 0.15 pF with its wire, at a gm that still starts ss_hot in 50 ns
 * minimum L for the smallest capacitance per unit of gm
-* 16 fingers of 4 um, an even count for the common-centroid layout
-XMp tankp tankn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMn tankn tankp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
+* 8 fingers of 8 um, a multiple of 4 for the ABBA layout; fewer fingers bring less diffusion edge to tail
+XMp tankp tankn tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMn tankn tankp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* end dummies, one pair finger each, held off
+* Each shares its source column with the pair's end finger, whose source area is counted above,
+* so only its outer column is given here.
+XMdl vss vss tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
++ ad=2.32 as=0 pd=16.58 ps=0
+XMdr vss vss tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
++ ad=2.32 as=0 pd=16.58 ps=0
 .ends ilfd_pair

@@ -2,19 +2,19 @@
 
 # device sizes, um
 set pair_w 64
-set pair_nf 16
+set pair_nf 8
 set pair_l 0.15
 
 set tail_w 48
-set tail_nf 40
+set tail_nf 20
 set ref_w 4.8
-set ref_nf 4
+set ref_nf 2
 set ref_cascode_w 2.4
 set ref_cascode_nf 2
 set sink_w 24
-set sink_nf 20
+set sink_nf 10
 set sink_cascode_w 13.2
-set sink_cascode_nf 11
+set sink_cascode_nf 4
 set mirror_l 0.25
 
 set coupling_cap_w 17
@@ -24,6 +24,10 @@ set vtail_cap_l 17
 set gate_res_l 4.4
 set cascode_res_l 9.9
 set res_w 0.35
+set tank_res_l 9.8
+set tank_res_segments 2
+set mid_res_l 128
+set mid_res_segments 8
 
 set fixed_cap_w 10.16
 set fixed_cap_l 10.16
@@ -53,6 +57,8 @@ require {$tail_nf % 4 == 0} "tail_nf must be a multiple of 4 to split the tail a
 require {$ref_nf % 2 == 0 && $sink_nf % 2 == 0} "ref_nf and sink_nf must be even"
 require {abs(double($tail_w) / $tail_nf - double($ref_w) / $ref_nf) < 1e-6} "the tail and the reference must share one finger width"
 require {$off_res_segments % 2 == 1} "off_res_segments must be odd"
+require {$tank_res_segments % 2 == 0} "tank_res_segments must be even to draw the tank resistor symmetric about the axis"
+require {$mid_res_segments % 2 == 0} "mid_res_segments must be even, so that both ends of a divider resistor are at the bottom"
 
 # coordinates
 proc on_grid {v} {expr {round($v / 0.005) * 0.005}}
@@ -125,9 +131,9 @@ proc finger_pitch {nf l} {
 }
 proc ring_half {nf l} {expr {$nf * [finger_pitch $nf $l] / 2.0 + 0.145 + 0.425}}
 array set dev {}
-proc mos {name x y nf w l {device sky130_fd_pr__nfet_01v8}} {
+proc mos {name x y nf w l {device sky130_fd_pr__nfet_01v8} args} {
     global dev
-    place $name $x $y 0 $device w $w l $l nf $nf guard 1 viagl 100 viagr 100
+    place $name $x $y 0 $device w $w l $l nf $nf guard 1 viagl 100 viagr 100 {*}$args
     set dev($name,x) $x
     set dev($name,y) $y
     set dev($name,nf) $nf
@@ -221,6 +227,14 @@ proc gate_bus {name side level fingers {left {}} {right {}}} {
     return $by
 }
 
+# full-height m1 on a column, for an outer column whose contacts sit at the other end
+proc column_metal {name k} {
+    global dev
+    set x [col_x $name $k]
+    set h [expr {$dev($name,w) / 2.0 - 0.05}]
+    rect m1 [expr {$x - 0.115}] [expr {$dev($name,y) - $h}] [expr {$x + 0.115}] [expr {$dev($name,y) + $h}]
+}
+
 # tie a dummy finger's gate to its outer column
 proc tie_dummy {name i k} {
     global dev
@@ -278,22 +292,31 @@ set coupling_y [mim_half_height $coupling_cap_l]
 set vtail_cap_y [mim_half_height $vtail_cap_l]
 set cap_top [expr {2 * max($coupling_y, $vtail_cap_y)}]
 set low_y [expr {$cap_top + 2.0}]
-set cascode_y [expr {$low_y + 2.6}]
-set sink_y [expr {$cascode_y + 4.0}]
-set mirror_y [expr {$sink_y + 4.5}]
+set mirror_finger [expr {double($tail_w) / $tail_nf}]
+set sink_finger [expr {double($sink_w) / $sink_nf}]
+set cascode_finger [expr {max(double($sink_cascode_w) / $sink_cascode_nf, double($ref_cascode_w) / $ref_cascode_nf)}]
+proc ring_y {w} {expr {$w / 2.0 + 0.785}}
+set cascode_y [expr {$low_y + 1.215 + [ring_y $cascode_finger]}]
+set sink_y [expr {$cascode_y + [ring_y $cascode_finger] + 1.23 + [ring_y $sink_finger]}]
+set mirror_y [expr {$sink_y + [ring_y $sink_finger] + 1.73 + [ring_y $mirror_finger]}]
+# the mirror's lower vtail bus must clear the cascode resistor's upper pad on the vtail drop
+set mirror_y [expr {max($mirror_y, $low_y + $cascode_res_l + 2.0 + 0.85 + $mirror_finger / 2.0 + 1.3)}]
 set pair_finger [expr {double($pair_w) / $pair_nf}]
-set pair_y [expr {$mirror_y + 2.05 + 0.6 + $pair_finger / 2.0 + 1.45}]
+set pair_y [expr {$mirror_y + $mirror_finger / 2.0 + 1.45 + 0.6 + $pair_finger / 2.0 + 1.45}]
 set fixed_y [expr {$pair_y + $pair_finger / 2.0 + 1.55 + 1.6 + $fixed_cap_l / 2.0}]
 
 # pair: ABBA drains shared by two fingers of one device, sources shared between devices
+# The generator's source vias, here on the tank columns, are drawn at the top of the fingers and its
+# drain vias, on the tail columns, at the bottom, so that tail and tank m1 never run side by side.
+# The dummies are held off from vss, which leaves only their inner columns on tail.
 set n [expr {2 * $pair_nf + 2}]
 puts "ilfd_core: pair, $n fingers of $pair_finger um with a dummy at each end"
-mos pair 0 $pair_y $n $pair_finger $pair_l
+mos pair 0 $pair_y $n $pair_finger $pair_l sky130_fd_pr__nfet_01v8 viasrc +35 viadrn -20
 set tail_cols {}
 set tankp_cols {}
 set tankn_cols {}
-for {set k 0} {$k <= $n} {incr k} {
-    if {$k == 0 || $k == $n || $k % 2 == 1} {
+for {set k 1} {$k < $n} {incr k} {
+    if {$k % 2 == 1} {
         lappend tail_cols $k
     } elseif {[lsearch {0 3} [expr {($k / 2 - 1) % 4}]] >= 0} {
         lappend tankp_cols $k
@@ -307,15 +330,22 @@ for {set i 2} {$i < $n} {incr i} {
     set drain [expr {$i % 2 == 0 ? $i : $i - 1}]
     if {[lsearch $tankp_cols $drain] >= 0} {lappend a_fingers $i} else {lappend b_fingers $i}
 }
-tie_dummy pair 1 0
-tie_dummy pair $n $n
 
+# dummies and their outer columns to the guard ring
 set hw [expr {$pair_finger / 2.0}]
+foreach {i k edge} [list 1 0 [ring_left pair] $n $n [ring_right pair]] {
+    tie_dummy pair $i $k
+    column_metal pair $k
+    set x [col_x pair $k]
+    rect m1 [expr {min($x, $edge) - 0.115}] [expr {$pair_y - 0.5}] [expr {max($x, $edge) + 0.115}] [expr {$pair_y + 0.5}]
+}
+
+# drain straps at the top, tail strap at the bottom
 set pair_left [expr {[ring_left pair] - 0.915}]
 set pair_right [expr {[ring_right pair] + 0.915}]
 strap pair $tankp_cols [expr {$hw - 1.175}] [expr {$hw - 0.175}] [expr {$pair_left - 0.25}]
 strap pair $tankn_cols [expr {$hw - 2.475}] [expr {$hw - 1.475}] {} [expr {$pair_right + 0.25}]
-strap pair $tail_cols [expr {-$hw + 0.175}] [expr {$hw - 2.775}]
+strap pair $tail_cols [expr {-$hw + 0.175}] [expr {-$hw + 1.175}]
 set tankp_y {}
 set tankn_y {}
 foreach side {top bottom} {
@@ -342,7 +372,7 @@ set strap_bottom [expr {$pair_y - 0.3}]
 set finger [expr {double($tail_w) / $tail_nf}]
 set n [expr {$tail_nf + $ref_nf + 2}]
 puts "ilfd_core: tail and reference, $n fingers with a dummy at each end"
-mos mirror 0 $mirror_y $n $finger $mirror_l
+mos mirror 0 $mirror_y $n $finger $mirror_l sky130_fd_pr__nfet_01v8 viasrc +30 viadrn -30
 set ref_first [expr {$tail_nf / 4}]
 set ref_last [expr {$ref_first + $ref_nf / 2 - 1}]
 set vss_cols {}
@@ -371,6 +401,8 @@ for {set i 2} {$i < $n} {incr i} {
 }
 tie_dummy mirror 1 0
 tie_dummy mirror $n $n
+column_metal mirror 0
+column_metal mirror $n
 set hw [expr {$finger / 2.0}]
 set gate_x [expr {[ring_left mirror] - 0.915}]
 set vtail_x [expr {[ring_right mirror] + 0.915}]
@@ -389,16 +421,14 @@ foreach y [list $vtail_top $vtail_bottom] {via 2 $vtail_x $y}
 
 # tail node, pair sources to the injection drain
 set tail_strap_y [expr {$mirror_y + $hw / 2.0}]
-set pair_tail_y [expr {$pair_y - 1.3}]
+set pair_tail_y [expr {$pair_y - $pair_finger / 2.0 + 0.675}]
 foreach cols [list $tail_left $tail_right] {
     set x1 [expr {max([col_x mirror [lindex $cols 0]], [col_x pair 0])}]
     set x2 [expr {min([col_x mirror [lindex $cols end]], [col_x pair [expr {2 * $pair_nf + 2}]])}]
-    foreach f {0.2 0.5 0.8} {
-        set x [expr {$x1 + $f * ($x2 - $x1)}]
-        via 2 $x $tail_strap_y
-        via 2 $x $pair_tail_y
-        vline m3 $x $tail_strap_y $pair_tail_y 0.4
-    }
+    set x [expr {($x1 + $x2) / 2.0}]
+    via 2 $x $tail_strap_y
+    via 2 $x $pair_tail_y
+    vline m3 $x $tail_strap_y $pair_tail_y 0.4
 }
 
 # buffer sink beside the mirror
@@ -447,9 +477,11 @@ for {set k 0} {$k <= $ref_cascode_nf} {incr k} {
     if {$k % 2 == 0} {lappend casr_cols $k} else {lappend vtail_cols $k}
 }
 set cascode_upper_y [expr {$cascode_y + $hw / 2.0}]
-strap ref_cascode $casr_cols 0.1 [expr {$hw - 0.1}] -0.25
-strap ref_cascode $vtail_cols [expr {-$hw + 0.1}] -0.1 {} [expr {$vtail_x + 0.25}]
-via 2 $vtail_x [expr {$cascode_y - $hw / 2.0}]
+set rhw [expr {$rfinger / 2.0}]
+set ref_upper_y [expr {$cascode_y + $rhw / 2.0}]
+strap ref_cascode $casr_cols 0.1 [expr {$rhw - 0.1}] -0.25
+strap ref_cascode $vtail_cols [expr {-$rhw + 0.1}] -0.1 {} [expr {$vtail_x + 0.25}]
+via 2 $vtail_x [expr {$cascode_y - $rhw / 2.0}]
 set ibias_x [expr {$vtail_x + 1.6}]
 set sink_cascode_fingers {}
 for {set i 1} {$i <= $sink_cascode_nf} {incr i} {lappend sink_cascode_fingers $i}
@@ -458,20 +490,20 @@ for {set i 1} {$i <= $ref_cascode_nf} {incr i} {lappend ref_cascode_fingers $i}
 set ibias_y {}
 foreach side {top bottom} {
     set y [gate_bus sink_cascode $side inner $sink_cascode_fingers {} [expr {$ibias_x + 0.25}]]
-    gate_bus ref_cascode $side inner $ref_cascode_fingers
     via 2 $ibias_x $y
     lappend ibias_y $y
+    via 2 $ibias_x [gate_bus ref_cascode $side inner $ref_cascode_fingers {} [expr {$ibias_x + 0.25}]]
 }
 
 # casr from the reference down to its cascode, casb from the sink to its cascode
 set casr_top [expr {$mirror_y + $dev(mirror,w) / 4.0}]
 via 2 0 $casr_top
-via 2 0 $cascode_upper_y
-vline m3 0 $cascode_upper_y $casr_top 0.4
+via 2 0 $ref_upper_y
+vline m3 0 $ref_upper_y $casr_top 0.4
 set casb_top [expr {$sink_y + $dev(sink,w) / 4.0}]
 set x1 [expr {max([col_x sink 2], [col_x sink_cascode 0])}]
 set x2 [expr {min([col_x sink [expr {$sink_nf}]], [col_x sink_cascode [lindex $casb_cols end]])}]
-foreach f {0.25 0.75} {
+foreach f [expr {$x2 - $x1 > 1.2 ? {0.25 0.75} : {0.5}}] {
     set x [expr {$x1 + $f * ($x2 - $x1)}]
     via 2 $x $casb_top
     via 2 $x $cascode_upper_y
@@ -605,12 +637,41 @@ for {set k 0} {$k < 3} {incr k} {
     dict set track_bottom $k [expr {min([lindex $ys 0], $y - ($hw + 0.15) / 2.0) - 0.3}]
 }
 
+# link the bodies of a resistor chain at alternate ends, first at the given end
+proc chain_links {xs y_first y_second} {
+    for {set j 0} {$j < [llength $xs] - 1} {incr j} {
+        set y [expr {$j % 2 == 0 ? $y_first : $y_second}]
+        set x1 [lindex $xs $j]
+        set x2 [lindex $xs [expr {$j + 1}]]
+        rect m1 [expr {min($x1, $x2) - 0.125}] [expr {$y - 0.9}] [expr {max($x1, $x2) + 0.125}] [expr {$y + 0.9}]
+    }
+}
+
+# tank resistor on the axis, its two ends on the tank straps
+puts "ilfd_core: tank resistor, $tank_res_l um in $tank_res_segments segments"
+set tank_seg [on_grid [expr {double($tank_res_l) / $tank_res_segments}]]
+set tank_res_y [expr {$bank_top + 1.5 + $tank_seg / 2.0 + 2.28}]
+place tank_res 0 $tank_res_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $tank_seg nx $tank_res_segments guard 0
+set xs {}
+for {set j 0} {$j < $tank_res_segments} {incr j} {
+    lappend xs [expr {($j - ($tank_res_segments - 1) / 2.0) * $res_pitch}]
+}
+set tank_res_end [res_pad_y $tank_res_y $tank_seg top]
+chain_links $xs [res_pad_y $tank_res_y $tank_seg bottom] $tank_res_end
+foreach x [list [lindex $xs 0] [lindex $xs end]] s {-1 1} {
+    via 1 $x $tank_res_end
+    hline m2 $tank_res_end $x [expr {$s * $strap_x}] 0.32
+    stack [expr {$s * $strap_x}] $tank_res_end 2 4
+}
+set strap_top [expr {$tank_res_end + 0.5}]
+set tank_res_top [expr {$tank_res_y + $tank_seg / 2.0 + 2.28}]
+
 # bias resistors of the off branches
 puts "ilfd_core: off-branch bias, $off_res_segments segments a resistor"
 set segments $off_res_segments
 set seg_l [on_grid [expr {double($off_res_l) / $segments}]]
 set bodies [expr {6 * $segments}]
-set rb_y [expr {$bank_top + 1.5 + $seg_l / 2.0 + 2.28}]
+set rb_y [expr {$tank_res_top + 1.5 + $seg_l / 2.0 + 2.28}]
 place off_res 0 $rb_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $seg_l nx $bodies guard 0
 proc body_x {j} {
     global bodies res_pitch
@@ -653,12 +714,38 @@ for {set k 0} {$k < 3} {incr k} {
     dict set off_y $k $y
 }
 
+# mid-supply divider, vdd side right and vss side left, both ends of each at the bottom
+puts "ilfd_core: mid-supply divider, $mid_res_segments segments a resistor"
+set mid_seg [on_grid [expr {double($mid_res_l) / $mid_res_segments}]]
+require {$mid_seg <= $seg_l} "a divider segment must not be longer than an off-branch segment"
+set mid_res_y [expr {$rb_bottom + $mid_seg / 2.0 + 1.0}]
+set mid_cross_y [expr {$rb_bottom - 1.5}]
+set mid_inner_x [expr {[body_x [expr {$bodies - 1}]] + 2.0}]
+set mid_center_x [expr {$mid_inner_x + ($mid_res_segments - 1) / 2.0 * $res_pitch}]
+foreach s {1 -1} name {mid_res_vdd mid_res_vss} trunk [list $vdd_x $vss_x] {
+    place $name [expr {$s * $mid_center_x}] $mid_res_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $mid_seg nx $mid_res_segments guard 0
+    set xs {}
+    for {set j 0} {$j < $mid_res_segments} {incr j} {
+        lappend xs [expr {$s * ($mid_inner_x + $j * $res_pitch)}]
+    }
+    chain_links $xs [res_pad_y $mid_res_y $mid_seg top] $rb_bottom
+    set x [lindex $xs end]
+    via 1 $x $rb_bottom
+    hline m2 $rb_bottom $x $trunk 0.32
+    stack $trunk $rb_bottom 2 3
+    set x [lindex $xs 0]
+    via 1 $x $rb_bottom
+    vline m2 $x [expr {$mid_cross_y - 0.16}] $rb_bottom 0.32
+}
+hline m2 $mid_cross_y [expr {-$mid_inner_x}] $mid_inner_x 0.32
+
 # off-branch inverters
 set inverter_x [lindex $code_x 1]
 # the pull-ups sit right of the off-node drops, so that their vdd strap crosses none of them
 set load_x [expr {max($inverter_x + [ring_half 1 $inverter_l] + 1.5 + [ring_half 1 $load_l], 2.5)}]
 set row_y [expr {$rb_y + $seg_l / 2.0 + 2.28 + 2.0}]
 set first_row_y $row_y
+set mid_x [expr {$load_x + 1.6}]
 for {set k 0} {$k < 3} {incr k} {
     mos inverter$k $inverter_x $row_y 1 $inverter_w $inverter_l
     mos load$k $load_x $row_y 1 $load_w $load_l sky130_fd_pr__pfet_01v8
@@ -700,11 +787,22 @@ for {set k 0} {$k < 3} {incr k} {
     rect m1 [expr {$load_x - 0.16}] [expr {$y - 0.13}] [expr {$load_x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$cx - 0.13}] [expr {$row_y - 0.13}] [expr {$cx + 0.13}] [expr {$row_y + 0.13}]
     rect m1 [expr {$cx - 0.16}] [expr {$row_y - 0.13}] [expr {$cx + 0.16}] [expr {$row_y + 0.13}]
-    rect m2 [expr {$cx - 0.16}] [expr {$row_y - 0.16}] $vdd_x [expr {$row_y + 0.16}]
+    rect m2 [expr {[ring_right load$k] - 0.16}] [expr {$row_y - 0.16}] $vdd_x [expr {$row_y + 0.16}]
     stack $vdd_x $row_y 2 3
+
+    # pull-up source down to the mid track
+    set y [expr {$row_y - 1.0}]
+    rect m2 [expr {$cx - 0.16}] [expr {$y - 0.16}] [expr {$cx + 0.16}] [expr {$row_y + 0.16}]
+    hline m2 $y [expr {$cx - 0.16}] $mid_x 0.32
+    via 2 $mid_x $y
+    set mid_top $y
     set row_y [expr {$row_y + 3.6}]
 }
 set top_y [expr {$row_y - 1.0}]
+
+# mid track from the divider to the pull-ups
+via 2 $mid_x $mid_cross_y
+vline m3 $mid_x $mid_cross_y $mid_top 0.4
 
 # one well for the three pull-ups
 rect nwell [expr {$load_x - 1.055}] [expr {$first_row_y - 1.595}] [expr {$load_x + 1.055}] [expr {$row_y - 3.6 + 1.595}]
@@ -715,7 +813,7 @@ foreach k {0 1 2} {
 # trunks and tank straps
 vline m3 $vss_x 0 $top_y 1.0
 vline m3 $vdd_x 0 $top_y 1.0
-foreach s {-1 1} {vline m4 [expr {$s * $strap_x}] $strap_bottom [expr {$bank_top - $unit_half + 1.0}] 2.0}
+foreach s {-1 1} {vline m4 [expr {$s * $strap_x}] $strap_bottom $strap_top 2.0}
 
 # ports
 set port_index 0
