@@ -73,6 +73,7 @@ nodes:
 	  schematic=$$(awk -v key=$${name}_ff '$$1 == key && $$2 == "=" { print $$3 }' $(NODES)/schematic/spec/nodes/tt/run.log); \
 	  test -n "$$extracted" -a -n "$$schematic" || { echo "nodes: no figure for $$name"; exit 1; }; \
 	  printf '%-12s %14.1f %14.1f\n' $$name $$extracted $$schematic; \
+	  awk -v a=$$extracted -v b=$$schematic 'BEGIN { exit !(a > 0 && b > 0) }' || { echo "nodes: $$name is missing from a netlist"; exit 1; }; \
 	done
 
 # lock and sensitivity cases, at the trimmed code, on dies whose fixed MIM puts f0 half a step above and below 1.60 GHz, at every corner (outside CI)
