@@ -1,18 +1,18 @@
 * ILFD bias mirror
 
 .subckt ilfd_bias ibias vtail ibuf vdd vss
-* reference, two of the tail's 2.4 um fingers
-XMr casr vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=4.8 nf=2
-+ ad=0.696 as=1.392 pd=5.38 ps=10.76
+* reference, four of the tail's 1.2 um fingers
+XMr casr vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=4.8 nf=4
++ ad=0.696 as=1.044 pd=5.96 ps=8.94
 * reference cascode, at about the sink cascode's current density
 XMrc vtail ibias casr vss sky130_fd_pr__nfet_01v8 L=0.25 W=2.4 nf=2
 + ad=0.348 as=0.696 pd=2.98 ps=5.96
 * 10 kohm drops 0.2 V at 20 uA, which holds the reference's drain near Vdsat
 XRc ibias vtail vss sky130_fd_pr__res_high_po W=0.35 L=9.9
 
-* buffer sink, 5 times the reference in its 2.4 um fingers
-XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=10
-+ ad=3.48 as=4.176 pd=26.9 ps=32.28
+* buffer sink, 5 times the reference in its 1.2 um fingers
+XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=20
++ ad=3.48 as=3.828 pd=29.8 ps=32.78
 * sink cascode, on the reference cascode's gate at about its current density
 XMbc ibuf ibias casb vss sky130_fd_pr__nfet_01v8 L=0.25 W=13.2 nf=4
 + ad=1.914 as=2.871 pd=14.36 ps=21.54
