@@ -1,0 +1,4 @@
+InilockDivider node capacitance
+.include ilfd_fixture.inc
+.include ilfd_nodes.inc
+.end
