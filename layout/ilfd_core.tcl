@@ -28,6 +28,7 @@ set tank_res_l 9.8
 set tank_res_segments 2
 set mid_res_l 128
 set mid_res_segments 8
+set low_res_segments 3
 
 set fixed_cap_w 10.16
 set fixed_cap_l 10.16
@@ -58,6 +59,7 @@ require {$ref_nf % 2 == 0 && $sink_nf % 2 == 0} "ref_nf and sink_nf must be even
 require {abs(double($tail_w) / $tail_nf - double($ref_w) / $ref_nf) < 1e-6} "the tail and the reference must share one finger width"
 require {$off_res_segments % 2 == 1} "off_res_segments must be odd"
 require {$tank_res_segments % 2 == 0} "tank_res_segments must be even to draw the tank resistor symmetric about the axis"
+require {$low_res_segments % 2 == 1 && $low_res_segments < $mid_res_segments} "low_res_segments must be odd and fewer than mid_res_segments, so that the low tap falls on a top link"
 require {$mid_res_segments % 2 == 0} "mid_res_segments must be even, so that both ends of a divider resistor are at the bottom"
 
 # coordinates
@@ -729,6 +731,13 @@ foreach s {1 -1} name {mid_res_vdd mid_res_vss} trunk [list $vdd_x $vss_x] {
         lappend xs [expr {$s * ($mid_inner_x + $j * $res_pitch)}]
     }
     chain_links $xs [res_pad_y $mid_res_y $mid_seg top] $rb_bottom
+    if {$s < 0} {
+        # low tap on the top link low_res_segments bodies from the vss end
+        set j [expr {$mid_res_segments - $low_res_segments}]
+        set low_x [expr {([lindex $xs [expr {$j - 1}]] + [lindex $xs $j]) / 2.0}]
+        set low_y [res_pad_y $mid_res_y $mid_seg top]
+        stack $low_x $low_y 1 3
+    }
     set x [lindex $xs end]
     via 1 $x $rb_bottom
     hline m2 $rb_bottom $x $trunk 0.32
@@ -763,12 +772,16 @@ for {set k 0} {$k < 3} {incr k} {
     rect m2 [expr {$x2 - 0.16}] [expr {$row_y - 0.16}] [expr {$x2 + 0.16}] [expr {$row_y + 0.41}]
     rect via1 [expr {$x2 - 0.13}] [expr {$row_y - 0.13}] [expr {$x2 + 0.13}] [expr {$row_y + 0.13}]
     rect m1 [expr {$x2 - 0.16}] [expr {$row_y - 0.13}] [expr {$x2 + 0.16}] [expr {$row_y + 0.13}]
+    # source to the low track, guard ring to vss below it
     set x [col_x inverter$k 0]
     rect via1 [expr {$x - 0.13}] [expr {$row_y - 0.38}] [expr {$x + 0.13}] [expr {$row_y - 0.12}]
     rect m1 [expr {$x - 0.16}] [expr {$row_y - 0.38}] [expr {$x + 0.16}] [expr {$row_y - 0.12}]
-    ring_via inverter$k left -0.38 -0.12
-    rect m2 $vss_x [expr {$row_y - 0.41}] [expr {$x + 0.16}] [expr {$row_y - 0.09}]
-    stack $vss_x [expr {$row_y - 0.25}] 2 3
+    rect m2 $low_x [expr {$row_y - 0.41}] [expr {$x + 0.16}] [expr {$row_y - 0.09}]
+    via 2 $low_x [expr {$row_y - 0.25}]
+    set low_top [expr {$row_y - 0.25}]
+    ring_via inverter$k left -1.05 -0.79
+    rect m2 $vss_x [expr {$row_y - 1.08}] [expr {[ring_left inverter$k] + 0.16}] [expr {$row_y - 0.76}]
+    stack $vss_x [expr {$row_y - 0.92}] 2 3
     set xc [lindex $code_x $k]
     set y [pad_y inverter$k bottom]
     rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
@@ -803,6 +816,9 @@ set top_y [expr {$row_y - 1.0}]
 # mid track from the divider to the pull-ups
 via 2 $mid_x $mid_cross_y
 vline m3 $mid_x $mid_cross_y $mid_top 0.4
+
+# low track from the divider's tap to the inverters' sources
+vline m3 $low_x $low_y $low_top 0.4
 
 # one well for the three pull-ups
 rect nwell [expr {$load_x - 1.055}] [expr {$first_row_y - 1.595}] [expr {$load_x + 1.055}] [expr {$row_y - 3.6 + 1.595}]
