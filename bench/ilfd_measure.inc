@@ -51,6 +51,17 @@ end
 let source_scale = 1
 let pin_reruns = 0
 
+* transient step
+* Give the largest step, because ngspice otherwise caps every step at TSTEP. The trapezoidal rule runs
+* the tank slow by about (2 pi f0 h)^2 / 12, and the step sets that, not the error control. On the
+* extracted core at tt the trimmed f0 read 1.59947, 1.59912, 1.59812 and 1.59409 GHz at 2, 5, 10 and
+* 20 ps, so 10 ps would move the lock edges 2.7 MHz at the input, beyond their 2 MHz resolution. At 5 ps
+* the lock bench ran 2.6 times as fast as at 2 ps, with every drift below 0.01 deg, the least swing 0.7%
+* and the power 0.4% lower, t90 within 0.01 ns, and the edges at 3.062 and 3.328 GHz against 3.0625 and
+* 3.3281 GHz.
+let tran_step = 5e-12
+let tran_max = 5e-12
+
 save v(tankp) v(tankn) v(outp) v(outn) v(inj) i(vsup)
 if $?ilfd_wave
   save $ilfd_wave_extra
@@ -118,9 +129,9 @@ while stage lt 5
   let stop = stop_ns * 1e-9
   if stage eq 4
     * Power-up starts every node and inductor current at zero, so no operating point is solved.
-    tran 2p $&stop uic
+    tran $&tran_step $&stop 0 $&tran_max uic
   else
-    tran 2p $&stop
+    tran $&tran_step $&stop 0 $&tran_max
   end
 
   * rising crossings of the tank or of the output

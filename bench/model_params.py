@@ -24,6 +24,8 @@ PAIR_PROBES = ("vpaira", "vpairb")
 # forced-tank runs: the core's admittance with the tank held to a sine of set amplitude, against the
 # injection's phase (every 30 degrees, then 15 degrees either side of each extreme) and the amplitude
 FORCED_NS = 25
+# largest transient step, as in the measurement include
+TRAN_STEP = "5p"
 FORCED_CYCLES = 8
 FORCED_PHASES_DEG = tuple(range(0, 360, 30))
 FORCED_REFINE_DEG = 15
@@ -93,7 +95,7 @@ Xdut vdd 0 inj ibias code0 code1 code2 tankp tankn outp outn ilfd
 Vtankp tankp 0 SIN({{vdd}} {half:.6e} {frequency:.9e} 0 0 90)
 Vtankn tankn 0 SIN({{vdd}} {half:.6e} {frequency:.9e} 0 0 -90)
 .control
-tran 2p {stop}n
+tran {step} {stop}n 0 {step}
 set wr_singlescale
 set wr_vecnames
 wrdata {wave} v(tankp) v(tankn) v(inj) i(vtankp) i(vtankn)
@@ -474,7 +476,7 @@ class Corner:
         run_ngspice(self.folder, label, FORCED_DECK.format(
             header=self.header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, fixture_lines=self.fixture_lines,
             bit0=bits[0], bit1=bits[1], bit2=bits[2], source=source, injection=2 * frequency, phase=phase,
-            half=amplitude / 2, frequency=frequency, stop=FORCED_NS, wave=wave))
+            half=amplitude / 2, frequency=frequency, stop=FORCED_NS, step=TRAN_STEP, wave=wave))
         columns = read_wave(wave)
         times = columns["time"]
         # a source's current flows from the circuit into its positive node, so the core takes its negative

@@ -28,7 +28,7 @@ print tail_ma tail_vov_mv tail_vdsat_mv pair_gm_ms ibias_pin_v tail_drain_v sink
 let source = inj_vpp / 2
 alter @vinj[sin] = [ 0 $&source 3.2e9 0 ]
 save v(xdut.xcore.xinject.gate) v(inj)
-tran 2p 20n
+tran $&tran_step 20n 0 $&tran_max
 let late = time ge 15e-9
 let gate = v(xdut.xcore.xinject.gate)
 let gate_pp = spread(gate, late)

@@ -61,7 +61,7 @@ while run lt gap_count
   * first pass: pin amplitude per volt of source, on a tank already swinging
   if calibrated eq 0
     alter @vseed[pwl] = [ 0 0 1e-11 $&trim_kick 3.2e-10 $&trim_kick 3.3e-10 1e-3 ]
-    tran 2p 12n
+    tran $&tran_step 12n 0 $&tran_max
     let late = time ge 8e-9
     let pin_pp = spread(v(inj), late)
     set relock_pin = "$&pin_pp"
@@ -75,7 +75,7 @@ while run lt gap_count
   * locked run with the gap
   alter @vseed[pwl] = [ 0 0 1e-11 1e-3 ]
   echo relock: $&frequency Hz, injection off from $&gap_start s to $&gap_end s
-  tran 2p $&stop
+  tran $&tran_step $&stop 0 $&tran_max
 
   * rising output crossings, with their phase against fin/2, unwrapped by counting cycles
   let wave = v(outp) - v(outn)

@@ -52,7 +52,7 @@ if vecmax(run_drift) lt 10
   alter @ibias[pwl] = [ 0 $&ilfd_ibias 1 $&ilfd_ibias ]
   alter @vsup[pwl] = [ 0 $&v_low $&t1 $&v_low $&t2 $&v_high $&t3 $&v_high $&t4 $&v_sag $&t5 $&v_sag $&t6 $&v_high 1 $&v_high ]
   echo supply step: code $&trim_code, +$&step_v V at $&step_time s, -$&droop_v V for $&droop_width s at $&droop_time s
-  tran 2p $&stop
+  tran $&tran_step $&stop 0 $&tran_max
 
   * rising output crossings
   let wave = v(outp) - v(outn)
