@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 3.2e9
 BAND_HZ = (3.1e9, 3.3e9)
 FULL_BAND_VPP = 0.4
-FIRST_STEP_HZ = 0.4e9
+# Three points a step cut the bracket to a quarter: 384, 128, 32, 8 and 2 MHz in four serial steps.
+FIRST_SPAN_HZ = 0.384e9
+POINTS_PER_STEP = 3
 RESOLUTION_HZ = 2e6
 MAX_WIDENINGS = 2
 LOCK_LIMIT_DEG = 10.0
@@ -66,26 +68,48 @@ def locked(folder, label, frequency, vpp, code):
     return drift < LOCK_LIMIT_DEG
 
 
+def points(inside, outside, confirmed):
+    """Frequencies to run in one step, from the inside out; the outside end is run until it fails to lock."""
+    parts = POINTS_PER_STEP + 1 if confirmed else POINTS_PER_STEP
+    return [inside + (outside - inside) * index / parts for index in range(1, POINTS_PER_STEP + 1)]
+
+
+def narrow(inside, outside, confirmed, tried, results):
+    """The new bracket (inside, outside, confirmed) after one step, or None when every point locked,
+    the unconfirmed outside end among them.
+
+    The first point from the inside that fails to lock is the new outside, whatever lies beyond it,
+    so a lock island outside the window never widens the edge."""
+    for index, lock in enumerate(results):
+        if not lock:
+            return (tried[index - 1] if index else inside), tried[index], True
+    if not confirmed:
+        return None
+    return tried[-1], outside, True
+
+
 def edge(folder, side, vpp, code, label=None):
-    """Bisect one edge to RESOLUTION_HZ and return the last locked frequency, or None."""
+    """Search one edge to RESOLUTION_HZ and return the last locked frequency, or None."""
     sign = -1 if side == "low" else 1
     label = label or side
-    inside = CENTRE_HZ
-    outside = CENTRE_HZ + sign * FIRST_STEP_HZ
-    for widening in range(MAX_WIDENINGS + 1):
-        if not locked(folder, f"{label}_out{widening}", outside, vpp, code):
-            break
-        inside, outside = outside, outside + sign * FIRST_STEP_HZ
-    else:
-        return None
-    step = 0
-    while abs(outside - inside) > RESOLUTION_HZ:
-        middle = (inside + outside) / 2
-        if locked(folder, f"{label}_step{step}", middle, vpp, code):
-            inside = middle
-        else:
-            outside = middle
-        step += 1
+    inside, outside, confirmed = CENTRE_HZ, CENTRE_HZ + sign * FIRST_SPAN_HZ, False
+    widenings = step = 0
+    with ThreadPoolExecutor(max_workers=POINTS_PER_STEP) as pool:
+        while not confirmed or abs(outside - inside) > RESOLUTION_HZ:
+            tried = points(inside, outside, confirmed)
+            jobs = [pool.submit(locked, folder, f"{label}_step{step}_{index}", frequency, vpp, code)
+                    for index, frequency in enumerate(tried)]
+            found = narrow(inside, outside, confirmed, tried, [job.result() for job in jobs])
+            step += 1
+
+            # widen a bracket whose outside end still locks
+            if found is None:
+                widenings += 1
+                if widenings > MAX_WIDENINGS:
+                    return None
+                inside, outside = outside, outside + sign * FIRST_SPAN_HZ
+                continue
+            inside, outside, confirmed = found
     return inside
 
 

@@ -19,15 +19,19 @@ SIMULATE_WITH_NGSPICE = edges.simulate
 TRIM = {"trim_code": 3, "trim_f0_ghz": 1.6, "trim_residual_pct": 0, "trim_amplitude_mv": 280, "trim_step_pct": 2}
 
 
-def window(low, high, **trim):
-    """A stand-in simulator that locks between low and high, in Hz, after a trim of the given figures."""
+def window(low, high, islands=(), labels=None, **trim):
+    """A stand-in simulator that locks between low and high, in Hz, and inside any (low, high) island,
+    after a trim of the given figures. Each run's label is added to labels when given."""
     figures = dict(TRIM, **trim)
     if figures["trim_residual_pct"] is not None:
         figures["trim_f0_ghz"] = 1.6 * (1 + figures["trim_residual_pct"] / 100)
     lines = "".join(f"{name} = {number}\n" for name, number in figures.items() if number is not None)
 
     def simulate(folder, label, frequency, vpp, code):
-        drift = 0.001 if low <= frequency <= high else 500.0
+        if labels is not None:
+            labels.append(label)
+        inside = any(start <= frequency <= stop for start, stop in ((low, high), *islands))
+        drift = 0.001 if inside else 500.0
         return drift, f"{lines}edge_drift_deg = {drift}\nedge_pin_mvpp = 401.2\nedge_pin_reruns = 0\n"
 
     return simulate
@@ -64,6 +68,36 @@ def check_window(low, high):
     if not abs(figures.get("range_pct", float("nan")) - wanted) <= 100 * 2 * edges.RESOLUTION_HZ / edges.CENTRE_HZ:
         problems.append(f"range_pct {figures.get('range_pct')}, expected {wanted:.4g}")
     return problems
+
+
+def check_edges(low, high, wanted_low, wanted_high, islands=(), most_steps=None):
+    """Edges found against their known values, and the serial steps that each side took."""
+    labels = []
+    figures = run(window(low, high, islands, labels))
+    problems = []
+    for name, wanted in (("low_ghz", wanted_low), ("high_ghz", wanted_high)):
+        found = figures.get(name, float("nan")) * 1e9
+        if wanted is None:
+            if name in figures:
+                problems.append(f"{name} {found / 1e9:.6g} GHz printed for an edge past the widest bracket")
+            continue
+        # the last locked frequency lies inside the window, by less than the resolution
+        inward = (found - wanted) * (1 if name == "low_ghz" else -1)
+        if not 0 <= inward <= edges.RESOLUTION_HZ:
+            problems.append(f"{name} {found / 1e9:.6g} GHz, expected within 2 MHz inside {wanted / 1e9:.6g}")
+    if most_steps is not None:
+        for side in ("low", "high"):
+            steps = {label.split("_")[1] for label in labels if label.startswith(f"{side}_step")}
+            if len(steps) > most_steps:
+                problems.append(f"the {side} edge took {len(steps)} serial steps, expected at most {most_steps}")
+    return problems
+
+
+def check_narrow(tried, results, wanted, confirmed=False):
+    """One step's new bracket from a known set of results, on the low side (points falling)."""
+    outside = tried[-1] if not confirmed else tried[-1] - (tried[0] - tried[1])
+    found = edges.narrow(3.2e9, outside, confirmed, tried, results)
+    return [] if found == wanted else [f"bracket {found}, expected {wanted}"]
 
 
 def check_shifted(low, high, residual, step, vpp, wanted):
@@ -151,6 +185,20 @@ CHECKS = {
     "edges_pin_rescaled": lambda: check_pin("edges_pin_sag.inc", True, 1),
     "edges_pin_held_low": lambda: check_pin("edges_pin_clamp.inc", False, 2),
     "edges_symmetric": lambda: check_window(3.05e9, 3.35e9),
+    # 384 MHz in three points a step: 128, 32, 8 and 2 MHz, so four serial steps a side
+    "edges_known_steps": lambda: check_edges(3.0625e9, 3.3281e9, 3.0625e9, 3.3281e9, most_steps=4),
+    # an edge past the first bracket widens it once, on either side
+    "edges_bracket_misses_low": lambda: check_edges(2.75e9, 3.30e9, 2.75e9, 3.30e9, most_steps=5),
+    "edges_bracket_misses_high": lambda: check_edges(3.10e9, 3.65e9, 3.10e9, 3.65e9, most_steps=5),
+    # past three brackets no edge is printed
+    "edges_bracket_never_closes": lambda: check_edges(2.0e9, 3.30e9, None, None),
+    # a lock island beyond the first unlocked point is passed over for the narrower edge, on either side
+    "edges_island_low": lambda: check_edges(3.05e9, 3.35e9, 3.05e9, 3.35e9, islands=((2.80e9, 2.83e9),)),
+    "edges_island_high": lambda: check_edges(3.13e9, 3.35e9, 3.13e9, 3.35e9, islands=((3.57e9, 3.60e9),)),
+    "narrow_first_unlock": lambda: check_narrow([3.1e9, 3.0e9, 2.9e9], [True, False, True], (3.1e9, 3.0e9, True)),
+    "narrow_first_point_unlocks": lambda: check_narrow([3.1e9, 3.0e9, 2.9e9], [False, True, True], (3.2e9, 3.1e9, True)),
+    "narrow_outside_end_locks": lambda: check_narrow([3.1e9, 3.0e9, 2.9e9], [True, True, True], None),
+    "narrow_confirmed_all_lock": lambda: check_narrow([3.1e9, 3.0e9, 2.9e9], [True, True, True], (2.9e9, 2.8e9, True), True),
     "edges_skewed_high": lambda: check_window(3.13e9, 3.41e9),
     "edges_skewed_low": lambda: check_window(2.71e9, 3.26e9),
     # +1.0% moves the window down 32 MHz, and half of a 2.0% step is 32 MHz at the input
