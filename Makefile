@@ -50,9 +50,10 @@ signoff:
 test:
 	bash tests/run_all.sh
 
-# transistor lock edges at 400 and 150 mVpp, with the trim, at every corner (outside CI)
+# transistor lock edges at 400 and 150 mVpp, with the trim, at every corner, without the model (outside CI)
+# Each edges run starts six searches side by side, so two corners run at a time.
 risk:
-	signoff sim $(CONFIG) edges --corner $(CORNERS) --at edge_vpp=0.4,0.15 -j 4 --out build/risk
+	signoff sim $(CONFIG) edges --corner $(CORNERS) --at edge_vpp=0.4,0.15 --at edge_model=0 -j 2 --out build/risk
 
 # free-running frequency at every code, at every corner
 bank:

@@ -133,7 +133,8 @@ def main():
     print(f"centre_drift_deg = {drift:.6g}", flush=True)
 
     low = high = low_small = None
-    with_model = abs(vpp - FULL_BAND_VPP) < 1e-9
+    # edge_model=0 leaves out the model's block runs, for window sweeps at every corner
+    with_model = abs(vpp - FULL_BAND_VPP) < 1e-9 and float(os.environ.get("SIGNOFF_EDGE_MODEL", "1")) != 0
     table = phases = None
     if drift < LOCK_LIMIT_DEG:
         with ThreadPoolExecutor(max_workers=7) as pool:

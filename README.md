@@ -126,10 +126,10 @@ estimated wire loads.
 
 | Cell | File | Contents |
 |---|---|---|
-| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 64 um in 16 fingers at L 0.15 um |
+| ilfd_pair | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 64 um in 8 fingers of 8 um at L 0.15 um, and an end dummy each side held off |
 | ilfd_inject | circuit/ilfd_inject.sp | 48 um tail nfet_01v8, 0.6 pF coupling MIM, 5 kohm res_high_po gate resistor |
 | ilfd_bias | circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror with a resistor-set cascode, 0.6 pF vtail capacitor to vdd, 0.10 mA buffer sink |
-| ilfd_bank | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, three binary switched bits of 47 fF units, each with a CMOS inverter that lifts an off branch to vdd |
+| ilfd_bank | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, a 10 kohm res_high_po across the tank, three binary switched bits of 47 fF units, and a res_high_po divider whose mid node (about half the supply) holds an off branch and whose low node (about 0.35 V) holds an on branch, through a CMOS inverter a bit |
 | ilfd_buffer | circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.25 um, 2 kohm res_high_po loads (not drawn) |
 | ilfd_core | circuit/ilfd_core.sp | the four core blocks |
 | ilfd | circuit/ilfd.sp | top level: core, buffer and the buffer's wire loads |
@@ -142,7 +142,7 @@ wires them with plain boxes and vias. `make layout` runs it into build/layout/il
 `make layout-png` redraws the picture below from that GDS. Every device size is a variable at the top of
 the script, so a resized bank unit, switch, fixed MIM or pair needs only those variables and the matching
 schematic. The script stops with a message for a size that its drawing cannot follow, such as a pair
-finger count that is not a multiple of 4. The cell is 44.5 um by 130.8 um.
+finger count that is not a multiple of 4. The cell is 44.5 um by 149.3 um.
 
 signoff/ilfd_core.toml judges the core alone: DRC in the kit's KLayout deck and in Magic's full rules,
 LVS in Netgen against circuit/ilfd_core.sp and its four blocks, extraction of capacitance into
@@ -152,9 +152,12 @@ and the schematic buffer as load. signoff/ilfd.toml simulates the same extracted
 
 From the bottom, the core holds the coupling and vtail MIMs, the two cascodes with the gate and cascode
 resistors, the buffer sink, the tail and reference row, the pair, the fixed MIMs, the seven unit pairs of
-the bank, and the off-branch bias resistors and inverters, whose three pfet pull-ups share one n-well.
-The pair is one row of 34 fingers in an ABBA pattern, in which each drain is shared by two fingers of one
-device and each source by the two devices, with a dummy tied to tail at each end. The reference's four
+the bank, the tank resistor on the axis, the branch bias resistors with the divider beside them, and the
+inverters, whose three pfet pull-ups share one n-well. The pair is one row of 16 fingers of 8 um in an
+ABBA pattern, in which each drain is shared by two fingers of one device and each source by the two
+devices, with a dummy at each end whose gate and outer column go to the guard ring. The tank columns are
+contacted at the top of the fingers and the tail columns at the bottom, so that tail and tank metal never
+run side by side, and two drops join the tail strap to the tail device. The reference's four
 fingers sit between the two halves of the tail in one row of 1.2 um fingers, with a dummy at each end,
 and the buffer sink lies below them. Guard rings of substrate taps surround every nfet. The tank nodes
 run on metal 4 through the top plates of the MIM columns on either side of the axis, and each bank switch
