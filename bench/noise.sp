@@ -30,8 +30,8 @@ let poly_share_pct = 0
 let coil_share_pct = 0
 
 * Output-referred half-range of the lock window at tt and 400 mVpp. The extracted edges of make risk,
-* 3.0625 to 3.3281 GHz, give 66 MHz, and the narrower 65 MHz is used so that the suppression is not overstated.
-let lock_half_range = 65e6
+* 3.036 to 3.358 GHz, give 80.5 MHz, and the narrower 80 MHz is used so that the suppression is not overstated.
+let lock_half_range = 80e6
 let f0 = trim_f0_ghz * 1e9
 let amplitude = trim_amplitude_mv / 1000
 

@@ -4,7 +4,8 @@ Design review
 The plan, InilockDivider architecture, was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only the faults that they could show.
 A second reading of the plan and the specification added cases R2-1 to R2-3, and a review of the
-first build, with runs on copies of it, added RV1 to RV5. The table keeps each fault, its severity,
+first build, with runs on copies of it, added RV1 to RV5, and a review of the drawn core added RV6 to
+RV11. The table keeps each fault, its severity,
 the fix carried into the design, and the test or run that covers it.
 
 .. list-table::
@@ -25,9 +26,9 @@ the fix carried into the design, and the test or run that covers it.
        start-up run. Each trim step kicks the tank near its final amplitude and checks that the
        amplitude has settled within 5% before it takes the frequency.
      - known-answer deck ``seeded_start`` (seeded tank starts, unseeded one stays still), a
-       listed miss on the second build because its operating point is unbalanced by 0.2 nV (see
-       ``signoff/pending``); every trim step prints its settled amplitude; row ``startup`` at
-       every corner
+       listed miss on the second and third builds, whose bank held an off branch at vdd and left
+       the operating point unbalanced by 0.2 nV, and passing again on the fourth; every trim step
+       prints its settled amplitude; row ``startup`` at every corner
    * - DR2
      - A failed ngspice measure keeps its old value, and a run that never crosses voids the
        bench, so a dead circuit or the planted pair fault cannot fail a row.
@@ -176,3 +177,62 @@ the fix carried into the design, and the test or run that covers it.
      - moderate
      - None needed for a row.
      - to be given in the datasheet, with the run that made each figure
+   * - RV6
+     - The layout cost the window a fifth of its width: 10.40% at tt and 9.13% at ss_hot on the
+       schematic, 8.30% and 6.93% extracted. The common-source node was 227 fF extracted against
+       133 fF of devices, and at ss_hot only dies whose residual lay between -0.47% and +0.21%
+       kept the band.
+     - serious
+     - The pair was redrawn in 8 um fingers with its dummies off the node and its tank and tail
+       columns contacted at opposite ends, which brought the node to 162 fF extracted (three
+       layouts were tried, none reached 0.15 pF). The tank resistor of RV8 wins back the rest of
+       the window.
+     - ``make nodes``; ``make risk`` and ``make between`` on the extracted core at every corner;
+       the node's open item in ``signoff/pending``
+   * - RV7
+     - The square-law tail rectifies the injection, so the locked tail draws about twice its
+       free-running current and the power follows the drive (0.98 mW at ss_hot and 1.41 mW at
+       ff_cold, extracted).
+     - serious
+     - None taken. Three class-C tails (the injection device on a DC sink from the mirror, its
+       source held by a 1.8 pF MIM) were tried on the schematic with the tank resistor. The one at
+       0.72 mW lost 3.10 GHz at ff_cold and the half-step margin above 3.30 GHz at ss_hot, and the
+       smaller and the larger one lost 3.10 GHz at ff_cold too, so each buys the power stretch at
+       the cost of a locked row.
+     - rows ``power`` and ``power_corners``; the attempts in the design notes; the stretch row
+       ``power_stretch`` open with its best figure
+   * - RV8
+     - The loaded Q near 10 held the window to 1/Q, while a resistor across the tank widened it
+       at unchanged power at the cost of start-up and amplitude.
+     - serious
+     - A 10 kohm res_high_po across the tank, sized at ss_hot with res high against 75 ns of
+       start-up extracted. The datasheet states its cost in amplitude and in the free-running
+       phase noise estimate.
+     - rows ``startup`` and ``core_startup`` at every corner; ``make risk``; the noise bench
+   * - RV9
+     - The bank's off switches were overstressed: an off branch sat at vdd and swung with the
+       tank to 2.18 V at tt with its switch gate at 0 V, past the 1.95 V to which the kit states
+       its 1.8 V nfet model valid.
+     - serious
+     - The branches are biased from a res_high_po divider: an off branch at mid, about half the
+       supply, and an on branch at low, about 0.35 V, because at 0 V the tank's 2f0 common-mode
+       ripple took the on switches and the inverters past 1.95 V instead.
+     - the stress bench's rows (``stress_pair`` to ``stress_other``) at every corner on the
+       extracted core; ``make crossings`` at seven crossings, one of them at 1.89 V with a bit
+       off; known-answer cases of the stress measurement
+   * - RV10
+     - CI took 70 minutes. Every transient was capped at 2 ps steps, and the edges bisection
+       walked eight serial steps a side.
+     - moderate
+     - Every transient takes a 5 ps step with the largest step given, chosen from a recorded
+       comparison at 2, 5, 10 and 20 ps (in the measurement include). The edges bench tests three
+       points a step. The planted faults keep their rows, because lock_150mv does not catch the
+       small coupling MIM.
+     - CI wall time and each bench's time in the README
+   * - RV11
+     - Held-out checks that passed: 600 ns runs of the extracted core at tt lock at 3.0625 and
+       3.3281 GHz and not at 3.0610 GHz, and at ss_hot 150 mVpp locks 3.15 GHz and not
+       3.25 GHz.
+     - minor
+     - None needed.
+     - rows ``model_edge_low``, ``model_edge_high`` and ``lock_range``; ``make risk``

@@ -68,7 +68,7 @@ You need the tools below on PATH, and `PDK_ROOT` set to the folder that holds sk
 |---|---|
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| Python 3 | the edges bench and the known-answer decks |
+| Python 3 | the edges, between, model and stress benches, and the known-answer decks |
 | Magic, Netgen, KLayout | the core layout, its DRC, LVS and extraction, and its picture (KLayout's Python module) |
 | make, patch | the targets below, and the planted faults |
 
@@ -84,11 +84,12 @@ design notes keep their results.
 
 | Target | What it runs |
 |---|---|
-| `make risk` | edges at 400 and 150 mVpp at every corner: both lock edges bisected to 2 MHz, and the window shifted to zero residual with its clearance beyond the goal |
+| `make risk` | edges at 400 and 150 mVpp at every corner, without the model's block runs: both lock edges found to 2 MHz, and the window shifted to zero residual with its clearance beyond the goal |
 | `make bank` | the free-running frequency at every code and corner |
 | `make operating` | the tail bias, gate swing and headroom at the trimmed code, at every corner |
 | `make between` | the lock and sensitivity cases at every corner on two dies whose fixed MIM puts the trimmed code half a step above and below 1.60 GHz |
-| `make crossings` | operating, bank, startup and divide at the six crossings in `bench/crossings.toml` |
+| `make crossings` | operating, bank, startup, divide and stress at the seven crossings in `bench/crossings.toml`, one of them at 1.89 V with a bank bit off |
+| `make nodes` | the capacitance of the common-source node, the tank nodes and the tail gate at the operating point, extracted beside schematic |
 | `make mismatch` | the lock bench, nominal and on mismatch samples 1 to 10, at ss_hot and ff_cold |
 | `make layout` | draws the core into build/layout/ilfd_core.gds (CI runs it too) |
 | `make layout-png` | redraws doc/ilfd_core_layout.png from that GDS |
@@ -98,7 +99,7 @@ design notes keep their results.
 | `make map` | the model's lock-in map at tt into build/map, from an edges run's parameters (`MAP_RUN=folder` or `MAP_PARAMS=file`) |
 | `make plot-runs`, `make plots` | the runs that the datasheet's plots are drawn from, and the plots themselves (doc/plot_datasheet.py, which needs matplotlib) |
 
-`signoff run` notes the `bank`, `operating` and `between` benches as not run, because no row uses them.
+`signoff run` notes the `bank`, `operating`, `between` and `nodes` benches as not run, because no row uses them.
 `make cases` runs the known-answer decks alone. You can narrow the three newest targets from the command
 line, for example `make between CORNERS=tt`, `make crossings CROSSINGS=ff_hot_nominal` or
 `make mismatch MISMATCH_CORNERS=ss_hot SAMPLES=2` (signoff takes no single sample).
@@ -209,7 +210,7 @@ generated. The design notes give the method and its three attempts.
 
 ## Benches and CI
 
-Every bench is a plain ngspice deck in `bench/` except `edges` and `between`, Python command benches. Each deck includes
+Every bench is a plain ngspice deck in `bench/` except `edges`, `between`, `model` and `stress`, Python command benches. Each deck includes
 `bench/ilfd_fixture.inc` (supplies, 1 kohm code pins, the 100 ohm injection source, the seed and the
 30 fF loads) and `bench/ilfd_measure.inc`, which runs the stages and includes the binary trim
 (`bench/ilfd_trim.inc`) and the locked-run measurements (`bench/ilfd_locked.inc`). The trim
@@ -247,6 +248,26 @@ frequencies at 400 mVpp and the sensitivity bench's 3.20 GHz at 150 mVpp. It pri
 residual and drifts, such as plus_drift_3g10_deg and minus_drift_150mv_deg. The product has no switch for
 this, because a die between the MIM corners cannot be had from the kit's parameters in ngspice.
 
+The edges bench finds each edge from a bracket of 384 MHz that starts at 3.20 GHz, testing three
+frequencies a step side by side, so that four serial steps close it to 2 MHz. The first step includes
+the bracket's outer end, and a bracket whose outer end still locks is widened, at most twice. The first
+point from the inside that fails to lock becomes the new outer end, so a lock island beyond it never
+counts. With `--at edge_model=0` the bench leaves out the model's block runs, which `make risk` uses.
+
+Every transient takes a 5 ps step with the largest step set to the same value, because ngspice
+otherwise caps every step at the output step. The step sets how slow the trapezoidal rule runs the
+tank, about (2 pi f0 h)^2 / 12. On the extracted core at tt the trimmed f0 read 1.59947, 1.59912,
+1.59812 and 1.59409 GHz at 2, 5, 10 and 20 ps, so 5 ps keeps the edges within 0.7 MHz of 2 ps, and the
+measurement include gives the whole comparison.
+
+The stress bench (bench/stress.py) reads every MOSFET of the netlist under test, the extracted core or
+the schematic, and sorts it into a group by the nets on its terminals: pair, tail, bank switches, their
+bias inverters, buffer, mirror and cascodes, and every other device (the dummies). After the trim it
+runs one locked run at 3.20 GHz and 400 mVpp and prints each group's largest gate-drain, gate-source and
+drain-source voltage over the run, and the largest of the three as the group's figure (for example
+`switch_v`). A group that is empty or a run that does not lock prints 1000 V. Its rows in
+signoff/ilfd.toml hold every group at 1.95 V, the kit's range for its 1.8 V devices, at every corner.
+
 The known-answer decks in `tests/cases/` run the include on synthetic waveforms: a set frequency offset
 (with the pin amplitude through a 2:1 divider and a known supply power), a 40/60 wave, waves at twice and
 half the frequency, three swings in both orders, a flat, a truncated, a garbled and a missing output, a
@@ -257,7 +278,12 @@ two reruns. A wave that moves by half an input period with the injection passes,
 one that moves by a quarter period and one that starts too late to measure before the step fail. Others give
 an uneven bank whose step is taken between the bracketing codes, at code 0 and at code 7, the failing step
 of a dead tank, and a free-running run at a preset code with a live and a dead tank.
-`tests/check_edges.py` runs the edges bisection against stand-in lock windows, a centre that does not
+The stress cases give known device voltages on nfets and pfets with drain and source either way round,
+pick the worst device and run in both orders, and must fail on a garbled device list, an unknown device
+type or group, a pin held low and a missing net; `tests/check_stress.py` checks the grouping of a flat
+and a hierarchical netlist and the largest of the three voltages in both orders. The node cases measure
+a known capacitance under both names of the tail gate and fail on a missing tail node.
+`tests/check_edges.py` runs the edge search against stand-in lock windows (a known window in four steps, a bracket that misses on either side, one that never closes and a lock island on either side), a centre that does not
 lock, a failed simulation and a garbled figure, runs the real locked run through ngspice on a synthetic pin
 that is rescaled once and on one that stays low, and checks the shifted window and its clearances for a
 positive and a negative residual (each with unequal clearances, in both orders), at 150 mVpp, and with a

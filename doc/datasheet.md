@@ -110,39 +110,43 @@ current there is 0.517 mA (the edges bench's pair probes, extracted, CI), 0.93 m
 
 ## Behaviour outside the rows
 
-These figures come from `make datasheet-runs` on the schematic at tt (code 5, trimmed f0 1.6139 GHz on
-the schematic). No extracted or other-corner runs were made of them.
+These figures come from `make datasheet-runs` on the schematic at tt (2026-12-24, code 5, trimmed f0
+1.6088 GHz on the schematic). No extracted or other-corner runs were made of them.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Output move after a +20 mV supply step, peak | -0.54 deg | supply_step, 3.20 GHz, 400 mVpp |
-| Output move after the step, settled | -0.16 deg | supply_step |
-| Output spread during and after a 90 mV, 10 ns droop | 8.35 deg, no slip | supply_step |
-| Relock after a 30 ns gap in the injection, at 3.10 GHz | 1.6 ns | relock |
-| Relock after a 30 ns gap, at 3.30 GHz | 0.4 ns | relock |
+| Output move after a +20 mV supply step, peak | -0.58 deg | supply_step, 3.20 GHz, 400 mVpp |
+| Output move after the step, settled | -0.15 deg | supply_step |
+| Output spread during and after a 90 mV, 10 ns droop | 6.56 deg, no slip | supply_step |
+| Relock after a 30 ns gap in the injection, at 3.10 GHz | 2.2 ns | relock |
+| Relock after a 30 ns gap, at 3.30 GHz | 3.7 ns | relock |
 
 A divide-by-2 has two lock states 180 degrees apart, and nothing in the divider chooses between them.
 After a gap in the injection the divider can come back in either state, depending on where its phase
-has wandered. In the two relock runs it came back in the state that it had before the gap, because the
-phase had wandered only 12 and 22 degrees from it. A system that needs a known output phase must
-resolve the state itself.
+has wandered. During the gap the phase wandered 673 degrees at 3.10 GHz and 453 degrees at 3.30 GHz,
+because the lower tank Q of this build lets the free-running tank drift further from fin/2. The divider
+came back in its earlier state at 3.10 GHz and in the other state at 3.30 GHz. A system that needs a
+known output phase must resolve the state itself.
 
 ### Phase noise, an estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figures below are
-an estimate from a .noise run at the DC operating point (bench noise, schematic, tt). The free-running
-figure uses Leeson's form with the measured noise current across the tank (6.13 pA/sqrt(Hz)), the loaded
-Q (8.25) and the tank amplitude. When locked, the output follows the input's phase noise less 6 dB, and
-the divider's own noise is suppressed to first order by (df/65 MHz)^2.
+an estimate from a .noise run at the DC operating point (bench noise, schematic, tt, 2026-12-24). The
+free-running figure uses Leeson's form with the measured noise current across the tank
+(5.88 pA/sqrt(Hz)), the loaded Q (7.07) and the tank amplitude. When locked, the output follows the
+input's phase noise less 6 dB, and the divider's own noise is suppressed to first order by
+(df/80 MHz)^2, from the extracted window at tt of `make risk`.
 
 | Figure | Value |
 |---|---|
-| Free-running, 1 MHz offset | -110.4 dBc/Hz |
-| Free-running, 10 MHz offset | -130.4 dBc/Hz |
+| Free-running, 1 MHz offset | -108.7 dBc/Hz |
+| Free-running, 10 MHz offset | -128.7 dBc/Hz |
 | Added by the locked divider, 1 and 10 MHz | -146.7 dBc/Hz |
 
 The estimate leaves out the tail's noise converted from 2f0, flicker upconversion and the buffer's noise,
-and takes the pair's noise at its balanced gm.
+and takes the pair's noise at its balanced gm. The third build, without the tank resistor, gave Q 8.25
+and -110.4 dBc/Hz at 1 MHz, so the resistor costs the free-running tank 1.7 dB. Locked, the wider window
+offsets it, and the added noise is unchanged at -146.7 dBc/Hz.
 
 ## Changes from the published divider
 
@@ -158,6 +162,8 @@ Low Noise Amplifiers" (Kansas State University, 2013), section 2.1 and 3.2.1, me
 | Light buffer loading (2 um by 0.25 um input pair, 2 kohm loads, 0.10 mA) | output loading degraded that design |
 | A 3-bit switched-MIM centring bank | the kit's corners move f0 by about 13% between ss_hot and ff_cold |
 | 1.71 to 1.89 V supply, 20 uA bias reference | the processor's supply and the PLL's bias |
+| A 10 kohm res_high_po across the tank, loaded Q near 7 instead of 10 | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs 1.7 dB of free-running phase noise (schematic), a quarter of the free-running tank amplitude (a differential peak of 223 mV against 299 mV at tt, extracted, from the trim) and start-up time (T90_SSHOT) |
+| Bank branches biased from a divider, off at about half the supply and on at about 0.35 V | an off branch held at vdd swung to 2.2 V across its switch, past the kit's 1.95 V |
 
 ## Against a static CML divider
 

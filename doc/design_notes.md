@@ -718,3 +718,128 @@ under the gate's drop and moves the inj label onto it. On the schematic at tt, m
 patched copy printed a model drift of 176.9 degrees at 3.10 GHz and failed, while on the clean project
 it prints 0.0005 degrees and passes. The first fault entry reruns lock_3g10 at every corner on the
 patched, extracted core.
+
+## Fourth build: tank loss, branch bias and the redrawn core
+
+The third build met every locked row on the extracted core, but its window at ss_hot held only a third
+of the dies that fall between two codes, its bank's off switches saw more than the kit's 1.95 V, and its
+common-source node carried 227 fF. The fourth build adds a 10 kohm res_high_po across the tank, biases
+the bank's branches from a resistor divider, redraws the pair with fewer, wider fingers and its dummies
+off the tail node, and runs every transient at a 5 ps step. The runs below were made on 2026-12-24 with
+`signoff sim signoff/ilfd.toml BENCH`, with `--schematic` where a figure says schematic.
+
+### Tank resistor (window attempt 7)
+
+At a fixed tail current the window scales as 1/Q, and the loaded Q was the strongest range lever left. A
+resistor across the tank lowers Q without drawing DC current, because both tank nodes sit at vdd. It was
+sized at ss_hot, where res high makes it largest, against the start-up design target of 75 ns extracted.
+The schematic windows below come from the edges bench at 401 mVpp, which left out the model's block runs
+(the `edge_model` setting came later). The first two rows have the bank with its off branches at mid,
+the last two the final bank.
+
+| Schematic | Corner | Code, residual | 401 mVpp window | Clearance low, high (MHz) |
+|---|---|---|---|---|
+| 10 kohm, off branches at mid | tt | 5, +0.66% | 3.0156 to 3.3875 GHz (11.62%) | +77.3, +38.0 |
+| 10 kohm, off branches at mid | ss_hot | 2, +0.14% | 3.0328 to 3.3531 GHz (10.01%) | +40.2, +17.2 |
+| 10 kohm, final bank | tt | 5, +0.65% | 3.0094 to 3.3906 GHz (11.91%) | +83.0, +41.6 |
+| 10 kohm, final bank | ss_hot | 2, +0.13% | 3.0297 to 3.3563 GHz (10.21%) | +42.9, +20.7 |
+
+Without the resistor the same schematic locked 9.13% at ss_hot. With it, the schematic's start-up t90
+was 34.5 ns at tt, 59.2 ns at ss_hot, 43.3 ns at ss_cold and 20.9 ns at ff_cold, and the lock bench drew
+1.18, 1.01, 1.22 and 1.43 mW, with a least swing of 398, 402, 488 and 351 mVpp. The resistor costs no
+power, and the lower Q lowers the free-running amplitude and raises the phase noise estimate by about
+1.8 dB (Phase noise of the fourth build, below).
+
+### Device voltages
+
+The kit states its 1.8 V nfet model valid to 1.95 V across gate and source or drain and source (SkyWater
+PDK documentation, 1.8V NMOS FET). The stress bench (bench/stress.py) reads every MOSFET of the netlist
+under test, sorts it into a group by the nets on its terminals, and prints each group's largest
+gate-drain, gate-source and drain-source voltage over a locked run at 3.20 GHz and 400 mVpp after trim.
+It reads the netlist rather than running as a plain deck, because ngspice cannot test whether a vector
+exists, and the extracted core names an internal net `xbank_a0` where the schematic names it
+`xbank.a0`. Its rows in signoff/ilfd.toml hold every group at 1.95 V at every corner.
+
+On the third build's extracted core at tt, bit 2 was off and its branch swung 1.44 to 2.19 V with its
+switch gate near 0 V, 2.16 V from gate to drain; at 1.89 V and typical process (the crossing
+tt_high_supply) it reached 2.26 V. The off branches were then held at mid, about half the supply, from
+a res_high_po divider. That cured them (1.36 V at tt on the schematic), but the on switches became the
+worst devices: an on branch sits at its pull-down's level behind 50 kohm and picks up the tank's 2f0
+common-mode ripple through its MIMs, -0.19 to +0.25 V at tt and -0.37 to +0.45 V at ff_cold with res
+and cap crossed. Its gate is the code pin, which the same ripple moves through the switch's gate
+capacitance and the 1 kohm drive, so the on switches read 1.98 V at tt and 2.21 V at ff_cold crossed,
+and the inverters' nfets 2.07 V. The fix is a second tap of the divider, low, at about 0.35 V, to which
+the inverters now pull an on branch. The switch then sees its gate less the ripple around 0.35 V, and
+the inverter's nfet sees the code level less 0.35 V.
+
+| Group, largest of the three voltages (V) | tt | ss_hot | ss_cold | ff_cold | ff_cold crossed | tt_high_supply |
+|---|---|---|---|---|---|---|
+| bank switches, off branches at mid, on at 0 V (schematic) | 1.980 | 1.861 | 1.938 | 2.093 | 2.206 | 2.074 |
+| bias inverters, the same (schematic) | 1.948 | 1.787 | 1.831 | 2.070 | 2.063 | 2.043 |
+| bank switches, final bank (schematic) | 1.650 | 1.548 | 1.627 | 1.751 | 1.847 | 1.727 |
+| bias inverters, final bank (schematic) | 1.612 | 1.467 | 1.512 | 1.716 | 1.699 | 1.690 |
+| bank switches, final bank (extracted) | 1.570 | 1.140 | 1.213 | 1.658 | | |
+| bias inverters, final bank (extracted) | 1.507 | 0.890 | 0.908 | 1.613 | | |
+
+On the final extracted core the other groups read at most 1.04 V (pair), 1.51 V (tail, drain to source
+at ff_cold), 1.27 V (buffer), 1.00 V (mirror) and 1.51 V (the dummies, which share the tail's drain). The crossings are run on the schematic by `make
+crossings`. The unseeded known-answer deck seeded_start passes again with this bank (8e-11 mVpp
+unseeded), because no branch node is held at vdd any more, so it has left the open items.
+
+### Common-source node
+
+`make nodes` drives a 1 A AC current into one node at the operating point, with the other probed nodes
+and inj held by 1 F and the inductors raised to 1 H so that they drop out, and prints Im(Y)/omega: the
+tail node at 3.2 GHz and the tank nodes at 1.6 GHz, all code pins low. The tail-gate figure includes the
+coupling MIM, because inj is held.
+
+| Node (fF, tt) | Third build, extracted | Third build, schematic | Fourth build, extracted | Fourth build, schematic |
+|---|---|---|---|---|
+| tail | 223.3 | 130.1 | 162.1 | 137.2 |
+| tankp | 635.6 | 550.6 | 629.8 | 553.0 |
+| tankn | 631.1 | 552.6 | 623.1 | 555.3 |
+| tail gate | 728.3 | 673.5 | 727.8 | 673.5 |
+
+Most of the third build's excess was an artefact of its dummies: Magic gave each dummy tied to tail the
+whole tail diffusion a second time (as = 33.8 um2, ps = 237 um). The fourth build puts the dummies' gates
+and outer columns on the guard ring, contacts the tank columns at the top of the fingers and the tail
+columns at the bottom, and joins the tail strap to the tail device with two drops instead of six. On a
+trial with 2.4 um tail fingers the 159 fF split into 128 fF of pair and tail devices, 8.5 fF of the two
+off dummies and 23 fF of wiring, of which about 12 fF is the local-interconnect coupling between each
+tail column and its neighbouring drain columns, fixed by the total width. Three layouts were tried
+against the 0.15 pF budget, and none met it:
+
+| Attempt | Tail node, extracted | Kept |
+|---|---|---|
+| 1, 8 um pair fingers, dummies off the node, tail on 1.2 um fingers | 162.1 fF | yes |
+| 2, as 1 with tail, reference and sink on 2.4 um fingers | 159.4 fF | no: 2.4 um fingers fall in a model bin with a higher threshold, and the tail's modulation depth at ss_hot fell from 1.84 to 1.52 (`operating`, schematic) |
+| 3, drains alternating with one device on both ends, dummies shorted to tankp | 149.1 fF | no: Magic counted the shorted dummy's diffusion twice, so tankp read 661.7 fF against tankn's 623.6 fF |
+
+Dummy gates on their own diffusion inside one guard ring would remove the last 8.5 fF, at a wider pitch
+at the pair's ends, and have not been drawn. The extracted tail node stays over its budget by 12 fF, and
+the open items list it. The window goals below are met with it.
+
+### Class-C tail (power stretch attempts 1 to 3)
+
+The square-law tail rectifies the injection, so the locked tail draws about twice its free-running
+current and the power follows the drive. A class-C tail fixes the mean current instead: the injection
+device keeps its coupling MIM and res_high_po gate resistor, its gate resistor is fed from the ibias
+line, its source is held by a 1.8 pF MIM (30 um square), and the mirror's output device sinks the DC
+current from that source. Three sizes of tail and sink were tried on schematic copies, each with the
+10 kohm tank resistor. Attempts 1 and 2 had the bank with its off branches at mid, attempt 3 the final
+bank. The windows are from the edges bench at 401 mVpp, the rest from the lock and startup benches.
+
+| Attempt | Tail and sink | Power tt, ss_hot, ff_cold (mW) | tt window, clearance (MHz) | ss_hot window, clearance (MHz) | Least swing tt, ss_hot, ff_cold (mVpp) | t90 tt, ss_hot, ff_cold (ns) | Fails |
+|---|---|---|---|---|---|---|---|
+| 1 | 48 um | 0.62, 0.60, 0.65 | 9.08%, +32.7, +1.7 | 7.67%, -2.2, -21.6 | 252, 198, 272 | 64.0, 133.9, 34.6 | swing, start-up, 3.10 GHz at ff_cold, both ss_hot margins |
+| 2 | 72 um | 0.82, 0.79, 0.85 | 10.55%, +71.7, +8.9 | 9.18%, +41.0, -10.5 | 359, 357, 357 | 42.0, 54.8, 32.7 | 3.10 GHz at ff_cold, the ss_hot margin above 3.30 GHz |
+| 3 | 60 um | 0.72, 0.69, 0.75 | 10.21%, +58.8, +11.2 | 8.74%, +27.0, -10.4 | 317, 301, 328 | 33.9, 72.8, 21.6 | 3.10 GHz at ff_cold (its window 3.1031 to 3.4859 GHz), the ss_hot margin above 3.30 GHz |
+
+Every class-C tail lost 3.10 GHz at ff_cold, where its window sits high. A likely reason, not checked by
+a run, is that the trim then measures f0 at the same tail current as the locked run, so the window no
+longer moves down with the locked current as the square-law tail's does, while ff_cold already trims to
+the top code. The power stretch
+is therefore bought only at the cost of a locked row, and the design keeps the square-law tail at
+1.18 mW (schematic, tt). Three attempts are recorded, so the stretch row stays open with the kept
+design's figure; the best power of a class-C attempt was 0.72 mW at tt (attempt 3), over the 0.7 mW goal
+even so.
