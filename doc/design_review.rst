@@ -27,8 +27,9 @@ the fix carried into the design, and the test or run that covers it.
        amplitude has settled within 5% before it takes the frequency.
      - known-answer deck ``seeded_start`` (seeded tank starts, unseeded one stays still), a
        listed miss on the second and third builds, whose bank held an off branch at vdd and left
-       the operating point unbalanced by 0.2 nV, and passing again on the fourth; every trim step
-       prints its settled amplitude; row ``startup`` at every corner
+       the operating point unbalanced by 0.2 nV, and again on the fourth, whose unseeded tank
+       grows to 2.78 mVpp from a symmetric netlist; every trim step prints its settled amplitude;
+       row ``startup`` at every corner
    * - DR2
      - A failed ngspice measure keeps its old value, and a run that never crosses voids the
        bench, so a dead circuit or the planted pair fault cannot fail a row.

@@ -2,7 +2,7 @@
 
 InilockDivider is a divide-by-2 tail-injection-locked prescaler for the clock PLL of a processor core, in
 SKY130. It takes the PLL's 3.10 to 3.30 GHz LC VCO signal at one injection pin and gives the PLL's CML
-divider chain a 1.55 to 1.65 GHz differential clock, at about 1.15 mW. It is meant to replace a CML
+divider chain a 1.55 to 1.65 GHz differential clock, at about 1.16 mW. It is meant to replace a CML
 flip-flop divider that takes most of the divider current and misses timing when slow and hot. Note that a
 static CML divider sized in this kit to the same drive and load divides the band at about a quarter of
 this power on the schematic, and the datasheet (doc/datasheet.md) compares the two.
@@ -27,38 +27,52 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below is from the extracted core: the drawn core's transistors with the capacitance that
 Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
-CI run of commit 9ad85fd on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on
-signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF PASS for the divider, and the three planted
-faults were all caught. The model rows come from the
-third method of the model's parameters (forced-tank runs), which the edges bench ran on the extracted
-core in that CI run. The second method, in the CI run of commit cb32761, had left model_edge_high at
-50 MHz against 25. The datasheet is doc/datasheet.md.
+CI run of commit 1e2dd8e on 2026-12-24 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
+signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF PASS
+for the divider, with the three planted faults caught, in 1526 s. It closed on 101 passed and 1 failed,
+because the known-answer deck seeded_start failed and was not yet listed as a miss; it now is (see
+`signoff/pending`). signoff's own table labels these rows "on the schematic", because the buffer is
+still a schematic; the core in them is the extracted one. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0001 | | | | met, extracted |
-| lock_3g10, drift | at most 10 deg | 0.003 | 0.003 | 0.004 | 0.003 | met, extracted |
-| lock_3g20, drift | at most 10 deg | 0.001 | 0.0003 | 0.0002 | 0.001 | met, extracted |
-| lock_3g30, drift | at most 10 deg | 0.008 | 0.007 | 0.008 | 0.007 | met, extracted |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.0007 | 0.0001 | 0.0005 | 0.00003 | met, extracted |
-| startup of the divider, t90 from the supply ramp | at most 100 ns | 35.0 | 55.8 | 45.7 | 24.2 | met, extracted |
-| startup of the core alone (signoff/ilfd_core.toml) | at most 100 ns | 35.0 | 55.8 | 45.7 | 24.2 | met, extracted |
-| swing, smallest locked output | at least 300 mVpp | 380 | 405 | 409 | 360 | met, extracted |
-| duty, 30 mismatch samples at tt | 44 to 56% | 49.5 to 50.7 | | | | met, extracted |
-| power at tt | at most 1.44 mW | 1.15 | | | | met, extracted |
-| power_corners | at most 1.5 mW | 1.15 | 0.98 | 1.18 | 1.41 | met, extracted |
-| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 14.06 | | | | met, extracted and model |
-| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 6.25 | | | | met, extracted and model |
-| lock_range (stretch) | at least 10% | 8.30 | | | | missed, extracted |
-| power_stretch (stretch) | at most 0.7 mW | 1.15 | | | | missed, extracted |
+| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.00004 | | | | met, extracted |
+| lock_3g10, drift | at most 10 deg | 0.005 | 0.005 | 0.005 | 0.006 | met, extracted |
+| lock_3g20, drift | at most 10 deg | 0.00002 | 0.0001 | 0.001 | 0.00000003 | met, extracted |
+| lock_3g30, drift | at most 10 deg | 0.007 | 0.004 | 0.010 | 0.003 | met, extracted |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.00005 | 0.0003 | 0.001 | 0.0000002 | met, extracted |
+| startup of the divider, t90 from the supply ramp | at most 100 ns | 47.2 | 61.9 | 52.5 | 21.4 | met, extracted |
+| startup of the core alone (signoff/ilfd_core.toml) | at most 100 ns | 47.2 | 61.9 | 52.5 | 21.4 | met, extracted |
+| swing, smallest locked output | at least 300 mVpp | 382 | 394 | 416 | 356 | met, extracted |
+| duty, 30 mismatch samples at tt | 44 to 56% | 48.7 to 50.8 | | | | met, extracted |
+| power at tt | at most 1.44 mW | 1.16 | | | | met, extracted |
+| power_corners | at most 1.5 mW | 1.16 | 0.98 | 1.18 | 1.42 | met, extracted |
+| model_edge_low, model lower edge against the transistors' | at most 25 MHz | 6.19 | | | | met, extracted and model |
+| model_edge_high, model upper edge against the transistors' | at most 25 MHz | 6.06 | | | | met, extracted and model |
+| lock_range (stretch) | at least 10% | 10.06 | | | | met, extracted |
+| power_stretch (stretch) | at most 0.7 mW | 1.16 | | | | missed, extracted |
 
-The trim keeps code 3 at tt (-0.03%), code 0 at ss_hot (-0.32%) and at ss_cold (+0.24%), and code 7 at
-ff_cold (+0.21%). Every corner locks from 3.10 to 3.30 GHz, but at ss_hot only by 17 MHz below 3.10 GHz
-and 4.7 MHz above 3.30 GHz (`make risk` on the extracted core), so a die at ss_hot whose MIM falls between
-two codes loses a band edge: `make between` shows the die half a step high losing 3.10 GHz and the one
-half a step low losing 3.30 GHz. The other corners hold such dies. That window and one mismatch sample
-at ff_cold that draws 1.521 mW on the schematic are open in `signoff/pending`. The design notes give the
-windows, the dies between codes, the crossings and the mismatch runs, on the schematic and extracted.
+The device-voltage rows of signoff/ilfd.toml hold the largest gate-drain, gate-source or drain-source
+voltage of each device group over a locked run at 3.20 GHz and 400 mVpp to the kit's 1.95 V, at every
+corner. They are the project's own rows, not the specification's.
+
+| Group (V) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pair | 0.97 | 0.96 | 1.04 | 0.97 |
+| tail | 1.33 | 1.20 | 1.21 | 1.51 |
+| bank switches | 1.57 | 1.14 | 1.21 | 1.66 |
+| bias inverters | 1.51 | 0.89 | 0.91 | 1.61 |
+| buffer | 1.23 | 1.24 | 1.27 | 1.23 |
+| mirror and cascodes | 0.85 | 0.85 | 0.92 | 1.00 |
+| other devices (dummies) | 1.33 | 1.20 | 1.21 | 1.51 |
+
+The trim keeps code 3 at tt (-0.05%), code 0 at ss_hot (-0.07%) and at ss_cold (+0.24%), and code 7 at
+ff_cold (+0.09%). `make risk` on the extracted core shows every corner's 400 mVpp window, shifted to
+zero residual, reaching half the local step beyond 3.10 and 3.30 GHz, ss_hot by 7 MHz each side, and
+`make between` holds both dies that fall half a step from their code. The open items in
+`signoff/pending` are the common-source node (162 fF against a 0.15 pF budget), one mismatch sample's
+power at ff_cold from the third build, the seeded_start deck and the power stretch row. The design notes
+give the windows, the dies between codes, the crossings and the attempts.
 
 ## Using it
 
@@ -293,12 +307,22 @@ with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.3
 netlist scaling in the schematic bank and in a flat extracted core, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
 free run and a MIM that moves no f0 all stop the bench.
 
-CI (`bash .ci/run` on a clean clone of commit 9ad85fd with an empty HOME, 8 cores, 2026-12-23) took
-4191 s and closed on 68 passed, 0 failed. Of that, `signoff run signoff/ilfd_core.toml` took 130 s and
-`signoff run signoff/ilfd.toml` took 3924 s, of which the spec benches took 3126 s and the three planted
-faults 797 s. The edges bench, with the model's block runs (now 273 forced-tank runs among them) and the
-150 mVpp edge beside the two bisections, began its first deck about 1110 s after the first deck of the
-configuration and ran about 2015 s. It is the
-longest chain, so CI is well over its 30-minute aim, which `signoff/pending` lists. The extracted core has 132 nfet
-fingers where the schematic has 16 devices, so every run takes about five times as long as on the
-schematic.
+CI (`bash .ci/run` on a clean clone of commit 1e2dd8e with an empty HOME, 8 cores, 2026-12-24) took
+1526 s, inside its 30-minute aim. Of that, the known-answer decks, the checks and the model testbench
+took about 110 s, `signoff run signoff/ilfd_core.toml` 61 s and `signoff run signoff/ilfd.toml` 1355 s,
+of which the spec benches took 1029 s and the three planted faults 325 s. The spec benches run side by
+side, so their wall times below, read from the run folders, overlap.
+
+| Bench | Corners or samples | Wall time of one run | Started after the first deck |
+|---|---|---|---|
+| divide | tt | 74 s | 0 s |
+| lock | every corner | 180 to 183 s | 0 s |
+| sensitivity | every corner | 65 to 79 s | 0 to 66 s |
+| startup | every corner | 44 to 53 s | 72 to 119 s |
+| duty | 30 samples at tt | about 72 s | 119 to 400 s |
+| stress | every corner | 82 to 117 s | 402 to 425 s |
+| edges | tt | 632 s | 396 s |
+
+Every transient took 2 ps steps before the fourth build, and CI took 4191 s; the 5 ps step and the
+three-point edge search brought it to 1526 s. The extracted core has 112 MOSFETs (109 nfet fingers, 3 pfets), 18 MIMs
+and 38 resistor segments, where the schematic has 18 MOSFETs.

@@ -20,7 +20,7 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below says where it comes from: the extracted core (the drawn core's transistors with the
 capacitance that Magic extracts, under the schematic buffer with its estimated wire loads), the schematic,
-or the model. Figures marked "CI" come from the clean-clone CI run of commit 9ad85fd on 2026-12-23
+or the model. Figures marked "CI" come from the clean-clone CI run of commit 1e2dd8e on 2026-12-24
 (`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and signoff/ilfd.toml).
 
 ## Pins
@@ -46,8 +46,8 @@ or the model. Figures marked "CI" come from the clean-clone CI run of commit 9ad
 
 The code must be set once per die to the one whose free-running output is nearest 1.60 GHz. The benches
 find it by a binary search on the free-running frequency (four 40 ns runs). At the kit's corners the
-trim keeps code 3 at tt (-0.03%), 0 at ss_hot (-0.32%) and ss_cold (+0.24%), and 7 at ff_cold (+0.21%),
-with a local step of 1.59, 1.88, 1.88 and 1.31% (extracted, CI).
+trim keeps code 3 at tt (-0.05%), 0 at ss_hot (-0.07%) and ss_cold (+0.24%), and 7 at ff_cold (+0.09%),
+with a local step of 1.57, 1.93, 1.94 and 1.28% (extracted, CI).
 
 ## Results
 
@@ -57,56 +57,70 @@ less than 10 degrees against the injection over the last 100 output cycles of a 
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0001 | | | | extracted, CI |
-| lock_3g10, drift | at most 10 deg | 0.003 | 0.003 | 0.004 | 0.003 | extracted, CI |
-| lock_3g20, drift | at most 10 deg | 0.001 | 0.0003 | 0.0002 | 0.001 | extracted, CI |
-| lock_3g30, drift | at most 10 deg | 0.008 | 0.007 | 0.008 | 0.007 | extracted, CI |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.0007 | 0.0001 | 0.0005 | 0.00003 | extracted, CI |
-| startup, t90 from the supply ramp | at most 100 ns | 35.0 | 55.8 | 45.7 | 24.2 | extracted, CI |
-| swing, smallest locked output | at least 300 mVpp | 380 | 405 | 409 | 360 | extracted, CI |
-| duty, 30 mismatch samples at tt | 44 to 56% | 49.5 to 50.7 | | | | extracted, CI |
-| power at tt | at most 1.44 mW | 1.15 | | | | extracted, CI |
-| power_corners | at most 1.5 mW | 1.15 | 0.98 | 1.18 | 1.41 | extracted, CI |
-| lock_range (stretch) | at least 10% | 8.30 | | | | extracted, CI, missed |
-| power_stretch (stretch) | at most 0.7 mW | 1.15 | | | | extracted, CI, missed |
+| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.00004 | | | | extracted, CI |
+| lock_3g10, drift | at most 10 deg | 0.005 | 0.005 | 0.005 | 0.006 | extracted, CI |
+| lock_3g20, drift | at most 10 deg | 0.00002 | 0.0001 | 0.001 | 0.00000003 | extracted, CI |
+| lock_3g30, drift | at most 10 deg | 0.007 | 0.004 | 0.010 | 0.003 | extracted, CI |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.00005 | 0.0003 | 0.001 | 0.0000002 | extracted, CI |
+| startup, t90 from the supply ramp | at most 100 ns | 47.2 | 61.9 | 52.5 | 21.4 | extracted, CI |
+| swing, smallest locked output | at least 300 mVpp | 382 | 394 | 416 | 356 | extracted, CI |
+| duty, 30 mismatch samples at tt | 44 to 56% | 48.7 to 50.8 | | | | extracted, CI |
+| power at tt | at most 1.44 mW | 1.16 | | | | extracted, CI |
+| power_corners | at most 1.5 mW | 1.16 | 0.98 | 1.18 | 1.42 | extracted, CI |
+| lock_range (stretch) | at least 10% | 10.06 | | | | extracted, CI, met |
+| power_stretch (stretch) | at most 0.7 mW | 1.16 | | | | extracted, CI, missed |
+| largest device voltage of any group | at most 1.95 V (the kit's model range) | 1.57 | 1.24 | 1.27 | 1.66 | extracted, CI |
+
+The 400 mVpp window, shifted to zero residual, reaches half the local step beyond 3.10 and 3.30 GHz
+at every corner, so a die whose MIM falls anywhere between two codes still locks the whole band
+(`make risk` and `make between`, extracted, 2026-12-24).
+
+| Corner | 400 mVpp window | Clearance beyond half a step, low and high | 150 mVpp window |
+|---|---|---|---|
+| tt | 3.036 to 3.358 GHz | 37 and 34 MHz | 3.112 to 3.280 GHz |
+| ss_hot | 3.060 to 3.336 GHz | 7 and 7 MHz | 3.128 to 3.264 GHz |
+| ss_cold | 3.038 to 3.372 GHz | 39 and 33 MHz | 3.108 to 3.296 GHz |
+| ff_cold | 3.006 to 3.384 GHz | 76 and 61 MHz | 3.090 to 3.304 GHz |
 
 ### Lock edges, transistors and model
 
-The transistors' edges are bisected to 2 MHz by the edges bench, and so are the model's, with the same
-lock rule. Every figure in this table is from the edges bench at tt in the CI run of commit 9ad85fd:
-the transistors on the extracted core, and the model built from that bench's own block runs of the
-extracted core (the third method of the design notes, forced-tank runs) and bisected in Icarus. The
-model file model/params/ilfd_params_tt.svh, from `make params` on 2026-12-23, gives the same edges.
+The edges bench finds the transistors' edges to 2 MHz, three frequencies a step, and bisects the model's
+to 2 MHz with the same lock rule. Every figure in this table is from the edges bench at tt in the CI run
+of commit 1e2dd8e: the transistors on the extracted core, and the model built from that bench's own
+block runs of the extracted core (forced-tank runs) and bisected in Icarus. The model file
+model/params/ilfd_params_tt.svh, from `make params` on 2026-12-24, holds the same Q and K at 400 mVpp.
 
 | Figure | Transistors | Model | Error | Limit | Source |
 |---|---|---|---|---|---|
-| Lower edge at 400 mVpp | 3.0625 GHz | 3.0766 GHz | 14.1 MHz, met | at most 25 MHz | extracted, CI; model |
-| Upper edge at 400 mVpp | 3.3281 GHz | 3.3344 GHz | 6.3 MHz, met | at most 25 MHz | extracted, CI; model |
-| Lower edge at 150 mVpp | 3.1281 GHz | 3.1391 GHz | 11.0 MHz | none | extracted, CI; model |
-| Change of locked phase, 3.15 to 3.25 GHz | -40.9 deg | -44.8 deg | 3.9 deg | none | extracted, CI; model |
+| Lower edge at 400 mVpp | 3.0360 GHz | 3.0422 GHz | 6.2 MHz, met | at most 25 MHz | extracted, CI; model |
+| Upper edge at 400 mVpp | 3.3580 GHz | 3.3641 GHz | 6.1 MHz, met | at most 25 MHz | extracted, CI; model |
+| Lower edge at 150 mVpp | 3.1120 GHz | 3.1219 GHz | 9.9 MHz | none | extracted, CI; model |
+| Change of locked phase, 3.15 to 3.25 GHz | -30.7 deg | -37.8 deg | 7.1 deg | none | extracted, CI; model |
 
-The forced-tank runs themselves give the window that the model is built on: 3.0755 to 3.3355 GHz at
-400 mVpp (`make params`, extracted, tt). On the schematic at tt the same method (signoff sim model
---schematic) gave 3.069 to 3.388 GHz against the transistors' 3.0422 to 3.3734 GHz (signoff sim edges
---schematic), 27 and 15 MHz off.
+The forced-tank runs themselves give the window that the model is built on: 3.0418 to 3.3640 GHz at
+400 mVpp (`make params`, extracted, tt). The model's phase moves faster near the centre than the
+transistors', by 7.1 degrees over 100 MHz, where the third build's was 3.9 degrees apart; the edges
+agree to 6 MHz.
 
 ### Model parameters
 
-From `make params` on 2026-12-23 (extracted core, every corner, every code), at 400 mVpp and the
-trimmed code. The files in model/params hold f0 at every code and Q and K at 150, 250 and 400 mVpp.
+From `make params` on 2026-12-24 (fourth build, extracted core, every corner, every code), at 400 mVpp
+and the trimmed code. The files in model/params hold f0 at every code and Q and K at 150, 250 and
+400 mVpp. The tank resistor lowers Q from near 9.7 on the third build to 8.3 to 8.8.
 
 | Corner | Code | f0 (GHz) | Q | K | Window from the forced runs (GHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.6027 | 9.73 | 0.619 | 3.0755 to 3.3355 |
-| ss_hot | 0 | 1.6017 | 9.90 | 0.551 | 3.0966 to 3.3104 |
-| ss_cold | 0 | 1.6095 | 10.05 | 0.642 | 3.0847 to 3.3532 |
-| ff_cold | 7 | 1.6023 | 9.75 | 0.682 | 3.0517 to 3.3577 |
+| tt | 3 | 1.6015 | 8.38 | 0.645 | 3.0418 to 3.3640 |
+| ss_hot | 0 | 1.5975 | 8.81 | 0.629 | 3.0483 to 3.3417 |
+| ss_cold | 0 | 1.6064 | 8.80 | 0.691 | 3.0382 to 3.3874 |
+| ff_cold | 7 | 1.6017 | 8.26 | 0.710 | 3.0078 to 3.3991 |
 
 ### Power by block
 
-At tt, locked at 3.20 GHz with 400 mVpp, the divider draws 1.15 mW (extracted, CI). The pair's mean
-current there is 0.517 mA (the edges bench's pair probes, extracted, CI), 0.93 mW at 1.80 V. The buffer's
-0.10 mA sink and the bias branches take the remaining 0.22 mW.
+At tt, locked at 3.20 GHz with 400 mVpp, the divider draws 1.16 mW (extracted, CI). The pair's mean
+current there is 0.517 mA (the tail current at which the edges bench's block runs reproduce the locked
+tank, extracted, CI), 0.93 mW at 1.80 V. The buffer's 0.10 mA sink, the bias reference and the bank's
+divider (about 7.5 uA, 0.014 mW) take the remaining 0.23 mW. The tank resistor draws no DC current.
 
 ## Behaviour outside the rows
 
@@ -162,7 +176,7 @@ Low Noise Amplifiers" (Kansas State University, 2013), section 2.1 and 3.2.1, me
 | Light buffer loading (2 um by 0.25 um input pair, 2 kohm loads, 0.10 mA) | output loading degraded that design |
 | A 3-bit switched-MIM centring bank | the kit's corners move f0 by about 13% between ss_hot and ff_cold |
 | 1.71 to 1.89 V supply, 20 uA bias reference | the processor's supply and the PLL's bias |
-| A 10 kohm res_high_po across the tank, loaded Q near 7 instead of 10 | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs 1.7 dB of free-running phase noise (schematic), a quarter of the free-running tank amplitude (a differential peak of 223 mV against 299 mV at tt, extracted, from the trim) and start-up time (T90_SSHOT) |
+| A 10 kohm res_high_po across the tank, loaded Q near 7 instead of 10 | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs 1.7 dB of free-running phase noise (schematic), a quarter of the free-running tank amplitude (a differential peak of 223 mV against 299 mV at tt, extracted, from the trim) and start-up time (t90 at ss_hot 61.9 ns extracted, CI, against 55.8 ns on the third build) |
 | Bank branches biased from a divider, off at about half the supply and on at about 0.35 V | an off branch held at vdd swung to 2.2 V across its switch, past the kit's 1.95 V |
 
 ## Against a static CML divider
@@ -170,8 +184,8 @@ Low Noise Amplifiers" (Kansas State University, 2013), section 2.1 and 3.2.1, me
 A static CML divide-by-2 (two latches, bench/reference, `make reference`) was sized in this kit to the
 same drive (400 mVpp single-ended from 100 ohm), load (30 fF a side), swing (300 mVpp) and band. Its
 least power that still divides 3.30 and 3.10 GHz is 0.259 mW at tt and 0.247 mW at ss_hot (schematic,
-without wire loads or mismatch). This divider draws 1.15 mW at tt and 0.98 mW at ss_hot on its
-extracted core, about four times as much. It does not save power against a static divider in this kit,
+without wire loads or mismatch). This divider draws 1.16 mW at tt and 0.98 mW at ss_hot on its
+extracted core (CI), about four times as much. It does not save power against a static divider in this kit,
 and at this frequency the static divider did not miss timing when slow and hot. What this divider
 offers instead is a narrow-band divider whose own noise is suppressed by the injection (the estimate
 above), and an input that needs only 150 mVpp at 3.20 GHz. The static divider's figures are from the
@@ -181,16 +195,20 @@ schematic, so its layout will cost it some margin, but not a factor of four.
 
 - The supply, relock and noise figures are from the schematic at tt only.
 - The static CML divider was run at tt and ss_hot only, on the schematic.
-- The lock-in map and the locked output, start-up and duty plots are at tt only; f0 against code is at
-  every corner.
+- The lock-in map and the locked output, start-up, duty and f0-against-code plots were drawn from the
+  third build's runs (2026-12-23) and were not redrawn for the fourth build, whose tank resistor widens
+  the window and lowers the amplitude. The layout picture is of the fourth build.
+- The mismatch run of power at ff_cold (`make mismatch`) is recorded in the design notes; the crossings
+  are run on the schematic only.
 - The model's parameter files come from one set of block runs a corner at the nominal die; no mismatch
   sample was run for them.
 
 ## Plots
 
-doc/plot_datasheet.py draws these from the run folders of `make plot-runs` (2026-12-23, extracted core)
-and `make map` (`make plots`); each names its folders in small print. In the lock-in map the model's
-curve is from model/params/ilfd_params_tt.svh, the transistors' edges at 400 mVpp from the edges bench
+The plots below, except the layout, show the third build. doc/plot_datasheet.py drew them from the run
+folders of `make plot-runs` (2026-12-23, extracted core) and `make map` (`make plots`); each names its
+folders in small print. In the lock-in map the model's curve is from the third build's
+model/params/ilfd_params_tt.svh, the transistors' edges at 400 mVpp from the edges bench
 of the CI run of commit 9ad85fd (its log copied to build/map), and those at 250 and 150 mVpp from `make
 plot-runs` (3.0922 to 3.2969 GHz and 3.1281 to 3.2625 GHz). At those two amplitudes the model gives
 3.1078 to 3.2953 GHz and 3.1391 to 3.2609 GHz.

@@ -783,8 +783,11 @@ the inverter's nfet sees the code level less 0.35 V.
 
 On the final extracted core the other groups read at most 1.04 V (pair), 1.51 V (tail, drain to source
 at ff_cold), 1.27 V (buffer), 1.00 V (mirror) and 1.51 V (the dummies, which share the tail's drain). The crossings are run on the schematic by `make
-crossings`. The unseeded known-answer deck seeded_start passes again with this bank (8e-11 mVpp
-unseeded), because no branch node is held at vdd any more, so it has left the open items.
+crossings`. The unseeded known-answer deck seeded_start passed with this bank and the third build's
+pair (8e-11 mVpp unseeded), but with the redrawn pair of 8 um fingers and its end dummies it reads
+2.78 mVpp (the CI run below) while the deck's operating point puts the tank nodes 3e-15 V apart. The
+netlist is symmetric, so the growth is taken to come from the transient solver, as on the second build,
+and the deck stays in as a listed miss.
 
 ### Common-source node
 
@@ -843,3 +846,69 @@ is therefore bought only at the cost of a locked row, and the design keeps the s
 1.18 mW (schematic, tt). Three attempts are recorded, so the stretch row stays open with the kept
 design's figure; the best power of a class-C attempt was 0.72 mW at tt (attempt 3), over the 0.7 mW goal
 even so.
+
+### Faults met in the redraw
+
+The redraw of the pair and mirror met these faults before it passed DRC and LVS, each found by
+`signoff run signoff/ilfd_core.toml`.
+
+| Fault | Cause | Fix |
+|---|---|---|
+| LVS saw 50 nfets against 14, with columns left floating | the generator treats the even columns as sources, the opposite of what the new via placement assumed | the via placement parameters were swapped |
+| the reference cascode's gates shorted to casr and vtail | its gate buses no longer lined up with the sink cascode's once their finger heights differed | the reference cascode got its own half-height straps and buses to ibias |
+| via2 spacing over the sink | the two casb drops came within 0.2 um of each other over the narrower sink | a single drop where the span is narrow |
+| m3 spacing on the vtail drop | the cascode resistor's pad via and the mirror's lower vtail bus via came 0.6 um apart | the mirror row is placed to clear the pad |
+
+The 8 um pair fingers lower the pair's gm a little at tt (2.47 mS against 2.71 mS on the schematic,
+`operating`) and raise it at ss_hot (2.21 against 2.17 mS). Start-up holds at every corner (the rows
+below). Drawing the off-branch divider's low tap needed the inverters' sources off their guard rings,
+so each inverter's ring now reaches vss on its own m2 strip below the source's.
+
+### Windows of the fourth build's extracted core
+
+`make risk` (2026-12-24, extracted core, now with `edge_model=0` and two corners at a time) gave the
+windows below. It took 63 minutes on a machine shared with `make params` and `make between`. Every
+edge is found to 2 MHz. Clearances are in MHz against half the local step at the input, and a positive
+one meets the goal.
+
+| Corner | Code, residual, step | 400 mVpp edges | Clearance low, high | 150 mVpp edges | Clearance low, high |
+|---|---|---|---|---|---|
+| tt | 3, -0.05%, 1.57% | 3.036 to 3.358 GHz (10.06%) | +37.4, +34.5 | 3.112 to 3.280 GHz | +61.4, +56.5 |
+| ss_hot | 0, -0.07%, 1.93% | 3.060 to 3.336 GHz (8.63%) | +7.0, +7.4 | 3.128 to 3.264 GHz | +39.0, +35.4 |
+| ss_cold | 0, +0.24%, 1.94% | 3.038 to 3.372 GHz (10.44%) | +38.8, +33.3 | 3.108 to 3.296 GHz | +68.8, +57.3 |
+| ff_cold | 7, +0.09%, 1.28% | 3.006 to 3.384 GHz (11.81%) | +76.2, +60.7 | 3.090 to 3.304 GHz | +92.2, +80.7 |
+
+Every shifted window now reaches half the local step beyond both band ends, ss_hot by 7 MHz each side
+where the third build missed by 23 and 15 MHz, so the window goal of the design notes' Lock window at
+ss_hot is met (attempt 7). The extracted window at tt is 10.06%, which meets the lock_range stretch row.
+The extraction still costs about 1.6 points of window at ss_hot (10.21% on the schematic at 401 mVpp)
+and 1.9 at tt (11.91%); no run has split that cost between the nodes.
+
+### Transient step and CI time
+
+Every transient used to be `tran 2p` with no largest step, which ngspice takes as a 2 ps ceiling on
+every step. The trapezoidal rule runs a tank slow by about (2 pi f0 h)^2 / 12, so the step, not the
+error control, sets the frequency error. The comparison below was made on the third build's extracted
+core at tt, each from a copy of the tree with only the step changed (`signoff sim signoff/ilfd.toml
+lock --corner tt` and `startup`), on a machine shared with other runs.
+
+| Step and largest step | Trimmed f0, code 3 | Drift 3.10, 3.20, 3.30 GHz (deg) | Least swing | Power | t90 | Lock bench | Startup bench |
+|---|---|---|---|---|---|---|---|
+| 2 ps | 1.59947 GHz | 0.0029, 0.0010, 0.0081 | 379.6 mVpp | 1.1534 mW | 35.003 ns | 438 s | 83 s |
+| 5 ps | 1.59912 GHz | 0.0073, 7e-9, 0.0042 | 376.8 mVpp | 1.1492 mW | 35.008 ns | 167 s | 45 s |
+| 10 ps | 1.59812 GHz | 0.031, 0.0099, 0.013 | 378.5 mVpp | 1.1484 mW | 35.03 ns | 89 s | 21.5 s |
+| 20 ps | 1.59409 GHz | 0.107, 0.078, 0.045 | 386.2 mVpp | 1.1474 mW | not run | 48 s | not run |
+
+At 10 ps the f0 error would move the lock edges about 2.7 MHz at the input, past their 2 MHz
+resolution, so 5 ps was kept. The edges bench at tt then gave 3.062 to 3.328 GHz against 3.0625 to
+3.3281 GHz at 2 ps, and the model's edges 13.0 and 6.4 MHz off against 14.1 and 6.3 MHz, in 1114 s
+against 2287 s. Part of that is the edge search, which now tests three frequencies a step side by side,
+so that four serial steps close the 384 MHz bracket to 2 MHz instead of nine. Cutting the model's 273
+forced-tank runs to 219 moved its 150 mVpp upper edge by 3 MHz for about 30 s of CI, so the count was
+kept. The planted faults keep their rows: lock_150mv does not catch the small coupling MIM, because every
+corner still locks 3.20 GHz at 150 mVpp with it (about 2e-8 deg).
+
+The clean-clone CI run of commit 1e2dd8e (2026-12-24, 8 cores, empty HOME) took 1526 s against 4191 s
+for the third build, with the core configuration in 61 s, the divider's spec benches in 1029 s and the
+three planted faults in 325 s. It closed on 101 passed and 1 failed: seeded_start, which the open items
+now list. The README gives each bench's time.
