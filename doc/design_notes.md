@@ -884,6 +884,73 @@ ss_hot is met (attempt 7). The extracted window at tt is 10.06%, which meets the
 The extraction still costs about 1.6 points of window at ss_hot (10.21% on the schematic at 401 mVpp)
 and 1.9 at tt (11.91%); no run has split that cost between the nodes.
 
+### Dies between two codes, fourth build
+
+`make between` on the extracted core (2026-12-24; tt and ss_hot in one run, ss_cold and ff_cold in a
+second after the first was stopped for the CI run) gave the drifts below, in degrees. Every die locks
+at every frequency, so the window goal holds for a die whose MIM falls half a step from its code at
+every corner.
+
+| Corner | Die | Residual | 3.10 GHz | 3.20 GHz | 3.30 GHz | 3.20 GHz, 150 mVpp |
+|---|---|---|---|---|---|---|
+| tt | plus | +0.79% | 0.0079 | 0.00001 | 0.0040 | 0.00004 |
+| tt | minus | -0.79% | 0.0034 | 0.00002 | 0.0058 | 0.00007 |
+| ss_hot | plus | +0.96% | 0.0083 | 0.00006 | 0.0071 | 0.0003 |
+| ss_hot | minus | -0.96% | 0.0019 | 0.0002 | 0.0035 | 0.0003 |
+| ss_cold | plus | +0.97% | 0.0108 | 0.0008 | 0.0036 | 0.0019 |
+| ss_cold | minus | -0.97% | 0.0076 | 0.0040 | 0.0095 | 0.0162 |
+| ff_cold | plus | +0.58% | 0.0116 | 0.0000001 | 0.0077 | 0.0000003 |
+| ff_cold | minus | -0.56% | 0.0022 | 0.0000001 | 0.0061 | 0.0000001 |
+
+### Crossings, fourth build
+
+`make crossings` (2026-12-24, schematic, seven crossings, 224 s) ran operating, bank, startup, divide
+and stress. Every crossing divides and follows the injection, every start-up is within 100 ns and every
+device group within 1.95 V. The schematic of a drawn core has no wire capacitance, so at ss_hot_crossed
+and ss_cold_crossed its f0 is too high for the bank and the trim stops at code 7 with +3.6% and +3.9%;
+the extracted core trims those crossings to code 7 at -0.43% and -0.14%. The startup and lock benches
+were therefore run again on the extracted core at the crossings where the schematic was slowest or out
+of range (`signoff sim bench/crossings.toml lock startup`).
+
+| Crossing | Schematic: code, residual | Divide drift | t90 schematic | t90 extracted | Worst group, schematic |
+|---|---|---|---|---|---|
+| ss_cold_nominal | 5, +0.69% | 0.0008 deg | 32.4 ns | | switch 1.58 V |
+| ff_hot_nominal | 5, +0.30% | 0.000005 deg | 87.1 ns | 73.0 ns | switch 1.55 V |
+| ss_hot_crossed | 7, +3.61% | 0.000006 deg | 21.4 ns | 78.4 ns | switch 1.49 V |
+| ss_cold_crossed | 7, +3.87% | 0.0001 deg | 24.1 ns | 30.9 ns | switch 1.54 V |
+| ff_cold_crossed | 2, +0.64% | 0.0029 deg | 41.6 ns | | switch 1.85 V, tail 1.82 V |
+| ff_hot_crossed | 2, +0.14% | 0.00006 deg | 86.6 ns | 71.3 ns | switch 1.59 V |
+| tt_high_supply | 5, +0.60% | 0.000003 deg | 24.9 ns | | switch 1.72 V |
+
+On the extracted core the lock bench at ss_cold_crossed and ss_hot_crossed locked 3.10, 3.20 and 3.30 GHz
+(largest drift 0.0088 deg) with a least swing of 348 and 331 mVpp. The start-up at ss_hot_crossed,
+78.4 ns extracted, is the slowest of any corner or crossing: it is within the 100 ns limit and over the
+75 ns design target, which holds at the four corners. tt_high_supply trims to code 5, so bit 1 is off
+at 1.89 V, and its bank switches read 1.72 V.
+
+### Mismatch at ff_cold, fourth build
+
+`make mismatch MISMATCH_CORNERS=ff_cold` (2026-12-24, extracted core, the lock bench on the nominal die
+and fixed-seed samples 1 to 10) gave the figures below. Every sample locks 3.10 to 3.30 GHz. Sample 2
+draws 1.564 mW, over the 1.5 mW that power_corners holds at the nominal corner, and the open items list
+it. The spread is 1.29 to 1.56 mW about a nominal 1.42 mW. Its likely source is the tail's mean
+current, which the mirror sets from a four-finger reference, but no run has split it by device, and no
+design change has been tried for it.
+
+| Die | Power (mW) | Least swing (mVpp) | Drift at 3.10, 3.30 GHz (deg) |
+|---|---|---|---|
+| nominal | 1.425 | 356 | 0.0061, 0.0035 |
+| 1 | 1.425 | 357 | 0.0064, 0.0033 |
+| 2 | 1.564 | 416 | 0.0104, 0.0031 |
+| 3 | 1.475 | 382 | 0.0095, 0.0037 |
+| 4 | 1.456 | 352 | 0.0053, 0.0060 |
+| 5 | 1.408 | 352 | 0.0028, 0.0033 |
+| 6 | 1.327 | 321 | 0.0061, 0.0044 |
+| 7 | 1.436 | 361 | 0.0018, 0.0030 |
+| 8 | 1.446 | 377 | 0.0063, 0.0030 |
+| 9 | 1.291 | 309 | 0.0028, 0.0038 |
+| 10 | 1.440 | 356 | 0.0096, 0.0045 |
+
 ### Transient step and CI time
 
 Every transient used to be `tran 2p` with no largest step, which ngspice takes as a 2 ps ceiling on
