@@ -10,13 +10,14 @@ this power on the schematic, and the datasheet (doc/datasheet.md) compares the t
 The core is an NMOS cross-coupled LC oscillator at 1.60 GHz whose tail transistor is also the injection
 device. The 2f0 voltage on the tail gate becomes a 2f0 tail current, which the switching pair mixes down to
 f0, where it pulls the oscillator into lock. The tank capacitance is explicit cap_mim_m3_1, and a 3-bit
-binary switched-MIM bank centres the free-running frequency at each corner. A small CML buffer loads the
-tank lightly and drives the next stage.
+binary switched-MIM bank centres the free-running frequency at each corner. A 10 kohm resistor across the
+tank lowers its Q, which widens the lock window enough that a die whose MIM falls between two codes
+still locks the whole band. A small CML buffer loads the tank lightly and drives the next stage.
 
 ```
    vdd ──L 8 nH──┐                     ┌──L 8 nH── vdd      (tank_inductor, Q = 10, off chip of the core)
                tankp ──────────────── tankn
-                 │  ilfd_bank: fixed MIM + 3 switched MIM bits ◄── code2..code0
+                 │  ilfd_bank: fixed MIM + 10 kohm + 3 switched MIM bits ◄── code2..code0
                  │  ilfd_pair: cross-coupled nfet_01v8
                  │           │ tail                    tankp/tankn ──► ilfd_buffer ──► outp/outn (30 fF each)
   inj ──► ilfd_inject: Cc ─► tail nfet_01v8 ◄─ res_high_po ◄─ vtail                       ▲ ibuf
@@ -27,12 +28,12 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below is from the extracted core: the drawn core's transistors with the capacitance that
 Magic extracts, under the schematic buffer with its estimated wire loads. They come from the clean-clone
-CI run of commit 1e2dd8e on 2026-12-24 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
+CI run of commit 899df0f on 2026-12-24 (`bash .ci/run` with an empty HOME, which runs `signoff run` on
 signoff/ilfd_core.toml and signoff/ilfd.toml). That run ended SIGNOFF PASS for the core and SIGNOFF PASS
-for the divider, with the three planted faults caught, in 1526 s. It closed on 101 passed and 1 failed,
-because the known-answer deck seeded_start failed and was not yet listed as a miss; it now is (see
-`signoff/pending`). signoff's own table labels these rows "on the schematic", because the buffer is
-still a schematic; the core in them is the extracted one. The datasheet is doc/datasheet.md.
+for the divider, with the three planted faults caught, and closed on 101 passed, 0 failed in 1546 s. An
+earlier run of commit 1e2dd8e gave every figure the same, but closed on 1 failed, because the known-answer
+deck seeded_start failed before `signoff/pending` listed it as a miss. signoff's own table labels these
+rows "on the schematic", because the buffer is still a schematic; the core in them is the extracted one. The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -307,22 +308,22 @@ with a lock window that the plus die misses at 3.10 GHz and the minus die at 3.3
 netlist scaling in the schematic bank and in a flat extracted core, and that a bank with no fixed MIM, a missing step, a garbled residual, an unsettled
 free run and a MIM that moves no f0 all stop the bench.
 
-CI (`bash .ci/run` on a clean clone of commit 1e2dd8e with an empty HOME, 8 cores, 2026-12-24) took
-1526 s, inside its 30-minute aim. Of that, the known-answer decks, the checks and the model testbench
-took about 110 s, `signoff run signoff/ilfd_core.toml` 61 s and `signoff run signoff/ilfd.toml` 1355 s,
-of which the spec benches took 1029 s and the three planted faults 325 s. The spec benches run side by
+CI (`bash .ci/run` on a clean clone of commit 899df0f with an empty HOME, 8 cores, 2026-12-24) took
+1546 s, inside its 30-minute aim. Of that, the known-answer decks, the checks and the model testbench
+took about 117 s, `signoff run signoff/ilfd_core.toml` 63 s and `signoff run signoff/ilfd.toml` 1366 s,
+of which the spec benches took 1038 s and the three planted faults 328 s. The spec benches run side by
 side, so their wall times below, read from the run folders, overlap.
 
 | Bench | Corners or samples | Wall time of one run | Started after the first deck |
 |---|---|---|---|
-| divide | tt | 74 s | 0 s |
-| lock | every corner | 180 to 183 s | 0 s |
-| sensitivity | every corner | 65 to 79 s | 0 to 66 s |
-| startup | every corner | 44 to 53 s | 72 to 119 s |
-| duty | 30 samples at tt | about 72 s | 119 to 400 s |
-| stress | every corner | 82 to 117 s | 402 to 425 s |
-| edges | tt | 632 s | 396 s |
+| divide | tt | 84 s | 0 s |
+| lock | every corner | 205 to 217 s | 0 s |
+| sensitivity | every corner | 77 to 97 s | 0 to 77 s |
+| startup | every corner | 44 to 67 s | 83 to 128 s |
+| duty | 30 samples at tt | 66 to 96 s | 132 to 442 s |
+| stress | every corner | 70 to 98 s | 452 to 483 s |
+| edges | tt | 591 s | 447 s |
 
 Every transient took 2 ps steps before the fourth build, and CI took 4191 s; the 5 ps step and the
-three-point edge search brought it to 1526 s. The extracted core has 112 MOSFETs (109 nfet fingers, 3 pfets), 18 MIMs
+three-point edge search brought it to 1546 s. The extracted core has 112 MOSFETs (109 nfet fingers, 3 pfets), 18 MIMs
 and 38 resistor segments, where the schematic has 18 MOSFETs.

@@ -11,7 +11,7 @@ stage. There is no logic in this IP. The code pins are static, so there is no di
 ```
    vdd ──L 8 nH──┐                     ┌──L 8 nH── vdd      (tank inductor, Q = 10, outside the core)
                tankp ──────────────── tankn
-                 │  ilfd_bank: fixed MIM + 3 switched MIM bits ◄── code2..code0
+                 │  ilfd_bank: fixed MIM + 10 kohm + 3 switched MIM bits ◄── code2..code0
                  │  ilfd_pair: cross-coupled nfet_01v8
                  │           │ tail                    tankp/tankn ──► ilfd_buffer ──► outp/outn (30 fF each)
   inj ──► ilfd_inject: Cc ─► tail nfet_01v8 ◄─ res_high_po ◄─ vtail                       ▲ ibuf
@@ -20,7 +20,7 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below says where it comes from: the extracted core (the drawn core's transistors with the
 capacitance that Magic extracts, under the schematic buffer with its estimated wire loads), the schematic,
-or the model. Figures marked "CI" come from the clean-clone CI run of commit 1e2dd8e on 2026-12-24
+or the model. Figures marked "CI" come from the clean-clone CI run of commit 899df0f on 2026-12-24
 (`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and signoff/ilfd.toml).
 
 ## Pins
@@ -86,7 +86,7 @@ at every corner, so a die whose MIM falls anywhere between two codes still locks
 
 The edges bench finds the transistors' edges to 2 MHz, three frequencies a step, and bisects the model's
 to 2 MHz with the same lock rule. Every figure in this table is from the edges bench at tt in the CI run
-of commit 1e2dd8e: the transistors on the extracted core, and the model built from that bench's own
+of commit 899df0f: the transistors on the extracted core, and the model built from that bench's own
 block runs of the extracted core (forced-tank runs) and bisected in Icarus. The model file
 model/params/ilfd_params_tt.svh, from `make params` on 2026-12-24, holds the same Q and K at 400 mVpp.
 
@@ -176,8 +176,14 @@ Low Noise Amplifiers" (Kansas State University, 2013), section 2.1 and 3.2.1, me
 | Light buffer loading (2 um by 0.25 um input pair, 2 kohm loads, 0.10 mA) | output loading degraded that design |
 | A 3-bit switched-MIM centring bank | the kit's corners move f0 by about 13% between ss_hot and ff_cold |
 | 1.71 to 1.89 V supply, 20 uA bias reference | the processor's supply and the PLL's bias |
-| A 10 kohm res_high_po across the tank, loaded Q near 7 instead of 10 | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs 1.7 dB of free-running phase noise (schematic), a quarter of the free-running tank amplitude (a differential peak of 223 mV against 299 mV at tt, extracted, from the trim) and start-up time (t90 at ss_hot 61.9 ns extracted, CI, against 55.8 ns on the third build) |
+| A 10 kohm res_high_po across the tank, the loaded Q at tt from 9.7 to 8.4 (forced-tank runs, extracted) | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs 1.7 dB of free-running phase noise (schematic), a quarter of the free-running tank amplitude (a differential peak of 223 mV against 299 mV at tt, extracted, from the trim) and start-up time (t90 at ss_hot 61.9 ns extracted, CI, against 55.8 ns on the third build) |
 | Bank branches biased from a divider, off at about half the supply and on at about 0.35 V | an off branch held at vdd swung to 2.2 V across its switch, past the kit's 1.95 V |
+
+The tail stays a square-law device on the mirror's bias, so its mean current rises with the drive and
+the power follows the injection: 0.98 mW at ss_hot and 1.42 mW at ff_cold (extracted, CI). A class-C
+tail, the injection device on a DC sink from the mirror with its source held by a MIM, fixes the mean
+current and drew 0.72 mW at tt on the schematic, but every size tried lost 3.10 GHz at ff_cold, so it was
+not kept (design notes, Class-C tail).
 
 ## Against a static CML divider
 

@@ -978,4 +978,5 @@ corner still locks 3.20 GHz at 150 mVpp with it (about 2e-8 deg).
 The clean-clone CI run of commit 1e2dd8e (2026-12-24, 8 cores, empty HOME) took 1526 s against 4191 s
 for the third build, with the core configuration in 61 s, the divider's spec benches in 1029 s and the
 three planted faults in 325 s. It closed on 101 passed and 1 failed: seeded_start, which the open items
-now list. The README gives each bench's time.
+now list. The clean-clone CI run of commit 899df0f, with that deck listed, gave the same figures and
+closed on 101 passed, 0 failed in 1546 s. The README gives each bench's time.
