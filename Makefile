@@ -30,17 +30,21 @@ cases:
 	python3 tests/check_model_params.py
 	python3 tests/check_stress.py
 
-# core layout from the kit's device generators; Magic exits 0 even when the script fails, so check the GDS
+# core and divider layouts from the kit's device generators, each in its own Magic run
+# The divider's script draws the core again before the buffer. Magic exits 0 even when a script fails, so check the GDS.
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 layout:
-	rm -f build/layout/ilfd_core.gds
+	rm -f build/layout/ilfd_core.gds build/layout/ilfd.gds
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilfd_core.tcl </dev/null >build/layout/magic.log 2>&1 || true
-	grep -E '^ilfd_core|rror' build/layout/magic.log || true
-	test -s build/layout/ilfd_core.gds || { tail -n 5 build/layout/magic.log; exit 1; }
+	$(MAGIC) layout/ilfd_core.tcl </dev/null >build/layout/magic_core.log 2>&1 || true
+	$(MAGIC) layout/ilfd.tcl </dev/null >build/layout/magic.log 2>&1 || true
+	grep -h -E '^ilfd(_core)?:|rror' build/layout/magic_core.log build/layout/magic.log || true
+	test -s build/layout/ilfd_core.gds || { tail -n 5 build/layout/magic_core.log; exit 1; }
+	test -s build/layout/ilfd.gds || { tail -n 5 build/layout/magic.log; exit 1; }
 
 # picture of the built layout for the documents
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ilfd_core.gds doc/ilfd_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ilfd.gds doc/ilfd_layout.png
 
 # the whole sign-off
 signoff:

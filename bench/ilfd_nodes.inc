@@ -11,15 +11,12 @@ Iprobe_tankn 0 tankn DC 0 AC 0
 Chold_tankn tankn 0 1
 Chold_inj inj 0 1
 
-* tail gate under both names
-* The schematic names it xinject.gate and the extracted core xinject_gate. The name that the
-* netlist lacks becomes a node of its own, held up by 1 Tohm, and reads zero.
+* tail gate
+* signoff maps xcore.xinject.gate to the extracted divider's name. A netlist that lacks the node gets
+* one of its own, held up by 1 Tohm, which reads zero.
 Iprobe_gate 0 xdut.xcore.xinject.gate DC 0 AC 0
 Chold_gate xdut.xcore.xinject.gate 0 1
 Rtie_gate xdut.xcore.xinject.gate 0 1e12
-Iprobe_gate_flat 0 xdut.xcore.xinject_gate DC 0 AC 0
-Chold_gate_flat xdut.xcore.xinject_gate 0 1
-Rtie_gate_flat xdut.xcore.xinject_gate 0 1e12
 
 .control
 * raise the inductors to 1 H, so that their admittance drops out and the operating point stays
@@ -57,7 +54,7 @@ destroy all
 alter chold_tankn = 1
 alter @iprobe_tankn[acmag] = 0
 
-* tail gate at 2f0, under both names
+* tail gate at 2f0
 alter chold_gate = 1e-24
 alter @iprobe_gate[acmag] = 1
 ac lin 1 3.2e9 3.2e9
@@ -67,20 +64,11 @@ setplot const
 destroy all
 alter chold_gate = 1
 alter @iprobe_gate[acmag] = 0
-alter chold_gate_flat = 1e-24
-alter @iprobe_gate_flat[acmag] = 1
-ac lin 1 3.2e9 3.2e9
-let c = real(1e15 * imag(1 / v(xdut.xcore.xinject_gate)) / (2 * pi * frequency))
-set gate_flat_ff = "$&c"
-setplot const
-destroy all
-alter chold_gate_flat = 1
-alter @iprobe_gate_flat[acmag] = 0
 
 let tail_ff = $tail_ff
 let tankp_ff = $tankp_ff
 let tankn_ff = $tankn_ff
-let tail_gate_ff = $gate_ff + $gate_flat_ff
+let tail_gate_ff = $gate_ff
 
 * report a node that the netlist lacks, which reads about zero, as -1
 if tail_ff lt 1

@@ -3,11 +3,4 @@
 .subckt ilfd vdd vss inj ibias code0 code1 code2 tankp tankn outp outn
 Xcore tankp tankn inj ibias ibuf code0 code1 code2 vdd vss ilfd_core
 Xbuffer tankp tankn outp outn ibuf vdd vss ilfd_buffer
-
-* wire loads, estimates
-Cwbufp tankp vss 5f
-Cwbufn tankn vss 5f
-Cwibuf ibuf vss 3f
-Cwoutp outp vss 5f
-Cwoutn outn vss 5f
 .ends ilfd

@@ -850,9 +850,14 @@ foreach k {0 1 2} {pin code$k m3 [lindex $code_x $k] [expr {$top_y - 0.3}]}
 pin vdd m3 $vdd_x [expr {$top_y - 0.5}]
 pin vss m3 $vss_x [expr {$top_y - 0.5}]
 
-file mkdir [file dirname $gds_out]
-gds write $gds_out
+# Magic's second GDS write in one run drops the resistor implant from cells already written, so the
+# divider's run leaves the core's GDS to the core's own run.
+if {![info exists divider_top]} {
+    file mkdir [file dirname $gds_out]
+    gds write $gds_out
+}
 select top cell
 set size [box size]
-puts [format "ilfd_core: wrote %s, %.2f x %.2f um" $gds_out [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
-quit -noprompt
+puts [format "ilfd_core: %.2f x %.2f um" [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+# the divider script sources this one and goes on drawing
+if {![info exists divider_top]} {quit -noprompt}

@@ -1,6 +1,6 @@
-# Layout picture of the core
+# Layout picture of the divider
 #
-# The PNG is generated from the built GDS (build/layout/ilfd_core.gds); it is
+# The PNG is generated from the built GDS (build/layout/ilfd.gds); it is
 # never drawn by hand, so rebuild the layout before you run this.
 
 import sys
@@ -8,8 +8,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ilfd_core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/ilfd_core_layout.png"
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ilfd.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/ilfd_layout.png"
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 420
 
 # layers drawn, bottom to top, as (layer, datatype, colour, name)

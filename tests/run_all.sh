@@ -56,7 +56,7 @@ judge() {
   esac
 }
 
-# core layout, then the core and the whole divider
+# core and divider layouts, then the core and the whole divider
 echo "== make layout"
 if make layout; then
   passed=$((passed + 1))
@@ -64,6 +64,17 @@ else
   failed=$((failed + 1))
   echo "make layout failed"
 fi
+
+# DRC and LVS of the whole divider, which the divider's configuration (kind models) does not run
+echo "== signoff run tests/divider_layout.toml --only drc,lvs"
+signoff run tests/divider_layout.toml --only drc,lvs | tee build/divider_layout.txt
+if grep -q '^PASS  drc' build/divider_layout.txt && grep -q '^PASS  lvs' build/divider_layout.txt; then
+  passed=$((passed + 1))
+else
+  failed=$((failed + 1))
+  echo "DRC or LVS of the divider did not pass"
+fi
+
 judge signoff/ilfd_core.toml build/signoff_core.txt
 judge signoff/ilfd.toml build/signoff.txt
 
