@@ -22,13 +22,14 @@ REFERENCE := build/reference
 sim:
 	signoff sim $(CONFIG) divide --corner tt
 
-# known-answer decks of the measurement include, and checks of the edges, between, model and stress benches
+# known-answer decks of the measurement include, and checks of the edges, between, model, stress and noise benches
 cases:
 	python3 tests/run_cases.py
 	python3 tests/check_edges.py
 	python3 tests/check_between.py
 	python3 tests/check_model_params.py
 	python3 tests/check_stress.py
+	python3 tests/check_noise.py
 
 # core layout from the kit's device generators; Magic exits 0 even when the script fails, so check the GDS
 layout:
@@ -172,9 +173,12 @@ reference:
 	  awk -v corner=$$corner '$$1 == corner && $$2 == "least_power_mw" { print "least_power_" corner "_mw " $$3 }' $(REFERENCE)/$$corner/run.log; \
 	done
 
-# supply step and droop, relock after a gap in the injection, and the phase noise estimate, at tt on the schematic (outside CI)
+# supply step and droop, relock after a gap in the injection, and the phase noise estimate, at every corner on the extracted core (outside CI)
+# The noise bench takes each corner's lock window from the 400 mVpp edges runs of make risk, or of the folder in EDGES_RUN.
+# Two runs at a time, the twelve take about 16 minutes (32 minutes of ngspice time).
+EDGES_RUN ?= build/risk
 datasheet-runs:
-	signoff sim $(CONFIG) supply_step relock noise --corner tt --schematic -j 3 --out build/datasheet
+	NOISE_EDGES=$(abspath $(EDGES_RUN)) signoff sim $(CONFIG) supply_step relock noise --corner $(CORNERS) -j 2 --out build/datasheet
 
 clean:
 	rm -rf build

@@ -21,6 +21,14 @@ TANK = {"tankp", "tankn"}
 BIAS = {"vtail", "ibias", "ibuf", "xbias_casr", "xbias_casb", "0"}
 LOCK_LIMIT_DEG = 10.0
 FAILING_V = 1000.0
+POWER_WAVE = "power.wave"
+POWER_WINDOW_S = 100e-9
+SUPPLY = "i(vsup)"
+COILS = ("l.xcoil.lp#branch", "l.xcoil.ln#branch")
+REFERENCE = "@ibias[current]"
+# The lock bench's power and the wave's own integral differ only by the wave file's rounding.
+TOTAL_TOLERANCE = 0.002
+LEAKAGE_FLOOR_MW = -0.002
 
 DECK = """* ILFD device voltage run
 .include {header}
@@ -37,6 +45,8 @@ set ilfd_stress
 set ilfd_stress_groups = ( {groups} )
 set ilfd_stress_devices = ( )
 {devices}
+set ilfd_wave = "{wave}"
+set ilfd_wave_extra = ( {currents} )
 .endc
 
 .include {root}/bench/ilfd_measure.inc
@@ -44,7 +54,9 @@ set ilfd_stress_devices = ( )
 .control
 let drift_deg = run_drift
 let pin_mvpp = run_pin
-print drift_deg pin_mvpp
+let power_mw = run_power
+let supply_v = ilfd_vdd
+print drift_deg pin_mvpp power_mw supply_v
 {figures}
 .endc
 .end
@@ -131,6 +143,11 @@ def fixture_texts():
 
 def devices(netlist_text):
     """Every MOSFET of the divider as (group, n or p, drain, gate, source), with the nets as ngspice names them."""
+    return [device[2:] for device in mosfets(netlist_text)]
+
+
+def mosfets(netlist_text):
+    """Every MOSFET of the divider as (instance path, model, group, n or p, drain, gate, source)."""
     fixture, included = fixture_texts()
     cells = subcircuits([netlist_text, *included])
     top = [card.split() for card in cards(fixture) if card.split()[0] == TOP_INSTANCE]
@@ -149,7 +166,7 @@ def devices(netlist_text):
         if len(nets) != 4:
             raise SimulationFailed(f"the MOSFET {instance} has {len(nets)} nodes, not 4")
         drain, gate, source = nets[:3]
-        found.append((group(drain, gate, source), kind[1], drain, gate, source))
+        found.append((instance, model_name, group(drain, gate, source), kind[1], drain, gate, source))
     if not found:
         raise SimulationFailed("the netlist holds no MOSFET")
     return found
@@ -161,7 +178,11 @@ def local(net):
     """A net as the core names it, with the schematic's hierarchy flattened as the extracted core has it."""
     for prefix in (f"{TOP_INSTANCE}.{CORE_INSTANCE}.", f"{TOP_INSTANCE}."):
         if net.startswith(prefix):
-            return net[len(prefix):].replace(".", "_")
+            net = net[len(prefix):].replace(".", "_")
+            break
+    # A divider extracted flat names the core's nets by their path, as xcore_tail.
+    if net.startswith(f"{CORE_INSTANCE}_"):
+        net = net[len(CORE_INSTANCE) + 1:]
     return net
 
 
@@ -195,28 +216,92 @@ def distinct(found):
     return list(kept.values())
 
 
+# power by block
+
+def buffer_currents(found):
+    """The drain current vectors of the buffer pair's fingers."""
+    # ngspice gives id in the device's own orientation, so a finger drawn either way round reads positive.
+    return [f"@m.{instance}.m{model_name}[id]" for instance, model_name, name, *_ in found if name == "buffer"]
+
+
+def window_mw(columns, name, supply_v, sign=1.0):
+    """Mean power of one supply current over the last 100 ns, weighted as the lock bench weighs it."""
+    if name not in columns:
+        raise SimulationFailed(f"the power wave has no column {name}")
+    times, wave = columns["time"], columns[name]
+    start = times[-1] - POWER_WINDOW_S
+    charge = sum((wave[index - 1] + wave[index]) / 2 * (times[index] - times[index - 1])
+                 for index in range(1, len(times)) if times[index - 1] >= start)
+    return 1000 * supply_v * sign * charge / POWER_WINDOW_S
+
+
+def block_powers(columns, supply_v, total_mw, buffer_names):
+    """Power of each block in mW, with the switch bias and leakage as what the total leaves."""
+    if not supply_v > 0 or not total_mw > 0:
+        raise SimulationFailed(f"a supply of {supply_v} V and a total of {total_mw} mW cannot be split")
+    if not buffer_names:
+        raise SimulationFailed("the netlist holds no device of the buffer pair")
+    wave_mw = window_mw(columns, SUPPLY, supply_v, -1.0)
+    if abs(wave_mw - total_mw) > TOTAL_TOLERANCE * total_mw:
+        raise SimulationFailed(f"the power wave gives {wave_mw:.6g} mW where the run gave {total_mw:.6g} mW")
+    blocks = {
+        "core": sum(window_mw(columns, name, supply_v) for name in COILS),
+        "bias": window_mw(columns, REFERENCE, supply_v),
+        "buffer": sum(window_mw(columns, name, supply_v) for name in buffer_names),
+    }
+    blocks["switch_bias_and_leakage"] = total_mw - sum(blocks.values())
+    if blocks["switch_bias_and_leakage"] < LEAKAGE_FLOOR_MW:
+        raise SimulationFailed(f"the blocks draw {total_mw - blocks['switch_bias_and_leakage']:.6g} mW, "
+                               f"more than the supply's {total_mw:.6g} mW")
+    blocks["total"] = total_mw
+    return blocks
+
+
+def report_power(blocks):
+    for name, figure in blocks.items():
+        share = 100 * figure / blocks["total"]
+        print(f"power: {name:<24} {figure:9.4f} mW {share:6.1f} %")
+    for name, figure in blocks.items():
+        print(f"{name}_mw = {figure:.6g}")
+
+
 # run
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    found = devices(netlist.read_text())
-    counts = {name: sum(device[0] == name for device in found) for name in (*GROUPS, SPARE_GROUP)}
+    found = mosfets(netlist.read_text())
+    counts = {name: sum(device[2] == name for device in found) for name in (*GROUPS, SPARE_GROUP)}
     print(f"stress at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}: {len(found)} MOSFETs in {netlist.name}, "
           + ", ".join(f"{count} {name}" for name, count in counts.items()), flush=True)
 
     # A named group with no device goes to the include, which fails it; an empty spare group has nothing to fail.
     groups = [*GROUPS, SPARE_GROUP] if counts[SPARE_GROUP] else list(GROUPS)
-    lines = [f"set ilfd_stress_devices = ( $ilfd_stress_devices {' '.join(device)} )" for device in distinct(found)]
+    lines = [f"set ilfd_stress_devices = ( $ilfd_stress_devices {' '.join(device)} )"
+             for device in distinct([device[2:] for device in found])]
     figures = []
     for index, name in enumerate(groups):
         for quantity in ("gd", "gs", "ds"):
             figures.append(f"let {name}_v{quantity} = vecmax(stress_{quantity} * (vector({len(groups)}) eq {index}))")
         figures.append(f"print {name}_vgd {name}_vgs {name}_vds")
+
+    # save the supply current of each block
+    buffer_names = buffer_currents(found)
+    currents = [SUPPLY, *COILS, REFERENCE, *buffer_names]
+    (folder / POWER_WAVE).unlink(missing_ok=True)
     text = model.run_ngspice(folder, "stress", DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups),
-        devices="\n".join(lines), figures="\n".join(figures)))
+        devices="\n".join(lines), wave=POWER_WAVE, currents=" ".join(currents), figures="\n".join(figures)))
     report(text, groups, counts)
+
+    # The voltage rows stand on their own, so a power split that cannot be made is reported and not failed.
+    try:
+        blocks = block_powers(model.read_wave(folder / POWER_WAVE), model.value(text, "supply_v"),
+                              model.value(text, "power_mw"), buffer_names)
+    except SimulationFailed as error:
+        print(f"power by block failed: {error}")
+    else:
+        report_power(blocks)
     return 0
 
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import model_params as model  # noqa: E402
 import stress  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -23,6 +24,23 @@ FLAT = {
     ("other", "n", "xdut.xcore.xbank_off1", "vdd", "xdut.xcore.xbias_casr"),
     ("buffer", "n", "outn", "tankp", "xdut.ibuf"),
 }
+
+DIVIDER = {
+    ("pair", "n", "tankp", "tankn", "xdut.xcore_tail"),
+    ("pair", "n", "xdut.xcore_tail", "tankp", "tankn"),
+    ("pair", "n", "xdut.xcore_tail", "tankn", "tankp"),
+    ("tail", "n", "0", "xdut.xcore_xinject_gate", "xdut.xcore_tail"),
+    ("mirror", "n", "xdut.xcore_xbias_casb", "ibias", "xdut.ibuf"),
+    ("switch", "n", "xdut.xcore_xbank_b1", "code1", "xdut.xcore_xbank_a1"),
+    ("inverter", "p", "xdut.xcore_xbank_mid", "code1", "xdut.xcore_xbank_off1"),
+    ("buffer", "n", "outn", "tankp", "xdut.ibuf"),
+    ("buffer", "n", "xdut.ibuf", "tankn", "outp"),
+}
+
+BUFFER_P = "@m.xdut.xbuffer.xmp.msky130_fd_pr__nfet_01v8[id]"
+BUFFER_N = "@m.xdut.xbuffer.xmn.msky130_fd_pr__nfet_01v8[id]"
+# 0.3 and 0.2 mA in the coils, 20 uA reference, 0.06 and 0.04 mA in the buffer and 0.01 mA left, at 1.8 V
+KNOWN_MW = {"core": 0.9, "bias": 0.036, "buffer": 0.18, "switch_bias_and_leakage": 0.018, "total": 1.134}
 
 HIERARCHY = {
     ("switch", "n", "xdut.xcore.xbank.a1", "code1", "xdut.xcore.xbank.b1"),
@@ -88,9 +106,39 @@ def refuses(text):
     return action
 
 
+def splits(columns, total_mw, buffer_names, expected):
+    def action():
+        got = stress.block_powers(columns, 1.8, total_mw, buffer_names)
+        wrong = {name: got.get(name) for name, value in expected.items() if got.get(name) is None or abs(got[name] - value) > 1e-6}
+        if not wrong and abs(sum(got.values()) - 2 * got["total"]) > 1e-9:
+            return "the blocks do not sum to the total"
+        return f"got {wrong}" if wrong else None
+    return action
+
+
+def refuses_split(make_columns, total_mw, buffer_names):
+    def action():
+        try:
+            stress.block_powers(make_columns(), 1.8, total_mw, buffer_names)
+        except stress.SimulationFailed:
+            return None
+        return "a power split was made from inputs that should have been refused"
+    return action
+
+
+def changed(columns, name, scale=1.0, offset=0.0, start=0.0):
+    """A copy of the columns with one current scaled and shifted from a time on."""
+    copy = {key: list(values) for key, values in columns.items()}
+    copy[name] = [value * scale + offset if time >= start else value for time, value in zip(copy["time"], copy[name])]
+    return copy
+
+
 def main():
     flat = (CASES / "stress_flat.spice").read_text()
     hierarchy = (CASES / "stress_hierarchy.spice").read_text()
+    divider = (CASES / "stress_divider_flat.spice").read_text()
+    wave = model.read_wave(CASES / "power_known.wave")
+    both = [BUFFER_P, BUFFER_N]
     results = [
         # every MOSFET of a flat core, fingers drawn either way round, a dummy and a stray device
         check("flat core in the extracted form", lambda: same(stress.devices(flat), FLAT)),
@@ -115,6 +163,26 @@ def main():
                                       {"pair_v": 1000, "switch_v": 1000, "other_v": 1000})),
         check("missing figure", refuses(log(0.01, pair_vgd=1.9, pair_vgs=0.3, pair_vds=1.2, switch_vgd=0.2, switch_vgs=0.4))),
         check("garbled figure", refuses(log(0.01, pair_vgd=1.9, pair_vgs=0.3, pair_vds="1.2x", switch_vgd=0.2, switch_vgs=0.4, switch_vds=1.7))),
+        # the whole divider extracted flat, its core nets prefixed with xcore_
+        check("divider extracted flat", lambda: same(stress.devices(divider), DIVIDER)),
+        check("buffer fingers of the flat divider", lambda: None if stress.buffer_currents(stress.mosfets(divider)) == [
+            "@m.xdut.x7.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.x8.msky130_fd_pr__nfet_01v8[id]"] else "wrong buffer currents"),
+        check("buffer fingers of the schematic", lambda: None if stress.buffer_currents(stress.mosfets(hierarchy)) == [
+            "@m.xdut.xbuffer.xmn.msky130_fd_pr__nfet_01v8[id]"] else "wrong buffer currents"),
+        # power by block: known currents, the earlier part of the run at twice the current
+        check("power by block", splits(wave, 1.134, both, KNOWN_MW)),
+        check("power by block, buffer fingers in the other order", splits(wave, 1.134, [BUFFER_N, BUFFER_P], KNOWN_MW)),
+        # 0.05 mA more leakage in the supply moves only the remainder
+        check("power by block, more leakage", splits(changed(wave, "i(vsup)", offset=-0.05e-3, start=200e-9), 1.224, both,
+                                                      dict(KNOWN_MW, switch_bias_and_leakage=0.108, total=1.224))),
+        check("total that the wave does not give", refuses_split(lambda: wave, 1.2, both)),
+        check("blocks that draw more than the supply", refuses_split(
+            lambda: changed(changed(wave, "i(vsup)", offset=0.02e-3, start=200e-9), BUFFER_P, offset=0.02e-3, start=200e-9), 1.098, both)),
+        check("no buffer device", refuses_split(lambda: wave, 1.134, [])),
+        check("missing buffer column", refuses_split(lambda: {key: value for key, value in wave.items() if key != BUFFER_N}, 1.134, both)),
+        check("missing coil column", refuses_split(lambda: {key: value for key, value in wave.items() if key != stress.COILS[1]}, 1.134, both)),
+        check("garbled power wave", refuses_split(lambda: model.read_wave(CASES / "power_garbled.wave"), 1.134, both)),
+        check("missing power wave", refuses_split(lambda: model.read_wave(CASES / "no_such.wave"), 1.134, both)),
     ]
     passed = sum(results)
     print(f"{passed} passed, {len(results) - passed} failed")

@@ -8,7 +8,7 @@ passed=0
 failed=0
 started=$(date +%s)
 
-# known-answer decks of the measurement include, and checks of the edges, between, model and stress benches
+# known-answer decks of the measurement include, and checks of the edges, between, model, stress and noise benches
 count() {
   local name=$1
   shift
@@ -29,6 +29,7 @@ count edges-checks python3 tests/check_edges.py
 count between-checks python3 tests/check_between.py
 count model-checks python3 tests/check_model_params.py
 count stress-checks python3 tests/check_stress.py
+count noise-checks python3 tests/check_noise.py
 
 # model testbench in Icarus
 echo "== make model-test"
