@@ -12,8 +12,17 @@ SAMPLES := 10
 
 MODEL := model/ilfd_model.sv model/ilfd_injection.sv
 MODEL_PARAMS := tests/cases/model_params_case.svh
-KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-REFERENCE := build/reference
+
+# run folders of the datasheet's figures and plots
+BANK ?= build/bank
+RISK ?= build/risk
+MAPS ?= build/map
+WAVES ?= build/waves
+DUTY ?= build/duty30
+MAP_EDGES ?= build/map_edges
+REFERENCE ?= build/reference
+REFERENCE_SAMPLES := 10
+PLOT_PYTHON ?= python3
 
 .PHONY: sim cases signoff test risk bank operating nodes between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
 
@@ -22,13 +31,15 @@ REFERENCE := build/reference
 sim:
 	signoff sim $(CONFIG) divide --corner tt
 
-# known-answer decks of the measurement include, and checks of the edges, between, model and stress benches
+# known-answer decks of the measurement include, and checks of the benches, the reference and the map inputs
 cases:
 	python3 tests/run_cases.py
 	python3 tests/check_edges.py
 	python3 tests/check_between.py
 	python3 tests/check_model_params.py
 	python3 tests/check_stress.py
+	python3 tests/check_reference.py
+	python3 tests/check_lock_map.py
 
 # core layout from the kit's device generators; Magic exits 0 even when the script fails, so check the GDS
 layout:
@@ -53,11 +64,11 @@ test:
 # transistor lock edges at 400 and 150 mVpp, with the trim, at every corner, without the model (outside CI)
 # Each edges run starts six searches side by side, so two corners run at a time.
 risk:
-	signoff sim $(CONFIG) edges --corner $(CORNERS) --at edge_vpp=0.4,0.15 --at edge_model=0 -j 2 --out build/risk
+	signoff sim $(CONFIG) edges --corner $(CORNERS) --at edge_vpp=0.4,0.15 --at edge_model=0 -j 2 --out $(RISK)
 
 # free-running frequency at every code, at every corner
 bank:
-	signoff sim $(CONFIG) bank --corner $(CORNERS) --out build/bank
+	signoff sim $(CONFIG) bank --corner $(CORNERS) --out $(BANK)
 
 # tail bias, modulation depth and headroom at the trimmed code, at every corner
 operating:
@@ -116,25 +127,28 @@ params:
 	  cp build/params/spec/model/$${corner}_model_codes_8.0/ilfd_params_$$corner.svh model/params/ || exit 1; \
 	done
 
-# lock-in map of the model at tt, from the parameters and the code of an edges run (by default the one that make test leaves)
-MAP_RUN ?= build/signoff/ilfd/spec/edges/tt
-MAP_PARAMS ?= $(MAP_RUN)/ilfd_params_tt.svh
+# lock-in map of the model at every corner, from the committed parameters and the code that the bank run trims to
 map:
-	python3 model/lock_map.py --params $(MAP_PARAMS) --edges $(MAP_RUN)/command.log --out build/map
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  echo "map: $$corner"; \
+	  python3 model/lock_map.py --params model/params/ilfd_params_$$corner.svh \
+	    --bank $(BANK)/spec/bank/$$corner/run.log --out $(MAPS)/$$corner || exit 1; \
+	done
 
-# runs that the datasheet's plots are drawn from, at tt on the extracted core and f0 at every corner (outside CI)
-plot-runs: bank
-	signoff sim $(CONFIG) startup_wave locked_wave --corner tt -j 2 --out build/waves
-	signoff sim $(CONFIG) duty --corner tt --samples 30 -j $(JOBS) --out build/duty30
-	signoff sim $(CONFIG) edges --corner tt --at edge_vpp=0.25,0.15 -j 2 --out build/map_edges
+# runs that the datasheet's plots are drawn from, on the extracted core (outside CI)
+plot-runs: bank map
+	signoff sim $(CONFIG) startup_wave locked_wave --corner tt -j 2 --out $(WAVES)
+	signoff sim $(CONFIG) duty --corner tt --samples 30 -j $(JOBS) --out $(DUTY)
+	signoff sim $(CONFIG) edges --corner tt --at edge_vpp=0.25 --at edge_model=0 --out $(MAP_EDGES)
 
-# the datasheet's plots from those runs, make map and the 400 mVpp edges run of MAP_RUN
-# It needs matplotlib (python3 -m pip install matplotlib); outside CI.
+# the datasheet's plots, with the transistor edges of every edges run found under RISK and MAP_EDGES
+# It needs matplotlib, which CI does not install (python3 -m pip install matplotlib, or PLOT_PYTHON=a venv's python).
+# Set WAVES or DUTY empty to leave out the start-up or locked-output plot.
+EDGES_LOGS = $(wildcard $(RISK)/spec/edges/*/command.log $(MAP_EDGES)/spec/edges/*/command.log)
 plots:
-	python3 doc/plot_datasheet.py --bank build/bank/spec/bank --startup build/waves/spec/startup_wave/tt \
-	  --locked build/waves/spec/locked_wave/tt --duty build/duty30/spec/duty --map build/map/lock_map.csv \
-	  --edges $(MAP_RUN)/command.log build/map_edges/spec/edges/tt_edge_vpp_0.25/command.log \
-	  build/map_edges/spec/edges/tt_edge_vpp_0.15/command.log --out doc
+	$(PLOT_PYTHON) doc/plot_datasheet.py --bank $(BANK)/spec/bank --maps $(MAPS) --edges $(EDGES_LOGS) \
+	  $(if $(WAVES),--startup $(WAVES)/spec/startup_wave/tt) \
+	  $(if $(and $(WAVES),$(DUTY)),--locked $(WAVES)/spec/locked_wave/tt --duty $(DUTY)/spec/duty) --out doc
 
 # the model, built from the schematic's block runs at tt, must lock 3.10, 3.20 and 3.30 GHz
 model-lock:
@@ -146,31 +160,19 @@ model-lock:
 	  if (v + 0 >= 10) { print "model-lock: the model does not lock 3.10 GHz (drift " v " deg)"; exit 1 } \
 	  print "model-lock: the model locks 3.10 GHz (drift " v " deg)" }' build/model_lock/spec/model/tt/command.log
 
-# least passing power of the static CML reference divider at tt and ss_hot, for the datasheet (outside CI)
-# ngspice expands no environment variables, so each corner's header has the kit's path written out.
-# The kit offers high res and cap only with typical transistors, so ss_hot copies the ss section and swaps them in.
+# least power of the static CML reference divider at every corner and on mismatch samples at ss_hot (outside CI)
+# It takes about 27 minutes, 14 runs of about 4 minutes each with two at a time. The reference bench
+# has no spec row, so signoff run never simulates it.
 reference:
-	test -f $(KIT_LIB)
-	mkdir -p $(REFERENCE)/tt $(REFERENCE)/ss_hot
-	rm -f $(REFERENCE)/tt/run.log $(REFERENCE)/ss_hot/run.log
-	printf '.lib %s tt\n.temp 27\n.param vdd=1.8\n.control\nset reference_corner = tt\n.endc\n' $(KIT_LIB) >$(REFERENCE)/tt/corner.inc
-	awk -v dir=$(dir $(KIT_LIB)) '/^\.lib ss[ \t]*$$/ { on = 1; next } on && /^\.endl/ { exit } \
-	  on && /^\.include / { sub(/^\.include /, ".include " dir); gsub(/res_nom/, "res_high"); gsub(/cap_nom/, "cap_high"); \
-	  gsub(/res_typical__cap_typical/, "res_high__cap_high") } on && /^\./ { print }' $(KIT_LIB) >$(REFERENCE)/ss_hot/corner.inc
-	printf '.temp 105\n.param vdd=1.71\n.control\nset reference_corner = ss_hot\n.endc\n' >>$(REFERENCE)/ss_hot/corner.inc
-	grep -q res_high__cap_high $(REFERENCE)/ss_hot/corner.inc
-	@echo "tt and ss_hot side by side, 12 tail settings at 3.30 and 3.10 GHz each"
-	@for corner in tt ss_hot; do \
-	  (cd $(REFERENCE)/$$corner && ngspice -b $(CURDIR)/bench/reference/cml_divider_bench.sp 2>&1 | tee run.log | \
-	   grep --line-buffered f_ghz) & \
-	done; wait
-	@for corner in tt ss_hot; do \
-	  grep -q "^$$corner least_power_mw" $(REFERENCE)/$$corner/run.log || { tail -n 20 $(REFERENCE)/$$corner/run.log; exit 1; }; \
-	done
-	@grep -h divides $(REFERENCE)/tt/run.log $(REFERENCE)/ss_hot/run.log
-	@for corner in tt ss_hot; do \
-	  awk -v corner=$$corner '$$1 == corner && $$2 == "least_power_mw" { print "least_power_" corner "_mw " $$3 }' $(REFERENCE)/$$corner/run.log; \
-	done
+	mkdir -p $(REFERENCE)
+	@echo "reference: corners $(CORNERS), log in $(REFERENCE)/corners.log"
+	signoff sim $(CONFIG) reference --corner $(CORNERS) -j 2 --out $(REFERENCE)/corners >$(REFERENCE)/corners.log 2>&1 || \
+	  { tail -n 20 $(REFERENCE)/corners.log; exit 1; }
+	@echo "reference: $(REFERENCE_SAMPLES) mismatch samples at ss_hot, log in $(REFERENCE)/mismatch.log"
+	signoff sim $(CONFIG) reference --corner ss_hot --samples $(REFERENCE_SAMPLES) -j 2 --out $(REFERENCE)/mismatch \
+	  >$(REFERENCE)/mismatch.log 2>&1 || { tail -n 20 $(REFERENCE)/mismatch.log; exit 1; }
+	python3 bench/reference/least_power.py --corners $(REFERENCE)/corners/spec/reference --names $(CORNERS) \
+	  --mismatch $(REFERENCE)/mismatch/spec/reference
 
 # supply step and droop, relock after a gap in the injection, and the phase noise estimate, at tt on the schematic (outside CI)
 datasheet-runs:

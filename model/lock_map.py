@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock-in map of the model: its edges at amplitudes from 150 to 400 mVpp, at an edges run's code.
+"""Lock-in map of the model: its edges at amplitudes from 150 to 400 mVpp, at the trimmed code of an edges or bank run.
 
 doc/plot_datasheet.py draws it with the transistors' edges."""
 
@@ -15,6 +15,7 @@ import model_params as model  # noqa: E402
 
 AMPLITUDES_VPP = [0.150 + 0.025 * step for step in range(11)]
 RESOLUTION_HZ = 2e6
+TARGET_GHZ = 1.60
 
 
 def printed(log, name):
@@ -22,18 +23,54 @@ def printed(log, name):
     return float(found[-1]) if found else None
 
 
+def bank_codes(text):
+    """Free-running f0 in GHz at codes 0 to 7 of a bank run's log, or None if any is missing or garbled."""
+    f0 = {}
+    code = None
+    for name, number in re.findall(r"(?m)^(code|bank_f0_ghz)\s*=\s*(\S+)\s*$", text):
+        try:
+            number = float(number)
+        except ValueError:
+            return None
+        if name == "code":
+            code = number
+        elif code is None or code != round(code) or round(code) in f0:
+            return None
+        else:
+            f0[round(code)] = number
+            code = None
+    return [f0[code] for code in range(8)] if sorted(f0) == list(range(8)) else None
+
+
+def nearest_code(f0):
+    """The code whose f0 in GHz is nearest 1.60 GHz, as the benches trim."""
+    return min(range(len(f0)), key=lambda code: abs(f0[code] - TARGET_GHZ))
+
+
+def trimmed_code(text):
+    """The code that a bank run's log trims to, or None."""
+    f0 = bank_codes(text)
+    return None if f0 is None else nearest_code(f0)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="parameter include written by bench/model_params.py")
-    parser.add_argument("--edges", required=True, help="command.log of an edges run at the same corner, for its code")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--edges", help="command.log of an edges run at the same corner, for its code")
+    source.add_argument("--bank", help="run.log of a bank run at the same corner, for the code nearest 1.60 GHz")
     parser.add_argument("--out", default="build/map")
     arguments = parser.parse_args()
 
-    # code of the edges run
-    log = Path(arguments.edges).read_text()
-    code = printed(log, "trim_code")
+    # trimmed code
+    log_path = Path(arguments.edges or arguments.bank)
+    if not log_path.is_file():
+        print(f"lock_map: no {log_path}")
+        return 1
+    log = log_path.read_text(errors="replace")
+    code = printed(log, "trim_code") if arguments.edges else trimmed_code(log)
     if code is None:
-        print(f"lock_map: no trim_code in {arguments.edges}")
+        print(f"lock_map: no trimmed code in {log_path}")
         return 1
     code = int(round(code))
 
@@ -55,8 +92,8 @@ def main():
         rows = list(pool.map(edges, AMPLITUDES_VPP))
     with open(folder / "lock_map.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vpp", "model_low_hz", "model_high_hz"])
-        writer.writerows(rows)
+        writer.writerow(["vpp", "model_low_hz", "model_high_hz", "code"])
+        writer.writerows(row + (code,) for row in rows)
     print(f"lock_map: wrote {folder / 'lock_map.csv'}")
     return 0
 

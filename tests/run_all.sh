@@ -8,7 +8,7 @@ passed=0
 failed=0
 started=$(date +%s)
 
-# known-answer decks of the measurement include, and checks of the edges, between, model and stress benches
+# known-answer decks of the measurement include, and checks of the benches, the reference and the map inputs
 count() {
   local name=$1
   shift
@@ -29,6 +29,8 @@ count edges-checks python3 tests/check_edges.py
 count between-checks python3 tests/check_between.py
 count model-checks python3 tests/check_model_params.py
 count stress-checks python3 tests/check_stress.py
+count reference-checks python3 tests/check_reference.py
+count lock-map-checks python3 tests/check_lock_map.py
 
 # model testbench in Icarus
 echo "== make model-test"
