@@ -166,15 +166,15 @@ model-lock:
 	  print "model-lock: the model locks 3.10 GHz (drift " v " deg)" }' build/model_lock/spec/model/tt/command.log
 
 # least power of the static CML reference divider at every corner and on mismatch samples at ss_hot (outside CI)
-# It takes about 27 minutes, 14 runs of about 4 minutes each with two at a time. The reference bench
-# has no spec row, so signoff run never simulates it.
+# It takes about 27 minutes, 14 runs of about 4 minutes each with two at a time. The reference and its
+# bench live in their own configuration, which CI never runs.
 reference:
 	mkdir -p $(REFERENCE)
 	@echo "reference: corners $(CORNERS), log in $(REFERENCE)/corners.log"
-	signoff sim $(CONFIG) reference --corner $(CORNERS) -j 2 --out $(REFERENCE)/corners >$(REFERENCE)/corners.log 2>&1 || \
+	signoff sim bench/reference/reference.toml reference --corner $(CORNERS) -j 2 --out $(REFERENCE)/corners >$(REFERENCE)/corners.log 2>&1 || \
 	  { tail -n 20 $(REFERENCE)/corners.log; exit 1; }
 	@echo "reference: $(REFERENCE_SAMPLES) mismatch samples at ss_hot, log in $(REFERENCE)/mismatch.log"
-	signoff sim $(CONFIG) reference --corner ss_hot --samples $(REFERENCE_SAMPLES) -j 2 --out $(REFERENCE)/mismatch \
+	signoff sim bench/reference/reference.toml reference --corner ss_hot --samples $(REFERENCE_SAMPLES) -j 2 --out $(REFERENCE)/mismatch \
 	  >$(REFERENCE)/mismatch.log 2>&1 || { tail -n 20 $(REFERENCE)/mismatch.log; exit 1; }
 	python3 bench/reference/least_power.py --corners $(REFERENCE)/corners/spec/reference --names $(CORNERS) \
 	  --mismatch $(REFERENCE)/mismatch/spec/reference
