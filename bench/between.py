@@ -3,12 +3,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from edges import SimulationFailed, value
+from spice_run import SimulationFailed, run_ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 1.6e9
@@ -53,17 +52,10 @@ def run_deck(folder, label, netlist, code, frequencies, vpp, free_run=False):
     # A single run leaves run_drift a scalar, which ngspice cannot index, so each drift is masked out.
     drifts = "\n".join(f"let between_drift_{index} = vecmax(run_drift * (vector(run_count) eq {index}))\n"
                        f"print between_drift_{index}" for index in range(len(frequencies)))
-    deck = folder / f"{label}.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
-                                free_run="set ilfd_free_run\n" if free_run else "",
-                                frequencies=" ".join(f"{frequency:.6e}" for frequency in frequencies),
-                                vpp=vpp, code=code, drifts="" if free_run else drifts))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{label}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
-        raise SimulationFailed(f"ngspice failed in {label}; see {folder / (label + '.log')}")
-    return text
+    return run_ngspice(folder, label, DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT, free_run="set ilfd_free_run\n" if free_run else "",
+        frequencies=" ".join(f"{frequency:.6e}" for frequency in frequencies), vpp=vpp, code=code,
+        drifts="" if free_run else drifts))
 
 
 def logical_lines(text):

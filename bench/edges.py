@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model_params as model
+from spice_run import SimulationFailed, run_ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 3.2e9
@@ -48,13 +49,9 @@ print edge_drift_deg edge_pin_mvpp edge_pin_reruns
 """
 
 
-SimulationFailed = model.SimulationFailed
-value = model.value
-
-
 def simulate(folder, label, frequency, vpp, code):
     """Run one locked run and return (drift in degrees, the log's text)."""
-    text = model.run_ngspice(folder, label, DECK.format(
+    text = run_ngspice(folder, label, DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=FIXTURE, root=ROOT,
         frequency=frequency, vpp=vpp, code=code))
     return value(text, "edge_drift_deg"), text

@@ -10,6 +10,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from spice_run import SimulationFailed, read_wave, run_ngspice, value
+
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
 MODEL = ROOT / "model"
@@ -104,10 +106,6 @@ wrdata {wave} v(tankp) v(tankn) v(inj) i(vtankp) i(vtankn)
 """
 
 
-class SimulationFailed(Exception):
-    pass
-
-
 # netlist with each pair device's source current brought out
 
 def probe_pair(netlist):
@@ -140,54 +138,6 @@ def probe_pair(netlist):
     if moved == 0:
         raise SimulationFailed("no pair device was found on the tail node")
     return "\n".join(out) + "\n", moved, PROBED_CELLS[where]
-
-
-# one run through the measurement include
-
-def value(text, name):
-    found = re.findall(rf"(?m)^{name}[ \t]*=[ \t]*(\S+)[ \t]*$", text)
-    if not found:
-        raise SimulationFailed(f"no {name} in the ngspice output")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise SimulationFailed(f"{name} = {found[-1]} is not a number") from None
-
-
-def run_ngspice(folder, label, deck_text):
-    deck = folder / f"{label}.sp"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{label}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
-        raise SimulationFailed(f"ngspice failed in {label}; see {folder / (label + '.log')}")
-    return text
-
-
-def read_wave(path):
-    """Columns of a wrdata file written with one scale and vector names."""
-    if not path.is_file():
-        raise SimulationFailed(f"no wave file {path}")
-    rows = path.read_text().split("\n")
-    names = rows[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise SimulationFailed(f"{path} has no header of vector names")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], start=2):
-        if not row.strip():
-            continue
-        fields = row.split()
-        if len(fields) != len(names):
-            raise SimulationFailed(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            for name, field in zip(names, fields):
-                columns[name].append(float(field))
-        except ValueError:
-            raise SimulationFailed(f"{path} line {number} is not numeric") from None
-    if len(columns["time"]) < 100:
-        raise SimulationFailed(f"{path} holds only {len(columns['time'])} points")
-    return columns
 
 
 # harmonics of a sampled wave

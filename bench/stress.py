@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-import model_params as model
+from spice_run import SimulationFailed, run_ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
@@ -49,9 +49,6 @@ print drift_deg pin_mvpp
 .endc
 .end
 """
-
-
-SimulationFailed = model.SimulationFailed
 
 
 # netlist reading
@@ -213,7 +210,7 @@ def main():
         for quantity in ("gd", "gs", "ds"):
             figures.append(f"let {name}_v{quantity} = vecmax(stress_{quantity} * (vector({len(groups)}) eq {index}))")
         figures.append(f"print {name}_vgd {name}_vgs {name}_vds")
-    text = model.run_ngspice(folder, "stress", DECK.format(
+    text = run_ngspice(folder, "stress", DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups),
         devices="\n".join(lines), figures="\n".join(figures)))
     report(text, groups, counts)
@@ -223,15 +220,15 @@ def main():
 def report(text, groups, counts):
     """Print each group's three figures from the run's log, and the largest of them as the group's figure."""
     for name in ("trim_code", "drift_deg", "pin_mvpp"):
-        print(f"{name} = {model.value(text, name):.6g}")
+        print(f"{name} = {value(text, name):.6g}")
     for line in text.splitlines():
         if line.startswith("stress:"):
             print(line)
-    locked = model.value(text, "drift_deg") < LOCK_LIMIT_DEG
+    locked = value(text, "drift_deg") < LOCK_LIMIT_DEG
     if not locked:
         print("the run did not lock, so its voltages are not a locked run's and every group fails")
     for name in groups:
-        values = [model.value(text, f"{name}_v{quantity}") if locked else FAILING_V for quantity in ("gd", "gs", "ds")]
+        values = [value(text, f"{name}_v{quantity}") if locked else FAILING_V for quantity in ("gd", "gs", "ds")]
         for quantity, figure in zip(("gd", "gs", "ds"), values):
             print(f"{name}_v{quantity} = {figure:.6g}")
         print(f"{name}_v = {max(values):.6g}")

@@ -102,6 +102,40 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {via $level $x $y}
 }
 
+# via1 on an m1 landing, with the m2 left to the caller
+proc via1_strip {x y1 y2} {
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+}
+proc m1_pad {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc via1_pad {x y} {
+    m1_pad $x $y
+    square via1 $x $y 0.26
+}
+
+# m2 run from a via1 at x to a via2 at track
+proc m2_tap {x y track} {
+    via 1 $x $y
+    hline m2 $y $x $track 0.32
+    via 2 $track $y
+}
+
+# guard ring to the vss trunk on m1
+proc vss_tie {name y} {
+    global vss_x
+    hline m1 $y [ring_left $name] $vss_x 0.4
+    stack $vss_x $y 1 3
+}
+
+# m3 run between two via2s
+proc m3_drop {x y1 y2} {
+    via 2 $x $y1
+    via 2 $x $y2
+    vline m3 $x $y1 $y2 0.4
+}
+
 # place a generated device with its own origin at (x, y)
 # In batch mode gencell puts a device's bounding box at the box, which depends on its implants, so the
 # instance is replaced by one placed by its origin, from which the generator draws every shape.
@@ -132,6 +166,7 @@ proc finger_pitch {nf l} {
     expr {2 * ($half + 0.145)}
 }
 proc ring_half {nf l} {expr {$nf * [finger_pitch $nf $l] / 2.0 + 0.145 + 0.425}}
+proc ring_y {w} {expr {$w / 2.0 + 0.785}}
 array set dev {}
 proc mos {name x y nf w l {device sky130_fd_pr__nfet_01v8} args} {
     global dev
@@ -143,7 +178,7 @@ proc mos {name x y nf w l {device sky130_fd_pr__nfet_01v8} args} {
     set dev($name,pitch) [finger_pitch $nf $l]
     set dev($name,split) [expr {$nf > 1 && $l < 0.26}]
     set dev($name,ring_x) [ring_half $nf $l]
-    set dev($name,ring_y) [expr {$w / 2.0 + 0.785}]
+    set dev($name,ring_y) [ring_y $w]
 }
 proc col_x {name k} {
     global dev
@@ -177,15 +212,21 @@ proc ring_right {name} {
     expr {$dev($name,x) + $dev($name,ring_x)}
 }
 
+# span of xs widened by margin, and out to left or right where given
+proc extent {xs margin left right} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $margin}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $margin}]
+    if {$left ne ""} {set x1 [expr {min($x1, $left)}]}
+    if {$right ne ""} {set x2 [expr {max($x2, $right)}]}
+    list $x1 $x2
+}
+
 # m2 strap across some columns, y relative to the device centre
 proc strap {name cols y1 y2 {left {}} {right {}}} {
     global dev
     set xs {}
     foreach k $cols {lappend xs [col_x $name $k]}
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.33}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.33}]
-    if {$left ne ""} {set x1 [expr {min($x1, $left)}]}
-    if {$right ne ""} {set x2 [expr {max($x2, $right)}]}
+    lassign [extent $xs 0.33 $left $right] x1 x2
     set ya [expr {$dev($name,y) + $y1}]
     set yb [expr {$dev($name,y) + $y2}]
     rect m2 $x1 $ya $x2 $yb
@@ -201,8 +242,7 @@ proc ring_via {name side y1 y2} {
     set x [expr {$side eq "left" ? [ring_left $name] : [ring_right $name]}]
     set ya [expr {$dev($name,y) + $y1}]
     set yb [expr {$dev($name,y) + $y2}]
-    rect via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
-    rect m1 [expr {$x - 0.16}] $ya [expr {$x + 0.16}] $yb
+    via1_strip $x $ya $yb
 }
 
 # m2 gate bus on one side; an inner bus runs along the pads, an outer one outside the guard ring
@@ -217,14 +257,10 @@ proc gate_bus {name side level fingers {left {}} {right {}}} {
         if {$level eq "outer"} {
             rect m1 [expr {$x - 0.145}] $py [expr {$x + 0.145}] $by
         }
-        rect m1 [expr {$x - 0.16}] [expr {$by - 0.13}] [expr {$x + 0.16}] [expr {$by + 0.13}]
-        square via1 $x $by 0.26
+        via1_pad $x $by
     }
     if {[llength $xs] == 0} return
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-    if {$left ne ""} {set x1 [expr {min($x1, $left)}]}
-    if {$right ne ""} {set x2 [expr {max($x2, $right)}]}
+    lassign [extent $xs 0.25 $left $right] x1 x2
     hline m2 $by $x1 $x2 0.3
     return $by
 }
@@ -249,6 +285,39 @@ proc tie_dummy {name i k} {
     rect m1 [expr {min($cx, $fx) - 0.145}] [expr {$py - 0.115}] [expr {max($cx, $fx) + 0.145}] [expr {$py + 0.115}]
 }
 
+# sources on an m2 strap to both sides of the guard ring
+proc vss_strap {name cols} {
+    global dev
+    set hw [expr {$dev($name,w) / 2.0}]
+    strap $name $cols [expr {-$hw + 0.1}] -0.1 [expr {[ring_left $name] - 0.13}] [expr {[ring_right $name] + 0.13}]
+    foreach side {left right} {ring_via $name $side [expr {-$hw + 0.1}] -0.1}
+}
+
+# finger and column lists
+proc integers {first last} {
+    set found {}
+    for {set i $first} {$i <= $last} {incr i} {lappend found $i}
+    return $found
+}
+proc columns_by_parity {nf} {
+    set even {}
+    set odd {}
+    foreach k [integers 0 $nf] {
+        if {$k % 2 == 0} {lappend even $k} else {lappend odd $k}
+    }
+    list $even $odd
+}
+proc fingers_by_drain {name cols} {
+    global dev
+    set on {}
+    set off {}
+    foreach i [integers 2 [expr {$dev($name,nf) - 1}]] {
+        set drain [expr {$i % 2 == 0 ? $i : $i - 1}]
+        if {[lsearch $cols $drain] >= 0} {lappend on $i} else {lappend off $i}
+    }
+    list $on $off
+}
+
 # cap_mim_m3_1 geometry, relative to the origin of an unflipped device
 set mim_top_x -0.73
 proc mim_plate_half {w} {expr {$w / 2.0 + 0.93}}
@@ -257,6 +326,10 @@ proc mim_half_height {l} {expr {$l / 2.0 + 0.2}}
 # res_high_po terminal pads
 set res_pitch 0.83
 proc res_pad_y {y l end} {expr {$y + ($end eq "top" ? 1 : -1) * ($l / 2.0 + 1.0)}}
+proc body_x {j count} {
+    global res_pitch
+    expr {($j - ($count - 1) / 2.0) * $res_pitch}
+}
 
 drc off
 snap internal
@@ -297,7 +370,6 @@ set low_y [expr {$cap_top + 2.0}]
 set mirror_finger [expr {double($tail_w) / $tail_nf}]
 set sink_finger [expr {double($sink_w) / $sink_nf}]
 set cascode_finger [expr {max(double($sink_cascode_w) / $sink_cascode_nf, double($ref_cascode_w) / $ref_cascode_nf)}]
-proc ring_y {w} {expr {$w / 2.0 + 0.785}}
 set cascode_y [expr {$low_y + 1.215 + [ring_y $cascode_finger]}]
 set sink_y [expr {$cascode_y + [ring_y $cascode_finger] + 1.23 + [ring_y $sink_finger]}]
 set mirror_y [expr {$sink_y + [ring_y $sink_finger] + 1.73 + [ring_y $mirror_finger]}]
@@ -326,12 +398,7 @@ for {set k 1} {$k < $n} {incr k} {
         lappend tankn_cols $k
     }
 }
-set a_fingers {}
-set b_fingers {}
-for {set i 2} {$i < $n} {incr i} {
-    set drain [expr {$i % 2 == 0 ? $i : $i - 1}]
-    if {[lsearch $tankp_cols $drain] >= 0} {lappend a_fingers $i} else {lappend b_fingers $i}
-}
+lassign [fingers_by_drain pair $tankp_cols] a_fingers b_fingers
 
 # dummies and their outer columns to the guard ring
 set hw [expr {$pair_finger / 2.0}]
@@ -356,15 +423,13 @@ foreach side {top bottom} {
 }
 lappend tankp_y [expr {$pair_y + $hw - 0.675}]
 lappend tankn_y [expr {$pair_y + $hw - 1.975}]
-foreach y $tankp_y {via 2 $pair_left $y}
-foreach y $tankn_y {via 2 $pair_right $y}
 set pair_bottom [expr {$pair_y - $hw - 1.55}]
 set pair_top [expr {$pair_y + $hw + 1.55}]
-vline m3 $pair_left $pair_bottom $pair_top 0.6
-vline m3 $pair_right $pair_bottom $pair_top 0.6
 
-# tank connection from the pair to the bank straps
-foreach {x s} [list $pair_left -1 $pair_right 1] {
+# tank risers beside the pair, and their links to the bank straps
+foreach x [list $pair_left $pair_right] ys [list $tankp_y $tankn_y] s {-1 1} {
+    foreach y $ys {via 2 $x $y}
+    vline m3 $x $pair_bottom $pair_top 0.6
     via 3 $x $pair_y
     hline m4 $pair_y $x [expr {$s * $strap_x}] 0.6
 }
@@ -395,31 +460,22 @@ for {set k 0} {$k <= $n} {incr k} {
         lappend tail_right $k
     }
 }
-set tail_fingers {}
-set ref_fingers {}
-for {set i 2} {$i < $n} {incr i} {
-    set drain [expr {$i % 2 == 0 ? $i : $i - 1}]
-    if {[lsearch $casr_cols $drain] >= 0} {lappend ref_fingers $i} else {lappend tail_fingers $i}
+lassign [fingers_by_drain mirror $casr_cols] ref_fingers tail_fingers
+foreach {i k} [list 1 0 $n $n] {
+    tie_dummy mirror $i $k
+    column_metal mirror $k
 }
-tie_dummy mirror 1 0
-tie_dummy mirror $n $n
-column_metal mirror 0
-column_metal mirror $n
 set hw [expr {$finger / 2.0}]
 set gate_x [expr {[ring_left mirror] - 0.915}]
 set vtail_x [expr {[ring_right mirror] + 0.915}]
-strap mirror $tail_left 0.1 [expr {$hw - 0.1}]
-strap mirror $tail_right 0.1 [expr {$hw - 0.1}]
-strap mirror $casr_cols 0.1 [expr {$hw - 0.1}]
-strap mirror $vss_cols [expr {-$hw + 0.1}] -0.1 [expr {[ring_left mirror] - 0.13}] [expr {[ring_right mirror] + 0.13}]
-ring_via mirror left [expr {-$hw + 0.1}] -0.1
-ring_via mirror right [expr {-$hw + 0.1}] -0.1
-set gate_top [gate_bus mirror top inner $tail_fingers [expr {$gate_x - 0.25}]]
-set gate_bottom [gate_bus mirror bottom inner $tail_fingers [expr {$gate_x - 0.25}]]
-set vtail_top [gate_bus mirror top outer $ref_fingers {} [expr {$vtail_x + 0.25}]]
-set vtail_bottom [gate_bus mirror bottom outer $ref_fingers {} [expr {$vtail_x + 0.25}]]
-foreach y [list $gate_top $gate_bottom] {via 2 $gate_x $y}
-foreach y [list $vtail_top $vtail_bottom] {via 2 $vtail_x $y}
+foreach cols [list $tail_left $tail_right $casr_cols] {strap mirror $cols 0.1 [expr {$hw - 0.1}]}
+vss_strap mirror $vss_cols
+foreach side {top bottom} {
+    set gate_y($side) [gate_bus mirror $side inner $tail_fingers [expr {$gate_x - 0.25}]]
+    set vtail_y($side) [gate_bus mirror $side outer $ref_fingers {} [expr {$vtail_x + 0.25}]]
+    via 2 $gate_x $gate_y($side)
+    via 2 $vtail_x $vtail_y($side)
+}
 
 # tail node, pair sources to the injection drain
 set tail_strap_y [expr {$mirror_y + $hw / 2.0}]
@@ -427,10 +483,7 @@ set pair_tail_y [expr {$pair_y - $pair_finger / 2.0 + 0.675}]
 foreach cols [list $tail_left $tail_right] {
     set x1 [expr {max([col_x mirror [lindex $cols 0]], [col_x pair 0])}]
     set x2 [expr {min([col_x mirror [lindex $cols end]], [col_x pair [expr {2 * $pair_nf + 2}]])}]
-    set x [expr {($x1 + $x2) / 2.0}]
-    via 2 $x $tail_strap_y
-    via 2 $x $pair_tail_y
-    vline m3 $x $tail_strap_y $pair_tail_y 0.4
+    m3_drop [expr {($x1 + $x2) / 2.0}] $tail_strap_y $pair_tail_y
 }
 
 # buffer sink beside the mirror
@@ -443,17 +496,13 @@ set casb_cols {}
 for {set k 0} {$k <= $n} {incr k} {
     if {$k == 0 || $k == $n || $k % 2 == 1} {lappend vss_cols $k} else {lappend casb_cols $k}
 }
-set sink_fingers {}
-for {set i 2} {$i < $n} {incr i} {lappend sink_fingers $i}
 tie_dummy sink 1 0
 tie_dummy sink $n $n
 set hw [expr {$finger / 2.0}]
 strap sink $casb_cols 0.1 [expr {$hw - 0.1}]
-strap sink $vss_cols [expr {-$hw + 0.1}] -0.1 [expr {[ring_left sink] - 0.13}] [expr {[ring_right sink] + 0.13}]
-ring_via sink left [expr {-$hw + 0.1}] -0.1
-ring_via sink right [expr {-$hw + 0.1}] -0.1
+vss_strap sink $vss_cols
 foreach side {top bottom} {
-    via 2 $vtail_x [gate_bus sink $side inner $sink_fingers {} [expr {$vtail_x + 0.25}]]
+    via 2 $vtail_x [gate_bus sink $side inner [integers 2 [expr {$n - 1}]] {} [expr {$vtail_x + 0.25}]]
 }
 
 # cascodes
@@ -464,20 +513,12 @@ mos sink_cascode $sinkc_x $cascode_y $n $finger $mirror_l
 set rfinger [expr {double($ref_cascode_w) / $ref_cascode_nf}]
 set refc_x [expr {0.985 + [ring_half $ref_cascode_nf $mirror_l]}]
 mos ref_cascode $refc_x $cascode_y $ref_cascode_nf $rfinger $mirror_l
-set casb_cols {}
-set ibuf_cols {}
-for {set k 0} {$k <= $n} {incr k} {
-    if {$k % 2 == 0} {lappend casb_cols $k} else {lappend ibuf_cols $k}
-}
+lassign [columns_by_parity $n] casb_cols ibuf_cols
 set hw [expr {$finger / 2.0}]
 strap sink_cascode $casb_cols 0.1 [expr {$hw - 0.1}]
 set ibuf_x [expr {[ring_left sink_cascode] - 1.0}]
 strap sink_cascode $ibuf_cols [expr {-$hw + 0.1}] -0.1 [expr {$ibuf_x - 0.3}]
-set casr_cols {}
-set vtail_cols {}
-for {set k 0} {$k <= $ref_cascode_nf} {incr k} {
-    if {$k % 2 == 0} {lappend casr_cols $k} else {lappend vtail_cols $k}
-}
+lassign [columns_by_parity $ref_cascode_nf] casr_cols vtail_cols
 set cascode_upper_y [expr {$cascode_y + $hw / 2.0}]
 set rhw [expr {$rfinger / 2.0}]
 set ref_upper_y [expr {$cascode_y + $rhw / 2.0}]
@@ -485,41 +526,31 @@ strap ref_cascode $casr_cols 0.1 [expr {$rhw - 0.1}] -0.25
 strap ref_cascode $vtail_cols [expr {-$rhw + 0.1}] -0.1 {} [expr {$vtail_x + 0.25}]
 via 2 $vtail_x [expr {$cascode_y - $rhw / 2.0}]
 set ibias_x [expr {$vtail_x + 1.6}]
-set sink_cascode_fingers {}
-for {set i 1} {$i <= $sink_cascode_nf} {incr i} {lappend sink_cascode_fingers $i}
-set ref_cascode_fingers {}
-for {set i 1} {$i <= $ref_cascode_nf} {incr i} {lappend ref_cascode_fingers $i}
 set ibias_y {}
 foreach side {top bottom} {
-    set y [gate_bus sink_cascode $side inner $sink_cascode_fingers {} [expr {$ibias_x + 0.25}]]
+    set y [gate_bus sink_cascode $side inner [integers 1 $sink_cascode_nf] {} [expr {$ibias_x + 0.25}]]
     via 2 $ibias_x $y
     lappend ibias_y $y
-    via 2 $ibias_x [gate_bus ref_cascode $side inner $ref_cascode_fingers {} [expr {$ibias_x + 0.25}]]
+    via 2 $ibias_x [gate_bus ref_cascode $side inner [integers 1 $ref_cascode_nf] {} [expr {$ibias_x + 0.25}]]
 }
 
 # casr from the reference down to its cascode, casb from the sink to its cascode
 set casr_top [expr {$mirror_y + $dev(mirror,w) / 4.0}]
-via 2 0 $casr_top
-via 2 0 $ref_upper_y
-vline m3 0 $ref_upper_y $casr_top 0.4
+m3_drop 0 $ref_upper_y $casr_top
 set casb_top [expr {$sink_y + $dev(sink,w) / 4.0}]
 set x1 [expr {max([col_x sink 2], [col_x sink_cascode 0])}]
 set x2 [expr {min([col_x sink [expr {$sink_nf}]], [col_x sink_cascode [lindex $casb_cols end]])}]
 foreach f [expr {$x2 - $x1 > 1.2 ? {0.25 0.75} : {0.5}}] {
-    set x [expr {$x1 + $f * ($x2 - $x1)}]
-    via 2 $x $casb_top
-    via 2 $x $cascode_upper_y
-    vline m3 $x $cascode_upper_y $casb_top 0.4
+    m3_drop [expr {$x1 + $f * ($x2 - $x1)}] $cascode_upper_y $casb_top
 }
 
 # substrate ties between the lower rings
-foreach {name x} [list sink_cascode [ring_right sink_cascode] ref_cascode [ring_left ref_cascode]] {
-    vline m1 $x [expr {$cascode_y + $dev($name,ring_y) - 0.1}] [expr {$sink_y - $dev(sink,ring_y)}] 0.23
-    mcon $x [expr {$sink_y - $dev(sink,ring_y)}]
+foreach {x lower upper} [list [ring_right sink_cascode] sink_cascode sink [ring_left ref_cascode] ref_cascode sink \
+                                [ring_left sink] sink mirror] {
+    set y [expr {$dev($upper,y) - $dev($upper,ring_y)}]
+    vline m1 $x [expr {$dev($lower,y) + $dev($lower,ring_y) - 0.1}] $y 0.23
+    mcon $x $y
 }
-set x [ring_left sink]
-vline m1 $x [expr {$sink_y + $dev(sink,ring_y) - 0.1}] [expr {$mirror_y - $dev(mirror,ring_y)}] 0.23
-mcon $x [expr {$mirror_y - $dev(mirror,ring_y)}]
 
 # gate resistor, cascode resistor, coupling and vtail capacitors
 puts "ilfd_core: resistors and capacitors of the bias and injection"
@@ -535,40 +566,27 @@ require {abs($gate_x - $coupling_x) < [mim_plate_half $coupling_cap_w] - 0.5} "t
 require {$vtail_x < $vtail_cap_x + $vtail_cap_w / 2.0 - 0.925 - 0.5} "vtail must drop onto the vtail capacitor's top plate"
 
 # gate net: mirror gate buses, gate resistor, coupling capacitor bottom plate
-vline m3 $gate_x [expr {2 * $coupling_y - 0.1}] [expr {$gate_top + 0.25}] 0.4
-set y [res_pad_y $rg_y $gate_res_l top]
-via 1 $rg_x $y
-hline m2 $y $rg_x $gate_x 0.32
-via 2 $gate_x $y
+vline m3 $gate_x [expr {2 * $coupling_y - 0.1}] [expr {$gate_y(top) + 0.25}] 0.4
+m2_tap $rg_x [res_pad_y $rg_y $gate_res_l top] $gate_x
 
 # vtail net: mirror, sink, cascode drain, both resistors, vtail capacitor top plate
-vline m3 $vtail_x [expr {$cap_top + 1.25}] [expr {$vtail_top + 0.25}] 0.4
+vline m3 $vtail_x [expr {$cap_top + 1.25}] [expr {$vtail_y(top) + 0.25}] 0.4
 via 3 $vtail_x [expr {$cap_top + 1.5}]
 vline m4 $vtail_x [expr {$vtail_cap_y + $vtail_cap_l / 2.0 - 0.8}] [expr {$cap_top + 1.5}] 0.5
-set y [res_pad_y $rg_y $gate_res_l bottom]
-via 1 $rg_x $y
-hline m2 $y $rg_x $vtail_x 0.32
-via 2 $vtail_x $y
-set y [res_pad_y $rc_y $cascode_res_l top]
-via 1 $rc_x $y
-hline m2 $y $rc_x $vtail_x 0.32
-via 2 $vtail_x $y
+m2_tap $rg_x [res_pad_y $rg_y $gate_res_l bottom] $vtail_x
+m2_tap $rc_x [res_pad_y $rc_y $cascode_res_l top] $vtail_x
 
 # ibias net: cascode gates and the cascode resistor
 set y [res_pad_y $rc_y $cascode_res_l bottom]
-via 1 $rc_x $y
-hline m2 $y $ibias_x $rc_x 0.32
-via 2 $ibias_x $y
+m2_tap $rc_x $y $ibias_x
 vline m3 $ibias_x $y [expr {[lindex $ibias_y 0] + 0.25}] 0.4
 
 # vtail capacitor bottom plate to the vdd trunk
 hline m3 $vtail_cap_y [expr {$vtail_cap_x + [mim_plate_half $vtail_cap_w] - 0.1}] $vdd_x 2.0
 
 # lower substrate ties to the vss trunk
-foreach {name y} [list mirror [expr {$mirror_y - 0.3}] pair [expr {$pair_y - 1.0}]] {
-    hline m1 $y [ring_left $name] $vss_x 0.4
-    stack $vss_x $y 1 3
-}
+vss_tie mirror [expr {$mirror_y - 0.3}]
+vss_tie pair [expr {$pair_y - 1.0}]
 
 # bank: fixed capacitance, split so that each tank node sees one top and one bottom plate
 puts "ilfd_core: bank, $unit_cap_w um units and $fixed_cap_w x $fixed_cap_l um fixed capacitors"
@@ -617,25 +635,18 @@ for {set k 0} {$k < 3} {incr k} {
     set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
     set nf [expr {$switch_nf_per_unit << $k}]
     mos switch$k 0 $y $nf $switch_finger $switch_l
-    set a_cols {}
-    set b_cols {}
-    for {set c 0} {$c <= $nf} {incr c} {
-        if {$c % 2 == 0} {lappend a_cols $c} else {lappend b_cols $c}
-    }
+    lassign [columns_by_parity $nf] a_cols b_cols
     set hw [expr {$switch_finger / 2.0}]
     strap switch$k $a_cols 0.3 [expr {$hw - 0.15}] [expr {$xa - 0.25}]
     strap switch$k $b_cols [expr {-$hw + 0.15}] -0.3 {} [expr {$xb + 0.25}]
     via 2 $xa [expr {$y + ($hw + 0.15) / 2.0}]
     via 2 $xb [expr {$y - ($hw + 0.15) / 2.0}]
-    set fingers {}
-    for {set i 1} {$i <= $nf} {incr i} {lappend fingers $i}
     set xc [lindex $code_x $k]
     foreach side {top bottom} {
-        via 2 $xc [gate_bus switch$k $side inner $fingers [expr {$xc - 0.25}]]
+        via 2 $xc [gate_bus switch$k $side inner [integers 1 $nf] [expr {$xc - 0.25}]]
     }
     dict set switch_bottom $k [pad_y switch$k bottom]
-    hline m1 $y $vss_x [ring_left switch$k] 0.4
-    stack $vss_x $y 1 3
+    vss_tie switch$k $y
     dict set track_bottom $k [expr {min([lindex $ys 0], $y - ($hw + 0.15) / 2.0) - 0.3}]
 }
 
@@ -655,15 +666,12 @@ set tank_seg [on_grid [expr {double($tank_res_l) / $tank_res_segments}]]
 set tank_res_y [expr {$bank_top + 1.5 + $tank_seg / 2.0 + 2.28}]
 place tank_res 0 $tank_res_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $tank_seg nx $tank_res_segments guard 0
 set xs {}
-for {set j 0} {$j < $tank_res_segments} {incr j} {
-    lappend xs [expr {($j - ($tank_res_segments - 1) / 2.0) * $res_pitch}]
-}
+foreach j [integers 0 [expr {$tank_res_segments - 1}]] {lappend xs [body_x $j $tank_res_segments]}
 set tank_res_end [res_pad_y $tank_res_y $tank_seg top]
 chain_links $xs [res_pad_y $tank_res_y $tank_seg bottom] $tank_res_end
 foreach x [list [lindex $xs 0] [lindex $xs end]] s {-1 1} {
-    via 1 $x $tank_res_end
-    hline m2 $tank_res_end $x [expr {$s * $strap_x}] 0.32
-    stack [expr {$s * $strap_x}] $tank_res_end 2 4
+    m2_tap $x $tank_res_end [expr {$s * $strap_x}]
+    via 3 [expr {$s * $strap_x}] $tank_res_end
 }
 set strap_top [expr {$tank_res_end + 0.5}]
 set tank_res_top [expr {$tank_res_y + $tank_seg / 2.0 + 2.28}]
@@ -675,26 +683,17 @@ set seg_l [on_grid [expr {double($off_res_l) / $segments}]]
 set bodies [expr {6 * $segments}]
 set rb_y [expr {$tank_res_top + 1.5 + $seg_l / 2.0 + 2.28}]
 place off_res 0 $rb_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $seg_l nx $bodies guard 0
-proc body_x {j} {
-    global bodies res_pitch
-    expr {($j - ($bodies - 1) / 2.0) * $res_pitch}
-}
 set rb_bottom [res_pad_y $rb_y $seg_l bottom]
 set rb_top [res_pad_y $rb_y $seg_l top]
 set res_order {a2 a1 a0 b0 b1 b2}
 set r 0
 foreach tag $res_order {
-    set chain {}
-    for {set s 0} {$s < $segments} {incr s} {lappend chain [expr {$r * $segments + $s}]}
-    if {[string index $tag 0] eq "b"} {set chain [lreverse $chain]}
-    for {set s 0} {$s < $segments - 1} {incr s} {
-        set y [expr {$s % 2 == 0 ? $rb_top : $rb_bottom}]
-        set x1 [body_x [lindex $chain $s]]
-        set x2 [body_x [lindex $chain [expr {$s + 1}]]]
-        rect m1 [expr {min($x1, $x2) - 0.125}] [expr {$y - 0.9}] [expr {max($x1, $x2) + 0.125}] [expr {$y + 0.9}]
-    }
-    dict set res_outer $tag [body_x [lindex $chain 0]]
-    dict set res_inner $tag [body_x [lindex $chain end]]
+    set xs {}
+    foreach j [integers [expr {$r * $segments}] [expr {($r + 1) * $segments - 1}]] {lappend xs [body_x $j $bodies]}
+    if {[string index $tag 0] eq "b"} {set xs [lreverse $xs]}
+    chain_links $xs $rb_top $rb_bottom
+    dict set res_outer $tag [lindex $xs 0]
+    dict set res_inner $tag [lindex $xs end]
     incr r
 }
 for {set k 0} {$k < 3} {incr k} {
@@ -703,9 +702,7 @@ for {set k 0} {$k < 3} {incr k} {
         set track [lindex [set ${side}_x] $k]
         set x [dict get $res_outer $side$k]
         vline m3 $track [dict get $track_bottom $k] [expr {$y + 0.25}] 0.5
-        via 2 $track $y
-        via 1 $x $y
-        hline m2 $y $track $x 0.32
+        m2_tap $x $y $track
     }
     set y [expr {$rb_top + ($k - 1) * 0.6}]
     set xa [dict get $res_inner a$k]
@@ -722,7 +719,7 @@ set mid_seg [on_grid [expr {double($mid_res_l) / $mid_res_segments}]]
 require {$mid_seg <= $seg_l} "a divider segment must not be longer than an off-branch segment"
 set mid_res_y [expr {$rb_bottom + $mid_seg / 2.0 + 1.0}]
 set mid_cross_y [expr {$rb_bottom - 1.5}]
-set mid_inner_x [expr {[body_x [expr {$bodies - 1}]] + 2.0}]
+set mid_inner_x [expr {[body_x [expr {$bodies - 1}] $bodies] + 2.0}]
 set mid_center_x [expr {$mid_inner_x + ($mid_res_segments - 1) / 2.0 * $res_pitch}]
 foreach s {1 -1} name {mid_res_vdd mid_res_vss} trunk [list $vdd_x $vss_x] {
     place $name [expr {$s * $mid_center_x}] $mid_res_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $mid_seg nx $mid_res_segments guard 0
@@ -738,10 +735,7 @@ foreach s {1 -1} name {mid_res_vdd mid_res_vss} trunk [list $vdd_x $vss_x] {
         set low_y [res_pad_y $mid_res_y $mid_seg top]
         stack $low_x $low_y 1 3
     }
-    set x [lindex $xs end]
-    via 1 $x $rb_bottom
-    hline m2 $rb_bottom $x $trunk 0.32
-    stack $trunk $rb_bottom 2 3
+    m2_tap [lindex $xs end] $rb_bottom $trunk
     set x [lindex $xs 0]
     via 1 $x $rb_bottom
     vline m2 $x [expr {$mid_cross_y - 0.16}] $rb_bottom 0.32
@@ -758,6 +752,8 @@ set mid_x [expr {$load_x + 1.6}]
 for {set k 0} {$k < 3} {incr k} {
     mos inverter$k $inverter_x $row_y 1 $inverter_w $inverter_l
     mos load$k $load_x $row_y 1 $load_w $load_l sky130_fd_pr__pfet_01v8
+
+    # off node up to the row, then to both drains
     set off_x [lindex {0 -1.6 1.6} $k]
     via 2 $off_x [dict get $off_y $k]
     set y [expr {$row_y + 0.25}]
@@ -766,44 +762,41 @@ for {set k 0} {$k < 3} {incr k} {
     set x1 [col_x inverter$k 1]
     # The pull-up's columns are close, so its vias sit off their centres, outward.
     set x2 [expr {[col_x load$k 0] - 0.06}]
-    rect via1 [expr {$x1 - 0.13}] [expr {$row_y + 0.12}] [expr {$x1 + 0.13}] [expr {$row_y + 0.38}]
-    rect m1 [expr {$x1 - 0.16}] [expr {$row_y + 0.12}] [expr {$x1 + 0.16}] [expr {$row_y + 0.38}]
+    via1_strip $x1 [expr {$row_y + 0.12}] [expr {$row_y + 0.38}]
     rect m2 [expr {min($x1, $off_x) - 0.19}] [expr {$row_y + 0.09}] [expr {max($x2, $off_x) + 0.19}] [expr {$row_y + 0.41}]
     rect m2 [expr {$x2 - 0.16}] [expr {$row_y - 0.16}] [expr {$x2 + 0.16}] [expr {$row_y + 0.41}]
-    rect via1 [expr {$x2 - 0.13}] [expr {$row_y - 0.13}] [expr {$x2 + 0.13}] [expr {$row_y + 0.13}]
-    rect m1 [expr {$x2 - 0.16}] [expr {$row_y - 0.13}] [expr {$x2 + 0.16}] [expr {$row_y + 0.13}]
+    via1_pad $x2 $row_y
+
     # source to the low track, guard ring to vss below it
     set x [col_x inverter$k 0]
-    rect via1 [expr {$x - 0.13}] [expr {$row_y - 0.38}] [expr {$x + 0.13}] [expr {$row_y - 0.12}]
-    rect m1 [expr {$x - 0.16}] [expr {$row_y - 0.38}] [expr {$x + 0.16}] [expr {$row_y - 0.12}]
+    via1_strip $x [expr {$row_y - 0.38}] [expr {$row_y - 0.12}]
     rect m2 $low_x [expr {$row_y - 0.41}] [expr {$x + 0.16}] [expr {$row_y - 0.09}]
     via 2 $low_x [expr {$row_y - 0.25}]
     set low_top [expr {$row_y - 0.25}]
     ring_via inverter$k left -1.05 -0.79
     rect m2 $vss_x [expr {$row_y - 1.08}] [expr {[ring_left inverter$k] + 0.16}] [expr {$row_y - 0.76}]
     stack $vss_x [expr {$row_y - 0.92}] 2 3
+
+    # both gates to the code line
     set xc [lindex $code_x $k]
-    set y [pad_y inverter$k bottom]
-    rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
+    m1_pad $inverter_x [pad_y inverter$k bottom]
     set y [pad_y inverter$k top]
-    rect m1 [expr {$inverter_x - 0.16}] [expr {$y - 0.13}] [expr {$inverter_x + 0.16}] [expr {$y + 0.13}]
-    square via1 $inverter_x $y 0.26
+    via1_pad $inverter_x $y
     hline m2 $y [expr {min($xc, $inverter_x) - 0.16}] [expr {$load_x + 0.16}] 0.32
     via 2 $xc $y
     set py [expr {$row_y + $load_w / 2.0 + 0.32}]
-    rect m1 [expr {$load_x - 0.16}] [expr {$py - 0.13}] [expr {$load_x + 0.16}] [expr {$py + 0.13}]
-    square via1 $load_x $py 0.26
-    rect m2 [expr {$load_x - 0.16}] [expr {$py - 0.16}] [expr {$load_x + 0.16}] [expr {$py + 0.16}]
-    set cx [expr {[col_x load$k 1] + 0.06}]
+    via1_pad $load_x $py
+    square m2 $load_x $py 0.32
+    m1_pad $load_x [expr {$row_y - $load_w / 2.0 - 0.32}]
+
+    # pull-up body to the vdd trunk
     ring_via load$k right -0.13 0.13
-    set y [expr {$row_y - $load_w / 2.0 - 0.32}]
-    rect m1 [expr {$load_x - 0.16}] [expr {$y - 0.13}] [expr {$load_x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$cx - 0.13}] [expr {$row_y - 0.13}] [expr {$cx + 0.13}] [expr {$row_y + 0.13}]
-    rect m1 [expr {$cx - 0.16}] [expr {$row_y - 0.13}] [expr {$cx + 0.16}] [expr {$row_y + 0.13}]
     rect m2 [expr {[ring_right load$k] - 0.16}] [expr {$row_y - 0.16}] $vdd_x [expr {$row_y + 0.16}]
     stack $vdd_x $row_y 2 3
 
     # pull-up source down to the mid track
+    set cx [expr {[col_x load$k 1] + 0.06}]
+    via1_pad $cx $row_y
     set y [expr {$row_y - 1.0}]
     rect m2 [expr {$cx - 0.16}] [expr {$y - 0.16}] [expr {$cx + 0.16}] [expr {$row_y + 0.16}]
     hline m2 $y [expr {$cx - 0.16}] $mid_x 0.32
@@ -827,8 +820,7 @@ foreach k {0 1 2} {
 }
 
 # trunks and tank straps
-vline m3 $vss_x 0 $top_y 1.0
-vline m3 $vdd_x 0 $top_y 1.0
+foreach x [list $vss_x $vdd_x] {vline m3 $x 0 $top_y 1.0}
 foreach s {-1 1} {vline m4 [expr {$s * $strap_x}] $strap_bottom $strap_top 2.0}
 
 # ports

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import model_params as model  # noqa: E402
+from spice_run import SimulationFailed, read_wave  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 1.6e9
@@ -108,7 +109,7 @@ def check_window_too_few():
     curve[0], curve[30] = 1.6e9, 1.61e9
     try:
         model.window(curve)
-    except model.SimulationFailed:
+    except SimulationFailed:
         return
     raise AssertionError("a window was read from two phases")
 
@@ -151,7 +152,7 @@ def check_probe():
 def check_probe_missing():
     try:
         model.probe_pair(".subckt ilfd_core a b\nR1 a b 1k\n.ends\n")
-    except model.SimulationFailed:
+    except SimulationFailed:
         return
     raise AssertionError("a core with no pair was probed")
 
@@ -162,13 +163,13 @@ def check_wave_garbled():
         for text in ("time v(tankp)\n0 1\n1 x\n", "0 1 2\n", "time v(tankp)\n0 1 2\n"):
             path.write_text(text)
             try:
-                model.read_wave(path)
-            except model.SimulationFailed:
+                read_wave(path)
+            except SimulationFailed:
                 continue
             raise AssertionError(f"a garbled wave was read: {text!r}")
         try:
-            model.read_wave(Path(folder) / "absent")
-        except model.SimulationFailed:
+            read_wave(Path(folder) / "absent")
+        except SimulationFailed:
             return
         raise AssertionError("a missing wave was read")
 
@@ -190,7 +191,7 @@ def main():
     for check in CHECKS:
         try:
             check()
-        except (AssertionError, model.SimulationFailed, OSError) as error:
+        except (AssertionError, SimulationFailed, OSError) as error:
             failed += 1
             print(f"FAIL  {check.__name__}: {error}", flush=True)
         else:
