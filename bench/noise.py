@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-import model_params as model
+import spice_run
 import stress
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,7 +113,7 @@ print tank_found tank_cap_f tank_res_hz tank_g_s
 """
 
 
-SimulationFailed = model.SimulationFailed
+SimulationFailed = spice_run.SimulationFailed
 
 
 # pair transconductance
@@ -197,10 +197,10 @@ def lock_half_range(folder, corner):
     if len(found) != 1:
         raise SimulationFailed(f"{len(found)} edges runs at {corner} and {EDGES_VPP_MV} mVpp in {folder}, where one is needed")
     log, text = found[0]
-    low, high = model.value(text, "low_ghz"), model.value(text, "high_ghz")
+    low, high = spice_run.value(text, "low_ghz"), spice_run.value(text, "high_ghz")
     if not high > low > 0:
         raise SimulationFailed(f"{log} holds no lock window")
-    return (high - low) * 1e9 / 4, model.value(text, "trim_code"), log
+    return (high - low) * 1e9 / 4, spice_run.value(text, "trim_code"), log
 
 
 # Leeson estimate
@@ -241,25 +241,25 @@ def main():
     print(f"noise at {corner}: lock half-range {half_range / 1e6:.4g} MHz at code {edges_code:.0f} from {edges_log}", flush=True)
 
     (folder / NOISE_RAW).unlink(missing_ok=True)
-    text = model.run_ngspice(folder, "noise", DECK.format(
+    text = spice_run.run_ngspice(folder, "noise", DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, raw=NOISE_RAW,
         gm="\n".join(pair_gm_lines(netlist.read_text()))))
-    code = model.value(text, "trim_code")
-    print(f"noise: trimmed to code {code:.0f}, f0 {model.value(text, 'f0_ghz'):.6g} GHz", flush=True)
+    code = spice_run.value(text, "trim_code")
+    print(f"noise: trimmed to code {code:.0f}, f0 {spice_run.value(text, 'f0_ghz'):.6g} GHz", flush=True)
     if code != edges_code:
         raise SimulationFailed(f"the run trimmed to code {code:.0f} and the edges run to {edges_code:.0f}")
-    if model.value(text, "settled") != 1:
+    if spice_run.value(text, "settled") != 1:
         raise SimulationFailed("the free-running amplitude at the trimmed code had not settled")
-    if model.value(text, "tank_found") != 1:
+    if spice_run.value(text, "tank_found") != 1:
         raise SimulationFailed("the tank's susceptance has no rising zero between 1.2 and 2.0 GHz")
 
-    f0 = model.value(text, "f0_ghz") * 1e9
+    f0 = spice_run.value(text, "f0_ghz") * 1e9
     in2, poly_pct, coil_pct = at_frequency(read_raw(folder / NOISE_RAW), f0)
     if not poly_pct > 0:
         raise SimulationFailed("the poly resistors make no noise at the tank")
-    figures = estimate(f0, model.value(text, "amplitude_mv") / 1000, in2, model.value(text, "tank_cap_f"),
-                       model.value(text, "tank_res_hz"), model.value(text, "tank_g_s"),
-                       model.value(text, "pair_gm_s"), model.value(text, "kelvin"), half_range)
+    figures = estimate(f0, spice_run.value(text, "amplitude_mv") / 1000, in2, spice_run.value(text, "tank_cap_f"),
+                       spice_run.value(text, "tank_res_hz"), spice_run.value(text, "tank_g_s"),
+                       spice_run.value(text, "pair_gm_s"), spice_run.value(text, "kelvin"), half_range)
     figures["poly_share_pct"] = poly_pct
     figures["coil_share_pct"] = coil_pct
     for name, figure in figures.items():

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-import model_params as model
+from spice_run import SimulationFailed, read_wave, run_ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench" / "ilfd_fixture.inc"
@@ -61,9 +61,6 @@ print drift_deg pin_mvpp power_mw supply_v
 .endc
 .end
 """
-
-
-SimulationFailed = model.SimulationFailed
 
 
 # netlist reading
@@ -289,15 +286,15 @@ def main():
     buffer_names = buffer_currents(found)
     currents = [SUPPLY, *COILS, REFERENCE, *buffer_names]
     (folder / POWER_WAVE).unlink(missing_ok=True)
-    text = model.run_ngspice(folder, "stress", DECK.format(
+    text = run_ngspice(folder, "stress", DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups),
         devices="\n".join(lines), wave=POWER_WAVE, currents=" ".join(currents), figures="\n".join(figures)))
     report(text, groups, counts)
 
     # The voltage rows stand on their own, so a power split that cannot be made is reported and not failed.
     try:
-        blocks = block_powers(model.read_wave(folder / POWER_WAVE), model.value(text, "supply_v"),
-                              model.value(text, "power_mw"), buffer_names)
+        blocks = block_powers(read_wave(folder / POWER_WAVE), value(text, "supply_v"),
+                              value(text, "power_mw"), buffer_names)
     except SimulationFailed as error:
         print(f"power by block failed: {error}")
     else:
@@ -308,15 +305,15 @@ def main():
 def report(text, groups, counts):
     """Print each group's three figures from the run's log, and the largest of them as the group's figure."""
     for name in ("trim_code", "drift_deg", "pin_mvpp"):
-        print(f"{name} = {model.value(text, name):.6g}")
+        print(f"{name} = {value(text, name):.6g}")
     for line in text.splitlines():
         if line.startswith("stress:"):
             print(line)
-    locked = model.value(text, "drift_deg") < LOCK_LIMIT_DEG
+    locked = value(text, "drift_deg") < LOCK_LIMIT_DEG
     if not locked:
         print("the run did not lock, so its voltages are not a locked run's and every group fails")
     for name in groups:
-        values = [model.value(text, f"{name}_v{quantity}") if locked else FAILING_V for quantity in ("gd", "gs", "ds")]
+        values = [value(text, f"{name}_v{quantity}") if locked else FAILING_V for quantity in ("gd", "gs", "ds")]
         for quantity, figure in zip(("gd", "gs", "ds"), values):
             print(f"{name}_v{quantity} = {figure:.6g}")
         print(f"{name}_v = {max(values):.6g}")

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import model_params as model  # noqa: E402
+import spice_run  # noqa: E402
 import stress  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,7 +137,7 @@ def main():
     flat = (CASES / "stress_flat.spice").read_text()
     hierarchy = (CASES / "stress_hierarchy.spice").read_text()
     divider = (CASES / "stress_divider_flat.spice").read_text()
-    wave = model.read_wave(CASES / "power_known.wave")
+    wave = spice_run.read_wave(CASES / "power_known.wave")
     both = [BUFFER_P, BUFFER_N]
     results = [
         # every MOSFET of a flat core, fingers drawn either way round, a dummy and a stray device
@@ -181,8 +181,8 @@ def main():
         check("no buffer device", refuses_split(lambda: wave, 1.134, [])),
         check("missing buffer column", refuses_split(lambda: {key: value for key, value in wave.items() if key != BUFFER_N}, 1.134, both)),
         check("missing coil column", refuses_split(lambda: {key: value for key, value in wave.items() if key != stress.COILS[1]}, 1.134, both)),
-        check("garbled power wave", refuses_split(lambda: model.read_wave(CASES / "power_garbled.wave"), 1.134, both)),
-        check("missing power wave", refuses_split(lambda: model.read_wave(CASES / "no_such.wave"), 1.134, both)),
+        check("garbled power wave", refuses_split(lambda: spice_run.read_wave(CASES / "power_garbled.wave"), 1.134, both)),
+        check("missing power wave", refuses_split(lambda: spice_run.read_wave(CASES / "no_such.wave"), 1.134, both)),
     ]
     passed = sum(results)
     print(f"{passed} passed, {len(results) - passed} failed")
