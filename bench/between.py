@@ -16,7 +16,7 @@ MAX_SEARCH_RUNS = 6
 FIXED_SHARE_GUESS = 0.7
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # the bank in the schematic, or the flat core once it is extracted
-HOLDERS = ("ilfd_bank", "ilfd_core")
+HOLDERS = ("ilfd_bank", "ilfd_core", "ilfd")
 TANK_NODES = {"tankp", "tankn"}
 
 # the lock bench's case and the sensitivity bench's case
@@ -92,7 +92,7 @@ def scaled_netlist(text, scale):
             names.append(words[0])
         lines.append(line)
     if not names:
-        raise SimulationFailed("no MIM of the bank or of the extracted core joins tankp and tankn, so there is no fixed MIM to scale")
+        raise SimulationFailed("no MIM of the bank or of the extracted core or divider joins tankp and tankn, so there is no fixed MIM to scale")
     return "\n".join(lines) + "\n", names
 
 

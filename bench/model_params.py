@@ -38,7 +38,8 @@ COIL_HZ = tuple(1.35e9 + 0.05e9 * step for step in range(11))
 # fixture lines that the forced deck keeps: the reference current, the injection's source resistance, the loads
 FORCED_FIXTURE_LINES = (".param", "rinj", "cloadp", "cloadn")
 # instance path of each cell that may hold the pair's fingers
-PROBED_CELLS = {"ilfd_core": "xdut.xcore", "ilfd_pair": "xdut.xcore.xpair"}
+# cell that holds the pair's fingers, its instance path and its tail net, for each view
+PROBED_CELLS = {"ilfd": ("xdut", "xcore_tail"), "ilfd_core": ("xdut.xcore", "tail"), "ilfd_pair": ("xdut.xcore.xpair", "tail")}
 DRIFT_NAMES = {3.1e9: "model_drift_3g10_deg", 3.2e9: "model_drift_3g20_deg", 3.3e9: "model_drift_3g30_deg"}
 
 DECK = """* ILFD model parameter run
@@ -113,7 +114,8 @@ def probe_pair(netlist):
     subcircuit path of those sources.
 
     Fingers whose gate is tankn (drain at tankp) are device a, those whose gate is tankp are device b.
-    The flat extracted core holds the fingers in ilfd_core, the schematic in ilfd_pair."""
+    The flat extracted divider holds the fingers in ilfd, the extracted core in ilfd_core and the
+    schematic in ilfd_pair."""
     out, moved, inside, where = [], 0, None, None
     for line in netlist.splitlines():
         words = line.split()
@@ -122,13 +124,15 @@ def probe_pair(netlist):
             inside = lowered[1]
         elif lowered[:1] == [".ends"] and inside:
             if inside == where:
-                out.append(f"{PAIR_PROBES[0]} src_a tail 0")
-                out.append(f"{PAIR_PROBES[1]} src_b tail 0")
+                tail = PROBED_CELLS[inside][1]
+                out.append(f"{PAIR_PROBES[0]} src_a {tail} 0")
+                out.append(f"{PAIR_PROBES[1]} src_b {tail} 0")
             inside = None
         elif inside and lowered and lowered[0].startswith("x") and any("nfet_01v8" in word for word in lowered) and len(words) >= 6:
             drain, gate, source = lowered[1:4]
-            if gate in ("tankp", "tankn") and "tail" in (drain, source) and drain != source:
-                words[1 if drain == "tail" else 3] = "src_a" if gate == "tankn" else "src_b"
+            tail = PROBED_CELLS[inside][1]
+            if gate in ("tankp", "tankn") and tail in (drain, source) and drain != source:
+                words[1 if drain == tail else 3] = "src_a" if gate == "tankn" else "src_b"
                 moved += 1
                 if where not in (None, inside):
                     raise SimulationFailed("pair devices were found in two cells")
@@ -137,7 +141,7 @@ def probe_pair(netlist):
         out.append(line)
     if moved == 0:
         raise SimulationFailed("no pair device was found on the tail node")
-    return "\n".join(out) + "\n", moved, PROBED_CELLS[where]
+    return "\n".join(out) + "\n", moved, PROBED_CELLS[where][0]
 
 
 # harmonics of a sampled wave

@@ -147,11 +147,15 @@ C0 tankp tankn 28f
 .ends
 """
 
+DIVIDER = EXTRACTED.replace("* ilfd_core, extracted by Magic", "* ilfd, extracted by Magic").replace(
+    ".subckt ilfd_core tankp tankn inj ibias ibuf code0 code1 code2 vdd vss",
+    ".subckt ilfd vdd vss inj ibias code0 code1 code2 tankp tankn outp outn").replace("xbank_", "xcore_xbank_")
 
-def check_extracted():
-    """The fixed MIMs of a flat extracted core are found and scaled, and nothing else is."""
+
+def check_extracted(netlist=EXTRACTED):
+    """The fixed MIMs of a flat extracted core or divider are found and scaled, and nothing else is."""
     try:
-        text, names = between.scaled_netlist(EXTRACTED, 0.81)
+        text, names = between.scaled_netlist(netlist, 0.81)
     except between.SimulationFailed as error:
         return [f"the extracted core stopped the bench: {error}"]
     problems = [] if names == ["X1", "X3"] else [f"scaled {names}, expected X1 and X3"]
@@ -167,6 +171,7 @@ def check_extracted():
 CHECKS = {
     "between_dies": check_dies,
     "between_extracted": check_extracted,
+    "between_divider": lambda: check_extracted(DIVIDER),
     "between_scaling": check_scaling,
     "between_no_fixed_mim": lambda: expect_failure(None, "* bank\n.subckt ilfd_bank tankp tankn\n"
                                                    "XCp0_0 tankp a0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends\n",

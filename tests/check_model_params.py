@@ -147,6 +147,12 @@ def check_probe():
     assert "XMp tankp tankn src_a vss" in probed and "XMn tankn tankp src_b vss" in probed
     assert probed.index("vpairb src_b tail 0") < probed.index(".ends ilfd_pair")
     assert "Xpair tankp tankn tail vss ilfd_pair" in probed
+    divider = (CASES / "probe_divider.spice").read_text()
+    probed, moved, path = model.probe_pair(divider)
+    assert moved == 2 and path == "xdut", f"{moved} devices moved in {path}"
+    assert "X1 tankp tankn src_a vss" in probed and "X2 src_b tankp tankn vss" in probed
+    assert "X4 outn tankp ibuf vss" in probed and "X5 ibuf tankn outp vss" in probed, "the buffer pair must stay"
+    assert "vpaira src_a xcore_tail 0" in probed and "vpairb src_b xcore_tail 0" in probed
 
 
 def check_probe_missing():
