@@ -124,7 +124,7 @@ model-test:
 	! vvp -n build/model/malformed.vvp
 	@echo "PASS malformed parameter file: the testbench exits non-zero"
 
-# model parameters at every corner from the extracted core, every code, into model/params (outside CI)
+# model parameters at every corner from the extracted divider, every code, into model/params (outside CI)
 params:
 	signoff sim $(CONFIG) model --corner $(CORNERS) --at model_codes=8 -j 4 --out build/params
 	mkdir -p model/params
@@ -140,7 +140,7 @@ map:
 	    --bank $(BANK)/spec/bank/$$corner/run.log --out $(MAPS)/$$corner || exit 1; \
 	done
 
-# runs that the datasheet's plots are drawn from, on the extracted core (outside CI)
+# runs that the datasheet's plots are drawn from, on the extracted divider (outside CI)
 plot-runs: bank map
 	signoff sim $(CONFIG) startup_wave locked_wave --corner tt -j 2 --out $(WAVES)
 	signoff sim $(CONFIG) duty --corner tt --samples 30 -j $(JOBS) --out $(DUTY)
@@ -179,7 +179,7 @@ reference:
 	python3 bench/reference/least_power.py --corners $(REFERENCE)/corners/spec/reference --names $(CORNERS) \
 	  --mismatch $(REFERENCE)/mismatch/spec/reference
 
-# supply step and droop, relock after a gap in the injection, and the phase noise estimate, at every corner on the extracted core (outside CI)
+# supply step and droop, relock after a gap in the injection, and the phase noise estimate, at every corner on the extracted divider (outside CI)
 # The noise bench takes each corner's lock window from the 400 mVpp edges runs of make risk, or of the folder in EDGES_RUN.
 # Two runs at a time, the twelve take about 16 minutes (32 minutes of ngspice time).
 EDGES_RUN ?= build/risk

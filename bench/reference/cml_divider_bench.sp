@@ -1,5 +1,5 @@
 CML divider reference bench
-* signoff sim supplies the corner and the cml_divider cell, as listed in signoff/ilfd.toml.
+* signoff sim supplies the corner and the cml_divider cell, as listed in bench/reference/reference.toml.
 
 .param tail_current=60u
 .csparam bench_vdd={vdd}

@@ -980,3 +980,61 @@ for the third build, with the core configuration in 61 s, the divider's spec ben
 three planted faults in 325 s. It closed on 101 passed and 1 failed: seeded_start, which the open items
 now list. The clean-clone CI run of commit 899df0f, with that deck listed, gave the same figures and
 closed on 101 passed, 0 failed in 1546 s. The README gives each bench's time.
+
+## Fifth build: the drawn divider
+
+The fifth build draws the buffer and a top cell, layout/ilfd.tcl, which sources the core's script and
+then places the buffer above the core on its axis. The two tank taps leave the tops of the metal-4 tank
+straps, rise past the core and turn in to the buffer's gates, one the mirror image of the other. The
+buffer's sink leaves the core's cascode on metal 4 and runs up the core's left side. signoff/ilfd.toml
+now lists the divider, ilfd, as its one leaf, extracted flat, and circuit/ilfd.sp has lost its wire-load
+estimates. The buffer itself changed in two sizes. Its input devices are 0.26 um long instead of 0.25,
+because the generator contacts a gate of 0.26 um at both ends, so that both inputs are tapped from the
+same side and the pair is symmetric about the axis like the straps (at 0.25 um it contacts alternate
+fingers at alternate ends). Its loads are 1.41 um wide and 7.35 um long instead of 1 by 4.9 um, because
+the kit draws res_high_po only at its fixed widths, and the length keeps 1.97 kohm at tt.
+
+### Resistor implant lost in the divider's GDS
+
+The first divider GDS failed LVS with 12 res_generic_po in the layout where the schematic had
+res_high_po. The divider's Magic run wrote the core's GDS first and the divider's second, and in the
+second write the core's resistor cells had lost their poly resistor implant (86/20), while the buffer's
+resistor, written once, kept it. The divider's run now leaves the core's GDS to the core's own Magic run
+(`make layout` runs both), and the divider's single write keeps every implant.
+
+### Buffer DRC
+
+Magic and the KLayout deck then found the unconnected gate pads of the buffer's end dummies and the
+bottom pads of its input fingers under the metal-1 minimum area (0.067 against 0.083 um2), and the
+guard ring's vss via 0.04 um from the dummies' tie. The pads are grown away from the device and the via
+moved below the tie. DRC and LVS of the divider then passed.
+
+### LVS of the divider
+
+A configuration of kind models simulates a drawn leaf as extracted but runs no DRC and does not stop on an
+LVS mismatch. With the outn load moved to outp, `signoff run` extracted and simulated the divider and only
+divide_typical failed (360 deg, because outn had no load), and a fault entry with fails = "lvs" was refused
+("not a check that can catch a fault"). So the planted fault runs `signoff extract signoff/ilfd.toml`,
+signoff's own LVS match, which prints "the layout does not match the schematic" on the faulty copy, and
+CI runs DRC and LVS of the divider through tests/divider_layout.toml with `--only drc,lvs`. The open items
+carry this as a tool row.
+
+### Node probes under two names
+
+The nodes bench probed the tail gate under the schematic name and under the extracted core's flat name,
+so that the name a netlist lacked read zero. On the flat divider signoff maps both names onto the one
+extracted net, so each probe saw the other's 1 F hold and read 1e15 fF. The flat alias and the
+known-answer deck that tested it (nodes_flat) were removed, because signoff's mapping now serves every
+view. On the extracted divider at tt the tail reads 162.1 fF, the tank nodes 631.0 and 624.1 fF and the
+tail gate 727.9 fF (`make nodes`, 2026-12-24), against 162.1, 629.8, 623.1 and 727.8 fF on the
+extracted core under the schematic buffer with its wire-load estimates.
+
+### Tank taps
+
+The taps add 7.05 fF to tankp and 5.80 fF to tankn in the extraction (tankp 72.09 fF and tankn 71.23 fF of
+wiring in all, against 65.04 and 65.43 fF on the core alone), against the 5 fF that the schematic had
+estimated. tankp couples 0.97 fF to the three code lines, which its tap crosses, and 2.54 fF to ibuf,
+whose route passes its tap, against 0.01 and 0.14 fF for tankn, while tankn has 3.2 fF more to vss. In
+all tankp carries 0.86 fF more wiring than tankn, about 0.1% of the tank (tankp was 0.39 fF lighter on
+the core alone). The sink's route round the core puts 22.8 fF on ibuf,
+the buffer's common source, against 3.8 fF on the core alone.
