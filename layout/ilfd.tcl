@@ -53,14 +53,14 @@ strap buffer_pair 2 -0.7 -0.2
 foreach s {-1 1} {via 2 [expr {$s * $out_x}] [expr {$buffer_y + 0.45}]}
 
 # gates to the tank taps, each on its own side
-set gate_y [outer_y buffer_pair top]
+set buffer_gate_y [outer_y buffer_pair top]
 foreach {i s} {2 -1 3 1} {
     set x [finger_x buffer_pair $i]
-    rect m1 [expr {$x - 0.145}] [pad_y buffer_pair top] [expr {$x + 0.145}] $gate_y
-    rect m1 [expr {$x - 0.16}] [expr {$gate_y - 0.13}] [expr {$x + 0.16}] [expr {$gate_y + 0.13}]
-    square via1 $x $gate_y 0.26
-    hline m2 $gate_y [expr {$x - $s * 0.16}] [expr {$s * ($tap_x + 0.19)}] 0.32
-    via 2 [expr {$s * $tap_x}] $gate_y
+    rect m1 [expr {$x - 0.145}] [pad_y buffer_pair top] [expr {$x + 0.145}] $buffer_gate_y
+    rect m1 [expr {$x - 0.16}] [expr {$buffer_gate_y - 0.13}] [expr {$x + 0.16}] [expr {$buffer_gate_y + 0.13}]
+    square via1 $x $buffer_gate_y 0.26
+    hline m2 $buffer_gate_y [expr {$x - $s * 0.16}] [expr {$s * ($tap_x + 0.19)}] 0.32
+    via 2 [expr {$s * $tap_x}] $buffer_gate_y
 }
 
 # tank taps: each strap runs up past the core and in to the pair, one the mirror image of the other
@@ -68,7 +68,7 @@ foreach s {-1 1} {
     vline m4 [expr {$s * $strap_x}] [expr {$strap_top - 0.5}] [expr {$tap_y + 0.3}] 0.8
     hline m4 $tap_y [expr {$s * ($strap_x + 0.4)}] [expr {$s * $tap_x}] 0.6
     via 3 [expr {$s * $tap_x}] $tap_y
-    vline m3 [expr {$s * $tap_x}] $tap_y $gate_y 0.4
+    vline m3 [expr {$s * $tap_x}] $tap_y $buffer_gate_y 0.4
 }
 
 # sink from the core's cascode, round the core's left side on m4
