@@ -109,11 +109,11 @@ foreach k {0 1 2} {vline m3 [lindex $code_x $k] [expr {$core_top - 0.5}] $cell_t
 set port_index 0
 pin vdd m3 $vdd_x [expr {$cell_top - 0.5}]
 pin vss m3 $vss_x [expr {$cell_top - 0.5}]
-pin inj m4 [expr {$coupling_x + $mim_top_x}] $coupling_y
-pin ibias m3 $ibias_x [expr {[lindex $ibias_y 1] - 0.5}]
+pin inj {*}$pin_place(inj)
+pin ibias {*}$pin_place(ibias)
 foreach k {0 1 2} {pin code$k m3 [lindex $code_x $k] [expr {$cell_top - 0.3}]}
-pin tankp m4 -$strap_x [expr {$strap_bottom + 1.0}]
-pin tankn m4 $strap_x [expr {$strap_bottom + 1.0}]
+pin tankp {*}$pin_place(tankp)
+pin tankn {*}$pin_place(tankn)
 pin outp m3 $out_x [expr {$cell_top - 0.3}]
 pin outn m3 -$out_x [expr {$cell_top - 0.3}]
 

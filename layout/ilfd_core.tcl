@@ -825,9 +825,11 @@ foreach s {-1 1} {vline m4 [expr {$s * $strap_x}] $strap_bottom $strap_top 2.0}
 
 # ports
 set port_index 0
+# the divider labels its own ports where the core put them
 proc pin {name layer x y} {
-    global port_index
+    global port_index pin_place
     incr port_index
+    set pin_place($name) [list $layer $x $y]
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     paint $layer
     label $name c $layer
