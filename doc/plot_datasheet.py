@@ -105,7 +105,7 @@ def main():
     parser.add_argument("--duty", help="duty run folder with tt_sample_N subfolders")
     parser.add_argument("--maps", help="folder of make map, with CORNER/lock_map.csv; without it no lock-in map is drawn")
     parser.add_argument("--edges", nargs="*", default=[], help="command.log of edges runs at any corner and amplitude")
-    parser.add_argument("--source", default="extracted core, schematic buffer", help="what the transistor runs were run on")
+    parser.add_argument("--source", default="extracted divider", help="what the transistor runs were run on")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
 
