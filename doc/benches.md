@@ -142,3 +142,12 @@ three views. `tests/check_stress.py` checks the grouping of a flat, a hierarchic
 netlist and the power split on a known wave. `tests/check_noise.py`, `tests/check_reference.py` and
 `tests/check_lock_map.py` check the noise estimate, the reference's least power and the lock map's code
 on known inputs, and on garbled or missing inputs, which must fail.
+
+## CI time
+
+CI runs the known-answer decks and checks, the model's testbench, `make layout`, DRC and LVS of the
+divider, and `signoff run` on both configurations. On the fourth build it took 1546 s on 8 cores. The
+drawn divider adds its DRC and LVS (about 10 s) and the buffer-load fault (about 5 s, one LVS match); the
+benches run on the extracted divider about as long as they did on the extracted core. The targets of the
+README that CI does not run take from a few minutes (`make nodes`, `make bank`) to about an hour
+(`make risk`).

@@ -9,7 +9,7 @@ MIM capacitors centres the free-running frequency at each corner, and a small CM
 stage. There is no logic in this IP. The code pins are static, so there is no digital flow.
 
 ```
-   vdd ──L 8 nH──┐                     ┌──L 8 nH── vdd      (tank inductor, Q = 10, outside the core)
+   vdd ──L 8 nH──┐                     ┌──L 8 nH── vdd      (tank inductor, Q = 10, outside the divider)
                tankp ──────────────── tankn
                  │  ilfd_bank: fixed MIM + 10 kohm + 3 switched MIM bits ◄── code2..code0
                  │  ilfd_pair: cross-coupled nfet_01v8
@@ -18,10 +18,10 @@ stage. There is no logic in this IP. The code pins are static, so there is no di
 ibias ──► ilfd_bias: NMOS cascode mirror ──────────────────► vtail, ibuf ─────────────────┘
 ```
 
-Every figure below says where it comes from: the extracted core (the drawn core's transistors with the
-capacitance that Magic extracts, under the schematic buffer with its estimated wire loads), the schematic,
-or the model. Figures marked "CI" come from the clean-clone CI run of commit 899df0f on 2026-12-24
-(`bash .ci/run`, which runs `signoff run` on signoff/ilfd_core.toml and signoff/ilfd.toml).
+Every figure below says where it comes from: the extracted divider (the drawn divider, core and buffer,
+with the capacitance that Magic extracts), the schematic, or the model. Figures marked "sign-off run"
+come from `signoff run signoff/ilfd.toml` on commit 181882a (2026-12-24, 8 cores), which ended with every
+row met and every planted fault caught. The other runs are named where they are given.
 
 ## Pins
 
@@ -46,67 +46,89 @@ or the model. Figures marked "CI" come from the clean-clone CI run of commit 899
 
 The code must be set once per die to the one whose free-running output is nearest 1.60 GHz. The benches
 find it by a binary search on the free-running frequency (four 40 ns runs). At the kit's corners the
-trim keeps code 3 at tt (-0.05%), 0 at ss_hot (-0.07%) and ss_cold (+0.24%), and 7 at ff_cold (+0.09%),
-with a local step of 1.57, 1.93, 1.94 and 1.28% (extracted, CI).
+trim keeps code 3 at tt (-0.13%), 0 at ss_hot (-0.15%) and ss_cold (+0.15%), and 7 at ff_cold (0.00%),
+with a local step of 1.56, 1.92, 1.93 and 1.28% (extracted divider, sign-off run).
 
 ## Results
 
 Corners: tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, res and cap high), ss_cold (ss, 1.71 V, -40 C,
 res and cap high) and ff_cold (ff, 1.89 V, -40 C, res and cap low). Lock means that the output drifts
-less than 10 degrees against the injection over the last 100 output cycles of a 300 ns run.
+less than 10 degrees against the injection over the last 100 output cycles of a 300 ns run. Every figure
+in this table is from the extracted divider in the sign-off run.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.00004 | | | | extracted, CI |
-| lock_3g10, drift | at most 10 deg | 0.005 | 0.005 | 0.005 | 0.006 | extracted, CI |
-| lock_3g20, drift | at most 10 deg | 0.00002 | 0.0001 | 0.001 | 0.00000003 | extracted, CI |
-| lock_3g30, drift | at most 10 deg | 0.007 | 0.004 | 0.010 | 0.003 | extracted, CI |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.00005 | 0.0003 | 0.001 | 0.0000002 | extracted, CI |
-| startup, t90 from the supply ramp | at most 100 ns | 47.2 | 61.9 | 52.5 | 21.4 | extracted, CI |
-| swing, smallest locked output | at least 300 mVpp | 382 | 394 | 416 | 356 | extracted, CI |
-| duty, 30 mismatch samples at tt | 44 to 56% | 48.7 to 50.8 | | | | extracted, CI |
-| power at tt | at most 1.44 mW | 1.16 | | | | extracted, CI |
-| power_corners | at most 1.5 mW | 1.16 | 0.98 | 1.18 | 1.42 | extracted, CI |
-| lock_range (stretch) | at least 10% | 10.06 | | | | extracted, CI, met |
-| power_stretch (stretch) | at most 0.7 mW | 1.16 | | | | extracted, CI, missed |
-| largest device voltage of any group | at most 1.95 V (the kit's model range) | 1.57 | 1.24 | 1.27 | 1.66 | extracted, CI |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| divide_typical, drift at 3.20 GHz, 400 mVpp (deg) | at most 10 | 0.00005 | | | |
+| lock_3g10, drift (deg) | at most 10 | 0.002 | 0.004 | 0.008 | 0.011 |
+| lock_3g20, drift (deg) | at most 10 | 0.00002 | 0.0001 | 0.0009 | 0.00000003 |
+| lock_3g30, drift (deg) | at most 10 | 0.007 | 0.003 | 0.012 | 0.003 |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp (deg) | at most 10 | 0.00005 | 0.0004 | 0.017 | 0.0000001 |
+| startup, t90 from the supply ramp (ns) | at most 100 | 47.3 | 62.0 | 52.6 | 21.4 |
+| swing, smallest locked output (mVpp) | at least 300 | 388 | 396 | 426 | 376 |
+| duty, 30 mismatch samples at tt (%) | 44 to 56 | 48.6 to 50.2 | | | |
+| power at tt (mW) | at most 1.44 | 1.16 | | | |
+| power_corners (mW) | at most 1.5 | 1.16 | 0.98 | 1.18 | 1.42 |
+| model_edge_low, model_edge_high (MHz) | at most 25 | 5.1, 4.9 | | | |
+| lock_range, stretch (%) | at least 10 | 10.06, met | | | |
+| power_stretch, stretch (mW) | at most 0.7 | 1.16, missed | | | |
 
-The 400 mVpp window, shifted to zero residual, reaches half the local step beyond 3.10 and 3.30 GHz
-at every corner, so a die whose MIM falls anywhere between two codes still locks the whole band
-(`make risk` and `make between`, extracted, 2026-12-24).
+The project's own rows hold every device's largest gate-drain, gate-source and drain-source voltage over
+a locked run at 3.20 GHz and 400 mVpp to 1.95 V, the kit's model range for its 1.8 V devices (extracted
+divider, sign-off run).
 
-| Corner | 400 mVpp window | Clearance beyond half a step, low and high | 150 mVpp window |
-|---|---|---|---|
-| tt | 3.036 to 3.358 GHz | 37 and 34 MHz | 3.112 to 3.280 GHz |
-| ss_hot | 3.060 to 3.336 GHz | 7 and 7 MHz | 3.128 to 3.264 GHz |
-| ss_cold | 3.038 to 3.372 GHz | 39 and 33 MHz | 3.108 to 3.296 GHz |
-| ff_cold | 3.006 to 3.384 GHz | 76 and 61 MHz | 3.090 to 3.304 GHz |
+| Group (V) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pair | 0.97 | 0.96 | 1.04 | 0.97 |
+| tail | 1.33 | 1.20 | 1.21 | 1.51 |
+| bank switches | 1.57 | 1.14 | 1.21 | 1.66 |
+| bias inverters | 1.50 | 0.89 | 0.91 | 1.61 |
+| buffer input pair | 1.26 | 1.26 | 1.29 | 1.26 |
+| mirror and cascodes | 0.85 | 0.85 | 0.91 | 0.98 |
+| other devices (dummies) | 1.80 | 1.70 | 1.71 | 1.89 |
+
+The dummies' figure is that of the buffer's end dummies, whose drains share the outputs and sit at the
+output's high level with the gate and source at 0 V, so it follows the supply.
+
+### Windows and dies between codes
+
+The 400 mVpp window, shifted to zero residual, reaches half the local step beyond 3.10 and 3.30 GHz at
+every corner, so a die whose MIM falls anywhere between two codes still locks the whole band (`make
+risk`, extracted divider, 2026-12-24). The edges are found to 2 MHz.
+
+| Corner | 400 mVpp window | Clearance beyond half a step, low and high | 150 mVpp window | Clearance at 150 mVpp |
+|---|---|---|---|---|
+| tt | 3.034 to 3.356 GHz (10.06%) | 36.7 and 35.3 MHz | 3.110 to 3.276 GHz | 60.7 and 55.3 MHz |
+| ss_hot | 3.058 to 3.332 GHz (8.56%) | 6.3 and 6.1 MHz | 3.124 to 3.262 GHz | 40.3 and 36.1 MHz |
+| ss_cold | 3.036 to 3.368 GHz (10.38%) | 38.1 and 32.2 MHz | 3.106 to 3.294 GHz | 68.1 and 58.2 MHz |
+| ff_cold | 3.004 to 3.380 GHz (11.75%) | 75.5 and 59.5 MHz | 3.088 to 3.300 GHz | 91.5 and 79.5 MHz |
+
+`make between` (extracted divider, 2026-12-24) scaled the fixed MIMs so that the trimmed code sits half a
+step above and below 1.60 GHz (residuals of +-0.79% at tt, +-0.96% at ss_hot, +-0.97% at ss_cold and
++-0.57% at ff_cold). Both dies locked 3.10, 3.20 and 3.30 GHz at 400 mVpp and 3.20 GHz at 150 mVpp at
+every corner, the largest drift being 0.020 deg (ss_cold, plus die, 150 mVpp).
 
 ### Lock edges, transistors and model
 
 The edges bench finds the transistors' edges to 2 MHz, three frequencies a step, and bisects the model's
-to 2 MHz with the same lock rule. Every figure in this table is from the edges bench at tt in the CI run
-of commit 899df0f: the transistors on the extracted core, and the model built from that bench's own
-block runs of the extracted core (forced-tank runs) and bisected in Icarus. The model file
-model/params/ilfd_params_tt.svh, from `make params` on 2026-12-24, holds the same Q and K at 400 mVpp.
+to 2 MHz with the same lock rule. Every figure in this table is from the edges bench at tt in the sign-off
+run: the transistors on the extracted divider, and the model built from that bench's own block runs of
+the extracted divider (forced-tank runs) and bisected in Icarus.
 
-| Figure | Transistors | Model | Error | Limit | Source |
-|---|---|---|---|---|---|
-| Lower edge at 400 mVpp | 3.0360 GHz | 3.0422 GHz | 6.2 MHz, met | at most 25 MHz | extracted, CI; model |
-| Upper edge at 400 mVpp | 3.3580 GHz | 3.3641 GHz | 6.1 MHz, met | at most 25 MHz | extracted, CI; model |
-| Lower edge at 150 mVpp | 3.1120 GHz | 3.1219 GHz | 9.9 MHz | none | extracted, CI; model |
-| Change of locked phase, 3.15 to 3.25 GHz | -30.7 deg | -37.8 deg | 7.1 deg | none | extracted, CI; model |
+| Figure | Transistors | Model | Error | Limit |
+|---|---|---|---|---|
+| Lower edge at 400 mVpp | 3.0340 GHz | 3.0391 GHz | 5.1 MHz, met | at most 25 MHz |
+| Upper edge at 400 mVpp | 3.3560 GHz | 3.3609 GHz | 4.9 MHz, met | at most 25 MHz |
+| Lower edge at 150 mVpp | 3.1100 GHz | 3.1203 GHz | 10.3 MHz | none |
+| Change of locked phase, 3.15 to 3.25 GHz | -29.6 deg | -37.8 deg | 8.2 deg | none |
 
-The forced-tank runs themselves give the window that the model is built on: 3.0418 to 3.3640 GHz at
-400 mVpp (`make params`, extracted, tt). The model's phase moves faster near the centre than the
-transistors', by 7.1 degrees over 100 MHz, where the third build's was 3.9 degrees apart; the edges
-agree to 6 MHz.
+The model built there has f0 1.6001 GHz, Q 8.37 and K 0.644 at 400 mVpp.
 
 ### Model parameters
 
-From `make params` on 2026-12-24 (fourth build, extracted core, every corner, every code), at 400 mVpp
-and the trimmed code. The files in model/params hold f0 at every code and Q and K at 150, 250 and
-400 mVpp. The tank resistor lowers Q from near 9.7 on the third build to 8.3 to 8.8.
+The parameter files in model/params, one a corner for the PLL's own simulations, were written by
+`make params` on 2026-12-24 from the fourth build's extracted core under the schematic buffer, every
+code, and were not rewritten on the drawn divider. They hold f0 at every code and Q and K at 150, 250
+and 400 mVpp. At 400 mVpp and the trimmed code they give:
 
 | Corner | Code | f0 (GHz) | Q | K | Window from the forced runs (GHz) |
 |---|---|---|---|---|---|
@@ -117,50 +139,67 @@ and the trimmed code. The files in model/params hold f0 at every code and Q and 
 
 ### Power by block
 
-At tt, locked at 3.20 GHz with 400 mVpp, the divider draws 1.16 mW (extracted, CI). The pair's mean
-current there is 0.517 mA (the tail current at which the edges bench's block runs reproduce the locked
-tank, extracted, CI), 0.93 mW at 1.80 V. The buffer's 0.10 mA sink, the bias reference and the bank's
-divider (about 7.5 uA, 0.014 mW) take the remaining 0.23 mW. The tank resistor draws no DC current.
+Locked at 3.20 GHz with 400 mVpp, over the last 100 ns (extracted divider, the stress bench in the
+sign-off run). The core is the current in the two tank inductors times vdd, the bias is the 20 uA
+reference, and the buffer is its pair's drain currents times vdd. The bank's switch bias (its resistor
+divider and inverters) is what the total leaves, leakage included. The tank resistor draws no DC current.
+
+| Block (mW) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| core, pair and tail | 0.931 | 0.766 | 0.965 | 1.177 |
+| bias reference | 0.036 | 0.034 | 0.034 | 0.038 |
+| buffer | 0.183 | 0.174 | 0.175 | 0.194 |
+| bank switch bias and leakage | 0.012 | 0.009 | 0.010 | 0.015 |
+| total | 1.162 | 0.984 | 1.184 | 1.424 |
 
 ## Behaviour outside the rows
 
-These figures come from `make datasheet-runs` on the schematic at tt (2026-12-24, code 5, trimmed f0
-1.6088 GHz on the schematic). No extracted or other-corner runs were made of them.
+These figures come from `make datasheet-runs` on the extracted divider at every corner (2026-12-24,
+build/datasheet), each after its own trim and pin calibration, at 400 mVpp.
 
-| Figure | Value | Bench |
-|---|---|---|
-| Output move after a +20 mV supply step, peak | -0.58 deg | supply_step, 3.20 GHz, 400 mVpp |
-| Output move after the step, settled | -0.15 deg | supply_step |
-| Output spread during and after a 90 mV, 10 ns droop | 6.56 deg, no slip | supply_step |
-| Relock after a 30 ns gap in the injection, at 3.10 GHz | 2.2 ns | relock |
-| Relock after a 30 ns gap, at 3.30 GHz | 3.7 ns | relock |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Output move after a +20 mV supply step, peak (deg) | -1.39 | -0.83 | -1.98 | -2.51 |
+| Output move after the step, settled (deg) | -0.10 | -0.17 | -0.11 | -0.04 |
+| Output spread during and after a 90 mV, 10 ns droop (deg) | 13.9 | 10.6 | 19.6 | 21.1 |
+| Cycle slips in the step and droop | 0 | 0 | 0 | 0 |
+| Relock after a 30 ns gap in the injection at 3.10 GHz (ns) | 2.90 | 2.91 | 6.45 | 2.25 |
+| Relock after a 30 ns gap at 3.30 GHz (ns) | 0.11 | 0.13 | 2.49 | 0.00 |
+| Lock state after the gap, 3.10 and 3.30 GHz (deg) | 180, 180 | 180, 180 | 0, 180 | 180, 180 |
+| Phase wander in the gap, 3.10 and 3.30 GHz (deg) | -529, +553 | -529, +551 | -596, +502 | -544, +532 |
+
+The supply step and droop are applied at 3.20 GHz, the step of 20 mV with a 1 ns edge and the droop of
+90 mV for 10 ns, and the phase is that of the buffer's output against fin/2, so it includes the buffer's
+own delay. A relock time of 0 ns means that the output was already within 10 degrees of its final phase
+at the first crossing after the gap.
 
 A divide-by-2 has two lock states 180 degrees apart, and nothing in the divider chooses between them.
 After a gap in the injection the divider can come back in either state, depending on where its phase
-has wandered. During the gap the phase wandered 673 degrees at 3.10 GHz and 453 degrees at 3.30 GHz,
-because the lower tank Q of this build lets the free-running tank drift further from fin/2. The divider
-came back in its earlier state at 3.10 GHz and in the other state at 3.30 GHz. A system that needs a
-known output phase must resolve the state itself.
+has wandered, so a system that needs a known output phase must resolve the state itself.
 
 ### Phase noise, an estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figures below are
-an estimate from a .noise run at the DC operating point (bench noise, schematic, tt, 2026-12-24). The
-free-running figure uses Leeson's form with the measured noise current across the tank
-(5.88 pA/sqrt(Hz)), the loaded Q (7.07) and the tank amplitude. When locked, the output follows the
-input's phase noise less 6 dB, and the divider's own noise is suppressed to first order by
-(df/80 MHz)^2, from the extracted window at tt of `make risk`.
+an estimate from a .noise run at the DC operating point (bench noise, extracted divider, every corner,
+same run). The free-running figure uses Leeson's form with the measured noise current across the tank,
+the loaded Q and the tank amplitude. When locked, the output follows the input's phase noise less 6 dB,
+and the divider's own noise is suppressed to first order by (df/df_lock)^2, where df_lock is the
+output-referred half-window of that corner's 400 mVpp edges run of `make risk` above.
 
-| Figure | Value |
-|---|---|
-| Free-running, 1 MHz offset | -108.7 dBc/Hz |
-| Free-running, 10 MHz offset | -128.7 dBc/Hz |
-| Added by the locked divider, 1 and 10 MHz | -146.7 dBc/Hz |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Noise current across the tank (pA/sqrt(Hz)) | 5.86 | 6.69 | 5.27 | 5.31 |
+| Loaded Q at the DC operating point | 7.25 | 7.90 | 7.70 | 6.77 |
+| Differential tank capacitance (fF) | 617 | 616 | 619 | 622 |
+| Output-referred lock half-range used (MHz) | 80.5 | 68.5 | 83.0 | 94.0 |
+| Free-running, 1 MHz offset (dBc/Hz) | -109.4 | -107.8 | -111.0 | -111.4 |
+| Free-running, 10 MHz offset (dBc/Hz) | -129.4 | -127.8 | -131.0 | -131.4 |
+| Added by the locked divider, 1 and 10 MHz (dBc/Hz) | -147.5 | -144.5 | -149.4 | -150.9 |
+| Share of the noise from the inductor loss (%) | 29.7 | 28.7 | 28.5 | 28.1 |
+| Share from the kit's poly resistors (%) | 4.5 | 4.4 | 4.7 | 4.5 |
 
 The estimate leaves out the tail's noise converted from 2f0, flicker upconversion and the buffer's noise,
-and takes the pair's noise at its balanced gm. The third build, without the tank resistor, gave Q 8.25
-and -110.4 dBc/Hz at 1 MHz, so the resistor costs the free-running tank 1.7 dB. Locked, the wider window
-offsets it, and the added noise is unchanged at -146.7 dBc/Hz.
+and takes the pair's noise at its balanced gm.
 
 ## Changes from the published divider
 
@@ -173,53 +212,93 @@ Low Noise Amplifiers" (Kansas State University, 2013), section 2.1 and 3.2.1, me
 |---|---|
 | Half the frequency (3.2 GHz in, 1.6 GHz out) | the kit's speed |
 | Explicit cap_mim_m3_1 tank capacitance | the published divider lost tank Q in device parasitics |
-| Light buffer loading (2 um by 0.25 um input pair, 2 kohm loads, 0.10 mA) | output loading degraded that design |
+| Light buffer loading (2 um by 0.26 um input pair, 1.97 kohm loads, 0.10 mA) | output loading degraded that design |
 | A 3-bit switched-MIM centring bank | the kit's corners move f0 by about 13% between ss_hot and ff_cold |
 | 1.71 to 1.89 V supply, 20 uA bias reference | the processor's supply and the PLL's bias |
-| A 10 kohm res_high_po across the tank, the loaded Q at tt from 9.7 to 8.4 (forced-tank runs, extracted) | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs 1.7 dB of free-running phase noise (schematic), a quarter of the free-running tank amplitude (a differential peak of 223 mV against 299 mV at tt, extracted, from the trim) and start-up time (t90 at ss_hot 61.9 ns extracted, CI, against 55.8 ns on the third build) |
+| A 10 kohm res_high_po across the tank, the loaded Q at tt from 9.7 to 8.4 (forced-tank runs, extracted) | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs free-running phase noise, tank amplitude and start-up time (t90 at ss_hot 62.0 ns, extracted divider) |
 | Bank branches biased from a divider, off at about half the supply and on at about 0.35 V | an off branch held at vdd swung to 2.2 V across its switch, past the kit's 1.95 V |
 
 The tail stays a square-law device on the mirror's bias, so its mean current rises with the drive and
-the power follows the injection: 0.98 mW at ss_hot and 1.42 mW at ff_cold (extracted, CI). A class-C
-tail, the injection device on a DC sink from the mirror with its source held by a MIM, fixes the mean
-current and drew 0.72 mW at tt on the schematic, but every size tried lost 3.10 GHz at ff_cold, so it was
-not kept (design notes, Class-C tail).
+the power follows the injection: 0.98 mW at ss_hot and 1.42 mW at ff_cold (extracted divider, sign-off
+run). A class-C tail, the injection device on a DC sink from the mirror with its source held by a MIM,
+fixes the mean current and drew 0.72 mW at tt on the schematic, but every size tried lost 3.10 GHz at
+ff_cold, so it was not kept (design notes, Class-C tail).
 
 ## Against a static CML divider
 
 A static CML divide-by-2 (two latches, bench/reference, `make reference`) was sized in this kit to the
 same drive (400 mVpp single-ended from 100 ohm), load (30 fF a side), swing (300 mVpp) and band. Its
-least power that still divides 3.30 and 3.10 GHz is 0.259 mW at tt and 0.247 mW at ss_hot (schematic,
-without wire loads or mismatch). This divider draws 1.16 mW at tt and 0.98 mW at ss_hot on its
-extracted core (CI), about four times as much. It does not save power against a static divider in this kit,
-and at this frequency the static divider did not miss timing when slow and hot. What this divider
-offers instead is a narrow-band divider whose own noise is suppressed by the injection (the estimate
-above), and an input that needs only 150 mVpp at 3.20 GHz. The static divider's figures are from the
-schematic, so its layout will cost it some margin, but not a factor of four.
+figure is the least supply power of a 5 uA tail sweep at which it still divides both 3.30 and 3.10 GHz,
+which lies up to 0.02 mW above its true threshold. It is a schematic without wire loads, never drawn
+(`make reference`, 2026-12-24). This divider's figure is its locked power
+at 3.20 GHz on the extracted divider (sign-off run).
+
+| Corner | This divider (mW) | Static CML divider (mW) | Difference (mW) | Ratio |
+|---|---|---|---|---|
+| tt | 1.162 | 0.259 | 0.903 | 4.5 |
+| ss_hot | 0.984 | 0.247 | 0.737 | 4.0 |
+| ss_cold | 1.184 | 0.225 | 0.959 | 5.3 |
+| ff_cold | 1.424 | 0.269 | 1.155 | 5.3 |
+
+On ten fixed-seed mismatch samples at ss_hot, every sample of the static CML divider divides both
+frequencies from a tail of 80 uA, where the ten draw 0.261 to 0.297 mW, and each sample's own least
+power lies between 0.240 and 0.275 mW (`make reference`, schematic). On the same ten seeds at ss_hot
+this divider locked 3.10, 3.20 and 3.30 GHz on every sample, drawing 0.879 to 1.034 mW with at least
+330 mVpp of swing (`signoff sim signoff/ilfd.toml lock --corner ss_hot --samples 10`, extracted
+divider, 2026-12-24). Over mismatch the static divider draws 0.58 to 0.77 mW less, a third or less.
+
+The static CML divider draws less at every corner, by 0.74 to 1.16 mW, four to five times less. It does
+not miss timing when slow and hot at this frequency in this kit either. What this divider offers instead
+is a narrow-band divider whose own noise is suppressed by the injection (the estimate above), and an
+input that needs only 150 mVpp at 3.20 GHz. The static divider's figures are from the schematic, so its
+layout will cost it some margin, but not a factor of four.
+
+## Layout
+
+The divider is drawn by two Magic scripts from the kit's device generators, with no router. The core
+(layout/ilfd_core.tcl, 44.5 um by 149.3 um) holds, from the bottom, the coupling and vtail MIMs, the two
+cascodes with the gate and cascode resistors, the buffer sink, the tail and reference row, the pair, the
+fixed MIMs, the seven unit pairs of the bank, the tank resistor on the axis, the branch bias resistors
+with the divider beside them, and the bank's inverters. The pair is one row of 16 fingers of 8 um in an
+ABBA pattern, in which each drain is shared by two fingers of one device and each source by the two
+devices, with a dummy at each end. Its tank columns are contacted at the top of the fingers and its tail
+columns at the bottom, so that tail and tank metal never run side by side. The reference's four fingers
+sit between the two halves of the tail in one row of 1.2 um fingers, with a dummy at each end. The tank
+nodes run on metal 4 straps through the top plates of the MIM columns on either side of the axis, and
+each bank switch sits on the axis between its two units. Guard rings of substrate taps surround every
+nfet.
+
+The divider (layout/ilfd.tcl, 44.5 um by 170.8 um) draws the core again and places the buffer above it on
+its axis. The buffer's input pair is one diffusion of four 2 um fingers, dummy, tankp input, tankn input
+and dummy, with its source shared on the axis, and its two 1.41 um loads stand side by side above it,
+symmetric about the axis. The tank taps leave the tops of the two straps on metal 4, rise past the core
+and turn in to the buffer, one the mirror image of the other. The buffer's sink current comes from the
+core's cascode on metal 4 up the core's left side. The code lines and the supply trunks run up to the
+divider's top edge.
 
 ## What was not run
 
-- The supply, relock and noise figures are from the schematic at tt only.
-- The static CML divider was run at tt and ss_hot only, on the schematic.
-- The lock-in map and the locked output, start-up, duty and f0-against-code plots were drawn from the
-  third build's runs (2026-12-23) and were not redrawn for the fourth build, whose tank resistor widens
-  the window and lowers the amplitude. The layout picture is of the fourth build.
-- The mismatch run of power at ff_cold (`make mismatch`) is recorded in the design notes; the crossings
-  are run on the schematic only.
+- The model's parameter files (model/params) and the lock-in maps drawn from them are from the fourth
+  build's extracted core under the schematic buffer, not from the drawn divider.
+- The crossings (`make crossings`) were run on the schematic of the fourth build only, and the mismatch
+  run of power at ff_cold on the fourth build's extracted core (design notes).
+- The static CML divider was run on the schematic only, with no layout, wire loads or phase noise.
 - The model's parameter files come from one set of block runs a corner at the nominal die; no mismatch
   sample was run for them.
 
 ## Plots
 
-The plots below, except the layout, show the third build. doc/plot_datasheet.py drew them from the run
-folders of `make plot-runs` (2026-12-23, extracted core) and `make map` (`make plots`); each names its
-folders in small print. In the lock-in map the model's curve is from the third build's
-model/params/ilfd_params_tt.svh, the transistors' edges at 400 mVpp from the edges bench
-of the CI run of commit 9ad85fd (its log copied to build/map), and those at 250 and 150 mVpp from `make
-plot-runs` (3.0922 to 3.2969 GHz and 3.1281 to 3.2625 GHz). At those two amplitudes the model gives
-3.1078 to 3.2953 GHz and 3.1391 to 3.2609 GHz.
+doc/plot_datasheet.py drew the plots below (`make plots`, 2026-12-24), and each names its run folders in
+small print. The f0-against-code plot is from a bank run at every corner, the start-up and locked-output
+plots from the startup_wave and locked_wave benches at tt, and the duty over mismatch from the 30 duty
+samples of the sign-off run, all on the extracted divider. In the lock-in map the model's curves come from
+`make map` at every corner's trimmed code, on the parameter files of model/params (the fourth build's
+extracted core). The transistors' edges at 400 and 150 mVpp are those of `make risk` above, and at
+250 mVpp at tt 3.068 to 3.316 GHz (edges bench, extracted divider), where the model gives 3.0812 to
+3.3156 GHz. At 150 mVpp the model gives 3.1219 to 3.2750 GHz at tt, 3.1344 to 3.2609 GHz at ss_hot,
+3.1203 to 3.2922 GHz at ss_cold and 3.1031 to 3.2969 GHz at ff_cold.
 
-![Lock-in map at tt](lock_in_map.png)
+![Lock-in map at every corner](lock_in_map.png)
 
 ![f0 against code at every corner](f0_code.png)
 
@@ -227,4 +306,4 @@ plot-runs` (3.0922 to 3.2969 GHz and 3.1281 to 3.2625 GHz). At those two amplitu
 
 ![Locked output and duty over mismatch at tt](locked_duty.png)
 
-![Core layout](ilfd_core_layout.png)
+![Divider layout](ilfd_layout.png)

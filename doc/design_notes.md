@@ -1038,3 +1038,46 @@ whose route passes its tap, against 0.01 and 0.14 fF for tankn, while tankn has 
 all tankp carries 0.86 fF more wiring than tankn, about 0.1% of the tank (tankp was 0.39 fF lighter on
 the core alone). The sink's route round the core puts 22.8 fF on ibuf,
 the buffer's common source, against 3.8 fF on the core alone.
+
+### Coupling fault lost the injection in the divider
+
+The first sign-off run of the drawn divider caught every fault, but its faults took 2521 s against
+328 s on the fourth build. The coupling MIM fault moves the core's inj label to the small capacitor, and
+the divider's script still labelled inj where the full-size capacitor's top plate had been. So in the
+fault's copy the small capacitor's top plate floated, LVS of the divider failed, and the lock runs met a
+singular operating point at every stage (54 times at ss_cold), which made them slow. lock_3g10 failed
+because no injection reached the tail at all, not because the capacitor was small. The core's script
+now records where it labels each port, and the divider labels inj, ibias, tankp and tankn at those
+places. The nominal divider's extraction is unchanged, and the fault's copy matches LVS with the small
+capacitor between inj and the tail gate.
+
+### Windows and dies between codes on the drawn divider
+
+`make risk` on the extracted divider (2026-12-24, 58 minutes with one corner at a time on a shared
+machine) gave 3.034 to 3.356 GHz at tt, 3.058 to 3.332 GHz at ss_hot, 3.036 to 3.368 GHz at ss_cold and
+3.004 to 3.380 GHz at ff_cold at 400 mVpp, with clearances beyond half the local step of +36.7 and
++35.3, +6.3 and +6.1, +38.1 and +32.2, and +75.5 and +59.5 MHz. The extracted core under the schematic
+buffer had given +37.4 and +34.5, +7.0 and +7.4, +38.8 and +33.3, and +76.2 and +60.7 MHz, so drawing
+the buffer cost at most 1.3 MHz of clearance. At 150 mVpp every corner keeps 36 MHz or more.
+`make between` (17 minutes) locked both dies at every corner, with the largest drift 0.020 deg
+(ss_cold, plus die, 150 mVpp). The datasheet gives both tables.
+
+### Datasheet runs at every corner
+
+The supply-step, relock and noise benches now run at every corner on the extracted divider (`make
+datasheet-runs`, 24 minutes on a shared machine). The noise bench became a command bench, because it
+reads the pair's gm and the poly resistors' noise by device and the extracted divider renumbers its
+devices. It takes each corner's lock half-range from that corner's `make risk` run and stops if that run
+trimmed to another code, so a schematic noise run needs a schematic edges run. The supply step moves
+the output by -1.39 deg at tt on the extracted divider, where the extracted core under the schematic
+buffer gave -0.60 deg and the schematic -0.58 deg; the phase is read at the buffer's output, and why the
+drawn divider moves more was not looked into. No run slipped a cycle.
+
+### CML reference at every corner and on mismatch
+
+The static CML reference now runs through signoff in its own configuration, bench/reference/reference.toml,
+at every corner and on ten mismatch samples at ss_hot (`make reference`, 27 minutes). It sweeps the tail
+from 40 to 100 uA in 5 uA steps. Its least dividing power is 0.259, 0.247, 0.225 and 0.269 mW at tt,
+ss_hot, ss_cold and ff_cold, and every one of the ten samples at ss_hot divides from 80 uA, where they
+draw 0.261 to 0.297 mW. A [[cell]] for the reference in signoff/ilfd.toml would have listed a schematic
+cell beside the drawn divider, so it moved to a configuration of its own.
