@@ -49,7 +49,10 @@ judge() {
   echo "== signoff run $config $(date -u +%H:%M:%S)"
   local started
   started=$(date +%s)
-  signoff run "$config" -j "$(nproc)" | tee "$log"
+  # Twice as many runs as cores: the divider's faults share the slots between them, so that with one
+  # slot a core the coupling fault ran its four lock corners two at a time (370 s, against 230 s with
+  # all four at once). Every ngspice run still has one thread.
+  signoff run "$config" -j "$(( $(nproc) * 2 ))" | tee "$log"
   local verdict
   verdict=$(tail -n 1 "$log")
   echo "signoff took $(( $(date +%s) - started )) s"

@@ -147,7 +147,15 @@ on known inputs, and on garbled or missing inputs, which must fail.
 
 CI runs the known-answer decks and checks, the model's testbench, `make layout`, DRC and LVS of the
 divider, and `signoff run` on both configurations. On the fourth build it took 1546 s on 8 cores. The
-drawn divider adds its DRC and LVS (about 10 s) and the buffer-load fault (about 5 s, one LVS match); the
-benches run on the extracted divider about as long as they did on the extracted core. The targets of the
+drawn divider adds its DRC and LVS (about 10 s) and the buffer-load fault (about 5 s, one LVS match).
+A clean-clone CI run of commit c0cbd09 (the drawn divider, 8 cores, one run a core) took 1632 s: tests
+and layout about 95 s, the core's configuration 60 s, and the divider's 1476 s, of which the spec
+benches took 1100 s and the four faults 375 s. In the spec benches the edges bench ran 684 s, from 417 s
+in, once the 30 duty samples had started; signoff starts runs in the order of the rows, not of the
+benches in the configuration. The faults share the run slots between them, so that the coupling fault
+ran its four lock corners two at a time and alone took 370 s. With twice as many runs as cores, a faults
+run of the same commit (`signoff run signoff/ilfd.toml --only faults -j 16`) ran the four corners at once
+and ended the coupling fault in 230 s (that run was stopped after the coupling fault had ended, during
+the clean spec run that `--only faults` adds), so CI now passes twice the core count to `signoff run`. The targets of the
 README that CI does not run take from a few minutes (`make nodes`, `make bank`) to about an hour
 (`make risk`).
