@@ -30,7 +30,8 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 Every figure below is from the extracted divider: the drawn core and buffer with the capacitance that
 Magic extracts, simulated in ngspice 45 by `signoff run signoff/ilfd.toml` on commit 181882a
 (2026-12-24, 8 cores). That run met every binding row and caught every planted fault, and
-`signoff run signoff/ilfd_core.toml` ended SIGNOFF PASS. doc/datasheet.md gives the other figures, each
+`signoff run signoff/ilfd_core.toml` ended SIGNOFF PASS. The clean-clone CI run of commit 25b41b7 (empty
+HOME, 8 cores) printed the same figures, ended both configurations SIGNOFF PASS and took 1389 s. doc/datasheet.md gives the other figures, each
 with its run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |

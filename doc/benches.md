@@ -156,6 +156,9 @@ benches in the configuration. The faults share the run slots between them, so th
 ran its four lock corners two at a time and alone took 370 s. With twice as many runs as cores, a faults
 run of the same commit (`signoff run signoff/ilfd.toml --only faults -j 16`) ran the four corners at once
 and ended the coupling fault in 230 s (that run was stopped after the coupling fault had ended, during
-the clean spec run that `--only faults` adds), so CI now passes twice the core count to `signoff run`. The targets of the
+the clean spec run that `--only faults` adds), so CI now passes twice the core count to `signoff run`. A
+clean-clone CI run of that change (commit 25b41b7, 8 cores) took 1389 s: tests and layout about 95 s, the
+core's configuration 50 s, and the divider's 1245 s, of which the spec benches took 1040 s and the faults
+205 s, with every row's figure as in the run of c0cbd09. The targets of the
 README that CI does not run take from a few minutes (`make nodes`, `make bank`) to about an hour
 (`make risk`).

@@ -21,7 +21,8 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 Every figure below says where it comes from: the extracted divider (the drawn divider, core and buffer,
 with the capacitance that Magic extracts), the schematic, or the model. Figures marked "sign-off run"
 come from `signoff run signoff/ilfd.toml` on commit 181882a (2026-12-24, 8 cores), which ended with every
-row met and every planted fault caught. The other runs are named where they are given.
+row met and every planted fault caught. The clean-clone CI runs of commits c0cbd09 and 25b41b7 printed
+the same figure for every row at every corner and ended SIGNOFF PASS. The other runs are named where they are given.
 
 ## Pins
 
