@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Known-answer checks of the noise bench."""
 
-import math
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -18,6 +18,44 @@ ADDED_DBC = -154.079515
 # 1 pF at 1.6 GHz loaded by 1 mS once the pair's 4 mS are halved and taken out, at 300.15 K
 TANK_Q = 10.053096
 NOISE_FACTOR = 6.032792
+
+
+# A noise sweep of known densities, written here as an ASCII rawfile so that no simulator output is kept
+# in the project: the noise current across the tank is 1e-11, 2e-11 and 3e-11 A/sqrt(Hz) at 1.0, 1.5 and
+# 2.0 GHz; each source's _1overf and _thermal parts follow its total; at 1.5 GHz the coil gives 25% of the
+# output noise power, the poly resistor 25% and the pair the rest.
+NOISE_VECTORS = [
+    ("frequency", "frequency", (1.0e9, 1.5e9, 2.0e9)),
+    ("inoise_spectrum", "current-density", (1e-11, 2e-11, 3e-11)),
+    ("onoise_m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8", "voltage-density", (1.6583123951777e-06, 7.071067811865476e-07, 4.213074886588179e-07)),
+    ("onoise_r.xcoil.rn", "voltage-density", (8e-07, 4e-07, 2e-07)),
+    ("onoise_r.xcoil.rn_1overf", "voltage-density", (0.0, 0.0, 0.0)),
+    ("onoise_r.xcoil.rn_thermal", "voltage-density", (8e-07, 4e-07, 2e-07)),
+    ("onoise_r.xcoil.rp", "voltage-density", (6e-07, 3e-07, 1.5e-07)),
+    ("onoise_r.xcoil.rp_1overf", "voltage-density", (0.0, 0.0, 0.0)),
+    ("onoise_r.xcoil.rp_thermal", "voltage-density", (6e-07, 3e-07, 1.5e-07)),
+    ("onoise_r.xdut.xcore.x12.x0.rbody", "voltage-density", (5e-07, 5e-07, 1e-07)),
+    ("onoise_r.xdut.xcore.x12.x0.rbody_1overf", "voltage-density", (0.0, 0.0, 0.0)),
+    ("onoise_r.xdut.xcore.x12.x0.rbody_thermal", "voltage-density", (5e-07, 5e-07, 1e-07)),
+    ("onoise_spectrum", "voltage-density", (2e-06, 1e-06, 5e-07)),
+]
+
+
+def write_raw(path, points=3, garble=None):
+    """The sweep above as ngspice writes an ASCII rawfile; points cuts it short, garble spoils one value."""
+    lines = ["Title: noise bench case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(NOISE_VECTORS)}", f"No. Points: {len(NOISE_VECTORS[0][2])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(NOISE_VECTORS)]
+    lines.append("Values:")
+    for point in range(points):
+        for index, (name, _, values) in enumerate(NOISE_VECTORS):
+            field = f"{values[point]:.15e}"
+            if garble == (point, name):
+                field = field[:-1] + "x"
+            lines.append(f" {point}\t{field}" if index == 0 else f"\t{field}")
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
 
 
 def check(name, action):
@@ -77,10 +115,15 @@ def pair_lines(name, expected):
 
 
 def main():
-    raw = CASES / "noise_known.raw"
+    with tempfile.TemporaryDirectory(prefix="check_noise_") as folder:
+        return run(Path(folder))
+
+
+def run(folder):
+    raw = write_raw(folder / "noise_known.raw")
     hierarchy = (CASES / "stress_hierarchy.spice").read_text()
-    garbled = CASES / "noise_garbled.raw"
-    short = CASES / "noise_short.raw"
+    garbled = write_raw(folder / "noise_garbled.raw", garble=(2, "inoise_spectrum"))
+    short = write_raw(folder / "noise_short.raw", points=2)
     results = [
         # Leeson's estimate from a known tank, and the locked figures from the window
         check("free-running and locked noise", lambda: close(estimate(), {

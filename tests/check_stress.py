@@ -3,7 +3,9 @@
 
 import contextlib
 import io
+import math
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -126,6 +128,27 @@ def refuses_split(make_columns, total_mw, buffer_names):
     return action
 
 
+def write_power_wave(path, garbled=False):
+    """A wrdata file of known currents, written here so that no waveform is kept in the project.
+
+    Over 0 to 300 ns in 1 ns steps: the supply draws 1.13 mA before 200 ns and 0.63 mA after, the two
+    coils share 1.0 mA and then 0.5 mA with a 0.1 mA ripple of 100 ns between them, the bias takes 20 uA
+    and the buffer's fingers 60 and 40 uA. The garbled copy spoils one coil value at 149 ns.
+    """
+    names = ["time", "i(vsup)", stress.COILS[0], stress.COILS[1], "@ibias[current]", BUFFER_P, BUFFER_N]
+    rows = [" ".join(f"{name:15s}" for name in names)]
+    for step in range(301):
+        time = step * 1e-9
+        ripple = 1e-4 * math.sin(2 * math.pi * time / 100e-9)
+        supply, coil_p, coil_n = (-1.13e-3, 6e-4, 4e-4) if time < 200e-9 - 1e-15 else (-0.63e-3, 3e-4, 2e-4)
+        fields = [f"{value:15.8e}" for value in (time, supply, coil_p + ripple, coil_n - ripple, 2e-5, 6e-5, 4e-5)]
+        if garbled and step == 149:
+            fields[2] = fields[2][:-1] + "x"
+        rows.append(" " + " ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
 def changed(columns, name, scale=1.0, offset=0.0, start=0.0):
     """A copy of the columns with one current scaled and shifted from a time on."""
     copy = {key: list(values) for key, values in columns.items()}
@@ -134,10 +157,15 @@ def changed(columns, name, scale=1.0, offset=0.0, start=0.0):
 
 
 def main():
+    with tempfile.TemporaryDirectory(prefix="check_stress_") as folder:
+        return run(Path(folder))
+
+
+def run(folder):
     flat = (CASES / "stress_flat.spice").read_text()
     hierarchy = (CASES / "stress_hierarchy.spice").read_text()
     divider = (CASES / "stress_divider_flat.spice").read_text()
-    wave = spice_run.read_wave(CASES / "power_known.wave")
+    wave = spice_run.read_wave(write_power_wave(folder / "power_known.wave"))
     both = [BUFFER_P, BUFFER_N]
     results = [
         # every MOSFET of a flat core, fingers drawn either way round, a dummy and a stray device
@@ -181,7 +209,7 @@ def main():
         check("no buffer device", refuses_split(lambda: wave, 1.134, [])),
         check("missing buffer column", refuses_split(lambda: {key: value for key, value in wave.items() if key != BUFFER_N}, 1.134, both)),
         check("missing coil column", refuses_split(lambda: {key: value for key, value in wave.items() if key != stress.COILS[1]}, 1.134, both)),
-        check("garbled power wave", refuses_split(lambda: spice_run.read_wave(CASES / "power_garbled.wave"), 1.134, both)),
+        check("garbled power wave", refuses_split(lambda: spice_run.read_wave(write_power_wave(folder / "power_garbled.wave", garbled=True)), 1.134, both)),
         check("missing power wave", refuses_split(lambda: spice_run.read_wave(CASES / "no_such.wave"), 1.134, both)),
     ]
     passed = sum(results)
