@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 import lock_map  # noqa: E402
-import model_params as model  # noqa: E402
+import spice_run  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 DUTY_LIMITS_PCT = (44, 56)
@@ -38,16 +38,16 @@ def text_of(path):
 def printed(text, name, where):
     """The last figure printed as 'name = number'."""
     try:
-        return model.value(text, name)
-    except model.SimulationFailed as error:
+        return spice_run.value(text, name)
+    except spice_run.SimulationFailed as error:
         raise Missing(f"{error} of {where}") from None
 
 
 def wave(path, names):
     """Columns of a wrdata file with a header of vector names."""
     try:
-        columns = model.read_wave(Path(path))
-    except model.SimulationFailed as error:
+        columns = spice_run.read_wave(Path(path))
+    except spice_run.SimulationFailed as error:
         raise Missing(str(error)) from None
     if any(name not in columns for name in names):
         raise Missing(f"{path} lacks one of {', '.join(names)}")

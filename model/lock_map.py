@@ -12,15 +12,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import model_params as model  # noqa: E402
+import spice_run  # noqa: E402
 
 AMPLITUDES_VPP = [0.150 + 0.025 * step for step in range(11)]
 RESOLUTION_HZ = 2e6
 TARGET_GHZ = 1.60
-
-
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-    return float(found[-1]) if found else None
 
 
 def bank_codes(text):
@@ -68,7 +64,10 @@ def main():
         print(f"lock_map: no {log_path}")
         return 1
     log = log_path.read_text(errors="replace")
-    code = printed(log, "trim_code") if arguments.edges else trimmed_code(log)
+    try:
+        code = spice_run.value(log, "trim_code") if arguments.edges else trimmed_code(log)
+    except spice_run.SimulationFailed:
+        code = None
     if code is None:
         print(f"lock_map: no trimmed code in {log_path}")
         return 1
@@ -84,7 +83,7 @@ def main():
         low = model.model_edge(binary, "low", vpp, code, RESOLUTION_HZ)
         high = model.model_edge(binary, "high", vpp, code, RESOLUTION_HZ)
         if low is None or high is None:
-            raise model.SimulationFailed(f"the model has no edge pair at {1000 * vpp:.0f} mVpp")
+            raise spice_run.SimulationFailed(f"the model has no edge pair at {1000 * vpp:.0f} mVpp")
         print(f"  {1000 * vpp:.0f} mVpp: {low / 1e9:.4f} to {high / 1e9:.4f} GHz", flush=True)
         return vpp, low, high
 
@@ -101,6 +100,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except model.SimulationFailed as error:
+    except spice_run.SimulationFailed as error:
         print(f"lock_map: {error}", file=sys.stderr)
         sys.exit(1)
