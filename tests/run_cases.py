@@ -79,7 +79,11 @@ def main():
             problems = judge(deck.stem, text, expectations)
             if done.returncode != 0:
                 problems.append(f"ngspice exited with {done.returncode}")
-        if not problems:
+        if not problems and deck.stem in misses:
+            # a row under which nothing fails must leave the open items
+            failed += 1
+            print(f"FAIL  {deck.stem}: passes, but signoff/pending still lists it as a known miss", flush=True)
+        elif not problems:
             passed += 1
             print(f"pass  {deck.stem}", flush=True)
         elif deck.stem in misses:

@@ -55,8 +55,8 @@ The trim keeps code 3 at tt, 0 at ss_hot and ss_cold, and 7 at ff_cold. `make ri
 divider shows every corner's 400 mVpp window, shifted to zero residual, reaching half the local step
 beyond 3.10 and 3.30 GHz (ss_hot by 6 MHz each side), and `make between` holds both dies that fall half
 a step from their code at every corner. The open items in `signoff/pending` are the common-source node
-(162 fF against a 0.15 pF budget), one mismatch sample's power at ff_cold on the fourth build, the
-seeded_start deck, the power stretch row, and a tool row: the divider's configuration runs no DRC or LVS
+(162 fF against a 0.15 pF budget), one mismatch sample's power at ff_cold (1.511 mW, one of ten), the
+power stretch row, and a tool row: the divider's configuration runs no DRC or LVS
 of its own, so CI runs them beside it.
 
 ## Pins

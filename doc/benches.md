@@ -130,7 +130,9 @@ whose step is taken between the bracketing codes, at code 0 and at code 7, the f
 tank, and a free-running run at a preset code with a live and a dead tank. The stress cases give known
 device voltages on nfets and pfets with drain and source either way round, pick the worst device in both
 orders, and must fail on a garbled device list, an unknown device type or group, a pin held low and a
-missing net. The node cases measure a known capacitance and fail on a missing tail node.
+missing net. The node cases measure a known capacitance and fail on a missing tail node. A deck that
+fails and is listed in signoff/pending under case/NAME is printed as a listed miss and does not fail CI;
+a listed deck that passes fails, so that its row leaves the open items.
 
 The Python checks run the command benches against stand-ins. `tests/check_edges.py` runs the edge search
 against known lock windows, brackets that miss, one that never closes and lock islands, and checks the
@@ -141,7 +143,10 @@ and an unsettled free run to stop the bench. `tests/check_model_params.py` check
 three views. `tests/check_stress.py` checks the grouping of a flat, a hierarchical and a flat-divider
 netlist and the power split on a known wave. `tests/check_noise.py`, `tests/check_reference.py` and
 `tests/check_lock_map.py` check the noise estimate, the reference's least power and the lock map's code
-on known inputs, and on garbled or missing inputs, which must fail.
+on known inputs, and on garbled or missing inputs, which must fail. The noise sweep and the power wave that
+`tests/check_noise.py` and `tests/check_stress.py` read are written by those checks at run time into a
+temporary folder, from the values typed in each check, so that no simulator output is kept in the
+project.
 
 ## CI time
 

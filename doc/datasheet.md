@@ -153,6 +153,14 @@ divider and inverters) is what the total leaves, leakage included. The tank resi
 | bank switch bias and leakage | 0.012 | 0.009 | 0.010 | 0.015 |
 | total | 1.162 | 0.984 | 1.184 | 1.424 |
 
+### Power over mismatch at ff_cold
+
+The specification holds power at the nominal die. On ten fixed-seed mismatch samples of the lock bench at
+ff_cold (extracted divider, `signoff sim signoff/ilfd.toml lock --corner ff_cold --samples 10`,
+2026-12-24), every sample locks 3.10 to 3.30 GHz at code 7, and the power spreads from 1.248 to
+1.511 mW about the nominal 1.424 mW. One sample in ten, at 1.511 mW, draws more than 1.5 mW; it stands
+as an open item. The least swing over the samples is 301 mVpp.
+
 ## Behaviour outside the rows
 
 These figures come from `make datasheet-runs` on the extracted divider at every corner (2026-12-24,
@@ -281,8 +289,7 @@ divider's top edge.
 
 - The model's parameter files (model/params) and the lock-in maps drawn from them are from the fourth
   build's extracted core under the schematic buffer, not from the drawn divider.
-- The crossings (`make crossings`) were run on the schematic of the fourth build only, and the mismatch
-  run of power at ff_cold on the fourth build's extracted core (design notes).
+- The crossings (`make crossings`) were run on the schematic of the fourth build only.
 - The static CML divider was run on the schematic only, with no layout, wire loads or phase noise.
 - The model's parameter files come from one set of block runs a corner at the nominal die; no mismatch
   sample was run for them.

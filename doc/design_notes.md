@@ -1073,6 +1073,42 @@ the output by -1.39 deg at tt on the extracted divider, where the extracted core
 buffer gave -0.60 deg and the schematic -0.58 deg; the phase is read at the buffer's output, and why the
 drawn divider moves more was not looked into. No run slipped a cycle.
 
+### Unseeded deck passes again
+
+With the fifth build's buffer (0.26 um input devices, 1.41 by 7.35 um loads and an end dummy on each
+output) the known-answer deck seeded_start passes: in the clean-clone CI run of 0c0d76c its unseeded tank
+reads 0.80 mVpp at 60 ns, against at most 1 mVpp, and its seeded tank 483 mVpp. Nothing failed under its
+open item any more, so the row left signoff/pending. The margin is small, and the growth is still taken
+to come from the transient solver's residue, as on the second and fourth builds. So that a passing deck
+cannot keep an open item, tests/run_cases.py now fails a deck that passes while signoff/pending still
+lists it as a known miss.
+
+### Mismatch at ff_cold on the drawn divider
+
+The lock bench at ff_cold on the nominal die and fixed-seed samples 1 to 10 was run again on the extracted
+divider (`signoff sim signoff/ilfd.toml lock --corner ff_cold --samples 10 -j 8 --out build/mismatch`,
+2026-12-24, the same run as `make mismatch MISMATCH_CORNERS=ff_cold` with more runs at a time). Every
+sample trims to code 7 and locks 3.10 to 3.30 GHz. Sample 10 draws 1.511 mW, over the 1.5 mW that
+power_corners holds at the nominal corner, so the open item stays; the spread is 1.248 to 1.511 mW about
+a nominal 1.424 mW. The samples are not the same dice as on the fourth build's core: the flat divider
+numbers its devices otherwise, so a seed draws a different mismatch for each (sample 2, then 1.564 mW,
+now draws 1.378 mW). Sample 1 has the least swing, 301.3 mVpp against the 300 mVpp of the swing row,
+which the specification holds at the nominal die only. No design change has been tried for either.
+
+| Die | Power (mW) | Least swing (mVpp) | Drift at 3.10, 3.30 GHz (deg) |
+|---|---|---|---|
+| nominal | 1.424 | 376 | 0.0110, 0.0033 |
+| 1 | 1.248 | 301 | 0.0221, 0.0049 |
+| 2 | 1.378 | 361 | 0.0085, 0.0039 |
+| 3 | 1.488 | 367 | 0.0098, 0.0034 |
+| 4 | 1.415 | 373 | 0.0100, 0.0033 |
+| 5 | 1.446 | 383 | 0.0104, 0.0039 |
+| 6 | 1.449 | 373 | 0.0102, 0.0033 |
+| 7 | 1.318 | 340 | 0.0146, 0.0033 |
+| 8 | 1.460 | 402 | 0.0073, 0.0036 |
+| 9 | 1.349 | 345 | 0.0157, 0.0034 |
+| 10 | 1.511 | 404 | 0.0074, 0.0036 |
+
 ### CML reference at every corner and on mismatch
 
 The static CML reference now runs through signoff in its own configuration, bench/reference/reference.toml,
