@@ -46,13 +46,13 @@ cases:
 # The divider's script draws the core again before the buffer. Magic exits 0 even when a script fails, so check the GDS.
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 layout:
-	rm -f build/layout/ilfd_core.gds build/layout/ilfd.gds
+	rm -f build/layout/ilfd_core.gds build/layout/ilfd.gds build/layout/ilfd.lef
 	mkdir -p build/layout
 	$(MAGIC) layout/ilfd_core.tcl </dev/null >build/layout/magic_core.log 2>&1 || true
 	$(MAGIC) layout/ilfd.tcl </dev/null >build/layout/magic.log 2>&1 || true
 	grep -h -E '^ilfd(_core)?:|rror' build/layout/magic_core.log build/layout/magic.log || true
 	test -s build/layout/ilfd_core.gds || { tail -n 5 build/layout/magic_core.log; exit 1; }
-	test -s build/layout/ilfd.gds || { tail -n 5 build/layout/magic.log; exit 1; }
+	test -s build/layout/ilfd.gds -a -s build/layout/ilfd.lef || { tail -n 5 build/layout/magic.log; exit 1; }
 
 # picture of the built layout for the documents
 layout-png: layout

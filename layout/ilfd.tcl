@@ -14,6 +14,7 @@ set buffer_load_l 7.35
 set load_pitch 1.89
 
 set gds_out build/layout/ilfd.gds
+set lef_out build/layout/ilfd.lef
 
 load ilfd
 box 0um 0um 0um 0um
@@ -118,7 +119,10 @@ pin outp m3 $out_x [expr {$cell_top - 0.3}]
 pin outn m3 -$out_x [expr {$cell_top - 0.3}]
 
 gds write $gds_out
+
+# abstract for the level above, size and pins
+lef write $lef_out
 select top cell
 set size [box size]
-puts [format "ilfd: wrote %s, %.2f x %.2f um" $gds_out [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+puts [format "ilfd: wrote %s and %s, %.2f x %.2f um" $gds_out $lef_out [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
 quit -noprompt

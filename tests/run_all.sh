@@ -62,7 +62,7 @@ judge() {
   esac
 }
 
-# core and divider layouts, then the core and the whole divider
+# core and divider layouts
 echo "== make layout"
 if make layout; then
   passed=$((passed + 1))
@@ -71,18 +71,11 @@ else
   echo "make layout failed"
 fi
 
-# DRC and LVS of the whole divider, which the divider's configuration (kind models) does not run
-echo "== signoff run tests/divider_layout.toml --only drc,lvs"
-signoff run tests/divider_layout.toml --only drc,lvs | tee build/divider_layout.txt
-if grep -q '^PASS  drc' build/divider_layout.txt && grep -q '^PASS  lvs' build/divider_layout.txt; then
-  passed=$((passed + 1))
-else
-  failed=$((failed + 1))
-  echo "DRC or LVS of the divider did not pass"
-fi
-
-judge signoff/ilfd_core.toml build/signoff_core.txt
-judge signoff/ilfd.toml build/signoff.txt
+# every configuration in signoff/, whole: the drawn core, the drawn divider and the divider's rows
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml) continue ;; esac
+  judge "$config" "build/signoff_$(basename "$config" .toml).txt"
+done
 
 # open items
 echo "== signoff/pending"

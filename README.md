@@ -55,9 +55,8 @@ The trim keeps code 3 at tt, 0 at ss_hot and ss_cold, and 7 at ff_cold. `make ri
 divider shows every corner's 400 mVpp window, shifted to zero residual, reaching half the local step
 beyond 3.10 and 3.30 GHz (ss_hot by 6 MHz each side), and `make between` holds both dies that fall half
 a step from their code at every corner. The open items in `signoff/pending` are the common-source node
-(162 fF against a 0.15 pF budget), one mismatch sample's power at ff_cold (1.511 mW, one of ten), the
-power stretch row, and a tool row: the divider's configuration runs no DRC or LVS
-of its own, so CI runs them beside it.
+(162 fF against a 0.15 pF budget), one mismatch sample's power at ff_cold (1.511 mW, one of ten) and the
+power stretch row.
 
 ## Pins
 
@@ -69,6 +68,9 @@ of its own, so CI runs them beside it.
 | code2..code0 | input, static | 0 or vdd; a higher code adds capacitance and lowers f0 | metal 3, top edge, left of the axis |
 | tankp, tankn | inout | tank nodes at vdd DC, each to its 8 nH inductor | metal 4 straps left and right of the axis |
 | outp, outn | output | CML, at least 300 mVpp differential into 30 fF a side | metal 3, top edge, right and left of the axis |
+
+`make layout` writes the divider's GDS and its LEF abstract, build/layout/ilfd.gds and build/layout/ilfd.lef:
+the abstract gives the cell's size and these pins for the level above, and signoff/ilfd_drawn.toml checks it.
 
 Set the code once per die to the one whose free-running output is nearest 1.60 GHz. The datasheet gives
 the code that each corner trims to.
@@ -134,7 +136,7 @@ doc/benches.md explains how each bench measures.
 | circuit/tank_inductor.sp | 8 nH with 8.04 ohm a side, uncoupled, outside the divider |
 | layout/ilfd_core.tcl, layout/ilfd.tcl | the Magic scripts of the core and of the whole divider |
 | model/ilfd_model.sv | the real-number SystemVerilog model for the PLL's simulations |
-| signoff/ilfd_core.toml, signoff/ilfd.toml | the sign-off of the core alone and of the whole divider |
+| signoff/ilfd_core.toml, signoff/ilfd_drawn.toml, signoff/ilfd.toml | the sign-off of the core alone, of the drawn divider's layout, and of the whole divider's benches |
 
 ## Layout
 
@@ -146,10 +148,11 @@ each end under its two matched loads. The tank taps to the buffer are mirror ima
 divider is 44.5 um by 170.8 um. doc/datasheet.md describes the floorplan.
 
 signoff/ilfd_core.toml judges the core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS,
-extraction, a planted pair-drain fault and the core's start-up row. signoff/ilfd.toml simulates the whole
-divider as extracted in every bench. It is of kind models, which runs no DRC and does not stop on an LVS
-mismatch, so CI checks DRC and LVS of the divider through tests/divider_layout.toml, and the planted
-buffer-load fault is caught by signoff's LVS match.
+extraction, a planted pair-drain fault and the core's start-up row. signoff/ilfd_drawn.toml judges the
+drawn divider the same way, of kind analog: DRC, LVS, extraction, its LEF abstract, the start-up row on the
+extracted divider (bench drawn_startup) and a planted buffer-load fault that its LVS catches.
+signoff/ilfd.toml, of kind models, simulates the whole divider as extracted in every bench. CI runs
+`signoff run` whole on each of the three configurations and reads only its verdict line.
 
 ![Divider layout](doc/ilfd_layout.png)
 

@@ -1016,8 +1016,17 @@ LVS mismatch. With the outn load moved to outp, `signoff run` extracted and simu
 divide_typical failed (360 deg, because outn had no load), and a fault entry with fails = "lvs" was refused
 ("not a check that can catch a fault"). So the planted fault runs `signoff extract signoff/ilfd.toml`,
 signoff's own LVS match, which prints "the layout does not match the schematic" on the faulty copy, and
-CI runs DRC and LVS of the divider through tests/divider_layout.toml with `--only drc,lvs`. The open items
-carry this as a tool row.
+CI ran DRC and LVS of the divider through a second configuration with `--only drc,lvs`, and the open items
+carried this as a tool row.
+
+### The drawn divider's own configuration
+
+signoff/ilfd_drawn.toml, of kind analog, now judges the drawn divider whole: DRC, LVS, extraction, the LEF
+abstract that layout/ilfd.tcl writes with Magic's `lef write`, one start-up row on the extracted divider
+(bench drawn_startup, bench/startup.sp) and the buffer-load fault with fails = "lvs". `signoff run
+signoff/ilfd_drawn.toml -j 8` ended SIGNOFF PASS in 45 s (2026-12-24): the LEF check passed 3 of 3, both
+spec rows and the fault passed, area 7604.5 um2. The second configuration, its `--only` step in CI and the
+tool row were removed, and the buffer-load fault left signoff/ilfd.toml.
 
 ### Node probes under two names
 
