@@ -7,6 +7,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 CROSSINGS := ss_cold_nominal,ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_cold_crossed,ff_hot_crossed,tt_high_supply
+# the crossings that the drawn divider runs again as extracted: the schematic's slowest start-ups and the bank's ends
+CROSSINGS_DRAWN := ff_hot_nominal,ss_hot_crossed,ss_cold_crossed,ff_cold_crossed,ff_hot_crossed
 MISMATCH_CORNERS := ss_hot,ff_cold
 SAMPLES := 10
 
@@ -24,7 +26,7 @@ REFERENCE ?= build/reference
 REFERENCE_SAMPLES := 10
 PLOT_PYTHON ?= python3
 
-.PHONY: sim cases signoff test risk bank operating nodes between crossings mismatch reference datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
+.PHONY: sim cases signoff test risk bank operating nodes between crossings mismatch reference sweeps sweep-plots rating datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
 
 
 # trimmed divide at the typical corner
@@ -99,9 +101,11 @@ nodes:
 between:
 	signoff sim $(CONFIG) between --corner $(CORNERS) -j 1 --out build/between
 
-# operating, bank, startup, divide and stress at the crossings of bench/crossings.toml, which CI never names (outside CI)
+# operating, bank, startup, divide and stress at the crossings of bench/crossings.toml on the schematic, then lock and
+# startup on the extracted divider at five of them; CI never names them (outside CI)
 crossings:
 	signoff sim bench/crossings.toml operating bank startup divide stress --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
+	signoff sim bench/crossings.toml lock startup --corner $(CROSSINGS_DRAWN) -j $(JOBS) --out build/crossings_drawn
 
 # lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
 mismatch:
@@ -178,6 +182,27 @@ reference:
 	  >$(REFERENCE)/mismatch.log 2>&1 || { tail -n 20 $(REFERENCE)/mismatch.log; exit 1; }
 	python3 bench/reference/least_power.py --corners $(REFERENCE)/corners/spec/reference --names $(CORNERS) \
 	  --mismatch $(REFERENCE)/mismatch/spec/reference
+
+# power and least locked swing against the bias reference, and power and swing against the injection
+# amplitude, at every corner on the extracted divider (outside CI). 12 lock runs and 20 drive runs, about
+# 25 minutes with eight at a time; the tables print, and the plots need matplotlib (PLOT_PYTHON).
+SWEEPS ?= build/sweeps
+sweeps:
+	signoff sim $(CONFIG) lock --corner $(CORNERS) --at ibias_source=16u,20u,24u -j $(JOBS) --out $(SWEEPS)/bias || true
+	signoff sim $(CONFIG) drive --corner $(CORNERS) --at drive_vpp=0.15,0.25,0.4,0.6,0.8 -j $(JOBS) --out $(SWEEPS)/drive || true
+	python3 doc/sweeps.py --bias $(SWEEPS)/bias --drive $(SWEEPS)/drive
+
+sweep-plots:
+	$(PLOT_PYTHON) doc/sweeps.py --bias $(SWEEPS)/bias --drive $(SWEEPS)/drive --plots doc
+
+# the stress bench at ff_cold at rising amplitude, and the largest amplitude that keeps every device
+# within 1.95 V, the datasheet's absolute maximum rating (outside CI, 8 runs, about 5 minutes)
+# signoff sim exits non-zero where a run misses a row, which the higher amplitudes and the bias
+# sweep's ends are run to find; doc/sweeps.py then fails on any run that printed no figure.
+RATING_VPP := 0.4,0.6,0.8,0.85,0.9,0.95,1.0,1.2
+rating:
+	signoff sim $(CONFIG) stress --corner ff_cold --at stress_vpp=$(RATING_VPP) -j $(JOBS) --out build/rating || true
+	python3 doc/sweeps.py --stress build/rating
 
 # supply step and droop, relock after a gap in the injection, and the phase noise estimate, at every corner on the extracted divider (outside CI)
 # The noise bench takes each corner's lock window from the 400 mVpp edges runs of make risk, or of the folder in EDGES_RUN.

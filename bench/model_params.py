@@ -620,6 +620,14 @@ def trimmed_code(corner):
     return int(round(value(found["text"], "trim_code"))), found
 
 
+def netlist_source(head):
+    """What the block runs simulated, from the head of signoff's netlist: '* ilfd, extracted by Magic'."""
+    found = re.search(r"(?m)^\*\s*(\w+), extracted", head)
+    if not found:
+        return "the schematic"
+    return {"ilfd": "the extracted divider", "ilfd_core": "the extracted core"}.get(found[1], f"the extracted {found[1]}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner_name = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -635,7 +643,7 @@ def main():
     with ThreadPoolExecutor(max_workers=4) as pool:
         table = parameters(corner, code, pool, locked_400=centre, all_codes=all_codes)
     print_parameters(table)
-    source = "the extracted core" if "extracted" in Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:2000] else "the schematic"
+    source = netlist_source(Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:2000])
     path = folder / f"ilfd_params_{corner_name}.svh"
     write_parameters(table, path, corner_name, source)
 

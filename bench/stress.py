@@ -20,6 +20,8 @@ CODES = {"code0", "code1", "code2"}
 TANK = {"tankp", "tankn"}
 BIAS = {"vtail", "ibias", "ibuf", "xbias_casr", "xbias_casb", "0"}
 LOCK_LIMIT_DEG = 10.0
+DEFAULT_VPP = 0.4
+MAX_VPP = 4.0
 FAILING_V = 1000.0
 POWER_WAVE = "power.wave"
 POWER_WINDOW_S = 100e-9
@@ -37,7 +39,7 @@ DECK = """* ILFD device voltage run
 
 .control
 compose inj_freq values 3.2e9
-let inj_vpp = 0.4
+let inj_vpp = {vpp}
 let run_ns = 300
 let startup_run = 0
 let preset_code = -1
@@ -264,9 +266,23 @@ def report_power(blocks):
 
 # run
 
+def drive_vpp(environ):
+    """The pin amplitude in Vpp: 0.4 for the rows, higher for the absolute maximum rating (--at stress_vpp=...)."""
+    text = environ.get("SIGNOFF_STRESS_VPP", str(DEFAULT_VPP))
+    try:
+        vpp = float(text)
+    except ValueError:
+        raise SimulationFailed(f"stress_vpp {text!r} is not a number") from None
+    if not 0 < vpp <= MAX_VPP:
+        raise SimulationFailed(f"stress_vpp {text} is not a pin amplitude between 0 and {MAX_VPP} Vpp")
+    return vpp
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vpp = drive_vpp(os.environ)
+    print(f"stress_vpp = {vpp:.6g}")
     found = mosfets(netlist.read_text())
     counts = {name: sum(device[2] == name for device in found) for name in (*GROUPS, SPARE_GROUP)}
     print(f"stress at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}: {len(found)} MOSFETs in {netlist.name}, "
@@ -287,7 +303,7 @@ def main():
     currents = [SUPPLY, *COILS, REFERENCE, *buffer_names]
     (folder / POWER_WAVE).unlink(missing_ok=True)
     text = run_ngspice(folder, "stress", DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups),
+        header=os.environ["SIGNOFF_HEADER"], netlist=netlist, fixture=FIXTURE, root=ROOT, groups=" ".join(groups), vpp=vpp,
         devices="\n".join(lines), wave=POWER_WAVE, currents=" ".join(currents), figures="\n".join(figures)))
     report(text, groups, counts)
 

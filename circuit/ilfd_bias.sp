@@ -10,9 +10,10 @@ XMrc vtail ibias casr vss sky130_fd_pr__nfet_01v8 L=0.25 W=2.4 nf=2
 * 10 kohm drops 0.2 V at 20 uA, which holds the reference's drain near Vdsat
 XRc ibias vtail vss sky130_fd_pr__res_high_po W=0.35 L=9.9
 
-* buffer sink, 5 times the reference in its 1.2 um fingers
-XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=20
-+ ad=3.48 as=3.828 pd=29.8 ps=32.78
+* buffer sink, 4 times the reference in its 1.2 um fingers: 0.08 mA, down from 0.10 mA to keep
+* ff_cold's locked power at 1.39 mW, so that mismatch samples stay under 1.5 mW
+XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=19.2 nf=16
++ ad=2.784 as=3.132 pd=23.84 ps=26.82
 * sink cascode, on the reference cascode's gate at about its current density
 XMbc ibuf ibias casb vss sky130_fd_pr__nfet_01v8 L=0.25 W=13.2 nf=4
 + ad=1.914 as=2.871 pd=14.36 ps=21.54

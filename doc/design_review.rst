@@ -4,8 +4,8 @@ Design review
 The plan, InilockDivider architecture, was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only the faults that they could show.
 A second reading of the plan and the specification added cases R2-1 to R2-3, and a review of the
-first build, with runs on copies of it, added RV1 to RV5, and a review of the drawn core added RV6 to
-RV11. The table keeps each fault, its severity,
+first build, with runs on copies of it, added RV1 to RV5, a review of the drawn core added RV6 to
+RV11, and a review of the drawn divider added RV12 to RV15. The table keeps each fault, its severity,
 the fix carried into the design, and the test or run that covers it.
 
 .. list-table::
@@ -237,3 +237,41 @@ the fix carried into the design, and the test or run that covers it.
      - minor
      - None needed.
      - rows ``model_edge_low``, ``model_edge_high`` and ``lock_range``; ``make risk``
+   * - RV12
+     - The drawn divider had no configuration of kind analog, so CI ran signoff's DRC and LVS on
+       it through a second configuration with ``--only drc,lvs`` and read their lines with grep.
+     - serious
+     - signoff/ilfd_drawn.toml includes the locked signoff/ilfd_drawn.limits.toml and lists the
+       divider with its layout, its schematic files and its LEF abstract (written by the layout
+       script), the bench drawn_startup and the buffer-load fault with fails = "lvs". The second
+       configuration and its CI step are gone; CI runs ``signoff run`` whole on every
+       configuration in signoff/ and reads only its verdict line.
+     - ``signoff run signoff/ilfd_drawn.toml`` in CI: DRC, LVS, extraction, LEF, the row
+       ``startup`` at every corner and the fault
+   * - RV13
+     - ff_cold's power kept 5% of margin: the nominal die drew 1.424 mW against 1.5 mW, one of
+       ten mismatch samples 1.511 mW, and a bias reference 20% high 1.575 mW.
+     - serious
+     - The buffer's sink falls from 0.10 to 0.08 mA with loads 1.25 times longer, so its I R and
+       output common mode hold; the nominal die at ff_cold draws 1.387 mW. Two attempts that cut
+       the tail's current were not kept, because they cost the window (design notes, Sixth build:
+       power at ff_cold). The datasheet gives power and least swing against the bias reference
+       and power against the injection amplitude at every corner.
+     - the project's row ``power_mismatch_ff_cold`` on ten samples at ff_cold, open: sample 1
+       draws 1.504 mW after three attempts, listed with its best figure; ``make sweeps``
+   * - RV14
+     - Nothing bounded the drive: at ff_cold the bank's switches and the tail neared 1.95 V at
+       800 mVpp.
+     - moderate
+     - The stress bench takes its amplitude from a parameter, and ``make rating`` runs it at ff_cold
+       from 400 to 1200 mVpp. Every device stays within 1.95 V up to 900 mVpp, the datasheet's
+       absolute maximum rating; at 950 mVpp the tail reaches 1.976 V.
+     - ``make rating``; the stress rows at 400 mVpp at every corner
+   * - RV15
+     - Checks that the review ran on the extracted divider and that passed: a 1 us supply ramp, injection from
+       power-up, 600 ns runs at the ss_hot edges, the reference 20% low at ss_hot, the swing at
+       150 mVpp, and a die trimmed at one temperature run at another.
+     - minor
+     - None needed.
+     - the rows ``lock_3g10``, ``lock_3g30``, ``lock_150mv`` and ``startup``; ``make sweeps`` for
+       the bias reference

@@ -9,7 +9,7 @@ set core_top [expr {[lindex $size 1] * 0.005}]
 set buffer_w 2
 set buffer_l 0.26
 set buffer_load_w 1.41
-set buffer_load_l 7.35
+set buffer_load_l 9.2
 # the generator draws two 1.41 um bodies 1.89 um apart
 set load_pitch 1.89
 
@@ -87,12 +87,14 @@ rect m2 $vss_x [expr {$buffer_y - 1.48}] [expr {[ring_left buffer_pair] + 0.16}]
 via 2 $vss_x [expr {$buffer_y - 1.29}]
 
 # loads: two matched bodies side by side, symmetric about the axis
-set load_y [expr {$buffer_y + 1.995 + 1.5 + 5.955}]
+# half the generator's body: the resistor and its 2.28 um of contact heads
+set load_half [expr {$buffer_load_l / 2.0 + 2.28}]
+set load_y [expr {$buffer_y + 1.995 + 1.5 + $load_half}]
 puts "ilfd: buffer loads, $buffer_load_w x $buffer_load_l um"
 place buffer_load 0 $load_y 0 sky130_fd_pr__res_high_po_1p41 w $buffer_load_w l $buffer_load_l nx 2 guard 0
 set load_bottom [res_pad_y $load_y $buffer_load_l bottom]
 set load_top [res_pad_y $load_y $buffer_load_l top]
-set cell_top [expr {$load_y + 5.955 + 1.0}]
+set cell_top [expr {$load_y + $load_half + 1.0}]
 foreach s {-1 1} {
     stack [expr {$s * $out_x}] $load_bottom 1 3
     vline m3 [expr {$s * $out_x}] [expr {$buffer_y + 0.45}] $cell_top 0.4

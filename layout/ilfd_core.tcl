@@ -11,8 +11,8 @@ set ref_w 4.8
 set ref_nf 4
 set ref_cascode_w 2.4
 set ref_cascode_nf 2
-set sink_w 24
-set sink_nf 20
+set sink_w 19.2
+set sink_nf 16
 set sink_cascode_w 13.2
 set sink_cascode_nf 4
 set mirror_l 0.25

@@ -188,7 +188,16 @@ def check_half_turn():
         assert abs(got - wanted) < 1e-9, f"{given} gave {got}"
 
 
-CHECKS = [check_phasor, check_harmonics, check_balance, check_window, check_window_too_few, check_drift,
+def check_source():
+    """The parameter file names what its block runs simulated, from the netlist's first lines."""
+    for head, wanted in (("* The cells of bench model\n* ilfd, extracted by Magic\n", "the extracted divider"),
+                         ("* ilfd_core, extracted by Magic\n", "the extracted core"),
+                         (".subckt ilfd vdd vss\n* extracted later\n", "the schematic")):
+        got = model.netlist_source(head)
+        assert got == wanted, f"{head!r} gave {got!r}"
+
+
+CHECKS = [check_source, check_phasor, check_harmonics, check_balance, check_window, check_window_too_few, check_drift,
           check_output_phase, check_probe, check_probe_missing, check_wave_garbled, check_half_turn]
 
 

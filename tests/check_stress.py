@@ -98,6 +98,16 @@ def reports(name, text, expected):
     return action
 
 
+def refuses_vpp(text):
+    def action():
+        try:
+            stress.drive_vpp({"SIGNOFF_STRESS_VPP": text})
+        except stress.SimulationFailed:
+            return None
+        return f"the bench took {text!r} as an amplitude"
+    return action
+
+
 def refuses(text):
     def action():
         try:
@@ -211,6 +221,13 @@ def run(folder):
         check("missing coil column", refuses_split(lambda: {key: value for key, value in wave.items() if key != stress.COILS[1]}, 1.134, both)),
         check("garbled power wave", refuses_split(lambda: spice_run.read_wave(write_power_wave(folder / "power_garbled.wave", garbled=True)), 1.134, both)),
         check("missing power wave", refuses_split(lambda: spice_run.read_wave(CASES / "no_such.wave"), 1.134, both)),
+        # the pin amplitude: the rows' 0.4 Vpp when none is given, a stated one as given, a bad one stops the bench
+        check("amplitude not given", lambda: None if stress.drive_vpp({}) == 0.4 else "not 0.4 Vpp"),
+        check("amplitude given", lambda: None if stress.drive_vpp({"SIGNOFF_STRESS_VPP": "1.2"}) == 1.2 else "not 1.2 Vpp"),
+        check("garbled amplitude", refuses_vpp("1.2x")),
+        check("empty amplitude", refuses_vpp("")),
+        check("negative amplitude", refuses_vpp("-0.4")),
+        check("amplitude in mVpp", refuses_vpp("400")),
     ]
     passed = sum(results)
     print(f"{passed} passed, {len(results) - passed} failed")

@@ -32,6 +32,7 @@ count stress-checks python3 tests/check_stress.py
 count noise-checks python3 tests/check_noise.py
 count reference-checks python3 tests/check_reference.py
 count lock-map-checks python3 tests/check_lock_map.py
+count sweeps-checks python3 tests/check_sweeps.py
 
 # model testbench in Icarus
 echo "== make model-test"

@@ -1,0 +1,4 @@
+* drive bench deck, cut to its parameter lines (a test input of doc/sweeps.py)
+.param drive_vpp=0.8
+.param drive_vpp=0.4
+.param drive_vpp=0.8

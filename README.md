@@ -93,7 +93,7 @@ Two commands do everything on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the trimmed divide at tt on the extracted divider and prints drift, trim code, f0, swing and power |
-| `make test` | runs what CI runs: the known-answer decks and checks, the model's testbench, `make layout`, DRC and LVS of the divider, `signoff run` whole on the core and on the divider, the open items, and a closing count |
+| `make test` | runs what CI runs: the known-answer decks and checks, the model's testbench, `make layout`, `signoff run` whole on each configuration in signoff/ (the core, the drawn divider and the divider's rows), the open items, and a closing count |
 
 `signoff run signoff/ilfd.toml` prints SIGNOFF OPEN while an item is open, and every open item is in
 `signoff/pending` with its reason. While you design, `signoff sim signoff/ilfd.toml BENCH --corner tt`
@@ -102,14 +102,16 @@ CI runs none of them except `make layout` and `make model-test`, and the design 
 
 | Target | What it runs |
 |---|---|
-| `make layout` | draws the core into build/layout/ilfd_core.gds and the divider into build/layout/ilfd.gds |
+| `make layout` | draws the core into build/layout/ilfd_core.gds and the divider into build/layout/ilfd.gds, with its LEF abstract build/layout/ilfd.lef |
 | `make layout-png` | redraws doc/ilfd_layout.png from the divider's GDS |
 | `make risk` | both lock edges at 400 and 150 mVpp at every corner, and each window shifted to zero residual with its clearance beyond the goal |
 | `make between` | the lock and sensitivity cases at every corner on two dies whose fixed MIM puts the trimmed code half a step above and below 1.60 GHz |
 | `make bank` | the free-running frequency at every code and corner |
 | `make operating` | the tail bias, gate swing and headroom at the trimmed code, at every corner (schematic) |
 | `make nodes` | the capacitance of the common-source node, the tank nodes and the tail gate, extracted beside schematic |
-| `make crossings` | operating, bank, startup, divide and stress at the seven crossings of bench/crossings.toml (schematic) |
+| `make crossings` | operating, bank, startup, divide and stress at the seven crossings of bench/crossings.toml (schematic), then lock and startup at five of them on the extracted divider |
+| `make sweeps`, `make sweep-plots` | power and least locked swing against the bias reference (16, 20, 24 uA), and power and swing against the injection amplitude (150 to 800 mVpp), at every corner; then their plots (matplotlib needed) |
+| `make rating` | the stress bench at ff_cold at rising amplitude, and the largest amplitude that keeps every device within 1.95 V |
 | `make mismatch` | the lock bench, nominal and on mismatch samples 1 to 10, at ss_hot and ff_cold |
 | `make datasheet-runs` | supply step and droop, relock after an injection gap, and the phase-noise estimate, at every corner |
 | `make reference` | the static CML reference divider at every corner and on ten mismatch samples at ss_hot, about 27 minutes |
@@ -129,9 +131,9 @@ doc/benches.md explains how each bench measures.
 |---|---|
 | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 64 um in 8 fingers of 8 um at L 0.15 um, and an end dummy each side held off |
 | circuit/ilfd_inject.sp | 48 um tail nfet_01v8, 0.6 pF coupling MIM, 5 kohm res_high_po gate resistor |
-| circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror, 0.6 pF vtail capacitor to vdd, 0.10 mA buffer sink |
+| circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror, 0.6 pF vtail capacitor to vdd, 0.08 mA buffer sink |
 | circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, the 10 kohm tank resistor, three binary switched bits of 47 fF units, and a res_high_po divider that biases the off branches at about half the supply and the on branches at about 0.35 V |
-| circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.26 um with an off dummy at each end, 1.97 kohm res_high_po loads |
+| circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.26 um with an off dummy at each end, 2.46 kohm res_high_po loads |
 | circuit/ilfd_core.sp, circuit/ilfd.sp | the core's four blocks, and the divider (core and buffer) |
 | circuit/tank_inductor.sp | 8 nH with 8.04 ohm a side, uncoupled, outside the divider |
 | layout/ilfd_core.tcl, layout/ilfd.tcl | the Magic scripts of the core and of the whole divider |
@@ -145,7 +147,7 @@ again, places the buffer above it on its axis and labels the divider's ports. Th
 fingers in an ABBA pattern with a dummy at each end, the bank's units sit symmetrically about the axis
 with each switch between its two units, and the buffer's input pair shares one diffusion with a dummy at
 each end under its two matched loads. The tank taps to the buffer are mirror images of each other. The
-divider is 44.5 um by 170.8 um. doc/datasheet.md describes the floorplan.
+divider is 44.5 um by 172.7 um. doc/datasheet.md describes the floorplan.
 
 signoff/ilfd_core.toml judges the core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS,
 extraction, a planted pair-drain fault and the core's start-up row. signoff/ilfd_drawn.toml judges the

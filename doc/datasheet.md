@@ -50,6 +50,31 @@ find it by a binary search on the free-running frequency (four 40 ns runs). At t
 trim keeps code 3 at tt (-0.13%), 0 at ss_hot (-0.15%) and ss_cold (+0.15%), and 7 at ff_cold (0.00%),
 with a local step of 1.56, 1.92, 1.93 and 1.28% (extracted divider, sign-off run).
 
+## Absolute maximum rating
+
+| Quantity | Rating |
+|---|---|
+| Injection amplitude at the pin, locked at 3.20 GHz | 900 mVpp |
+
+Above 400 mVpp the divider still locks, but the tank, the tail and the bank's switches swing further and
+the power rises steeply. The stress bench ran at ff_cold (1.89 V, -40 C), the corner with the largest
+device voltages at 400 mVpp, at rising amplitude (`make rating`, extracted divider, 2026-12-24,
+build/rating): every device stays within the kit's 1.95 V model range up to 900 mVpp, and at 950 mVpp
+the tail and its dummies reach 1.976 V and the bank's switches 1.966 V. The steps were 50 mVpp from 800
+to 1000 mVpp, so the rating is the last step that held. The other corners run at a lower supply and
+were not run above 400 mVpp.
+
+| Amplitude (mVpp) | Locked | Power (mW) | Pair | Tail | Switches | Inverters | Buffer | Mirror | Other (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 400 | yes | 1.387 | 0.971 | 1.510 | 1.658 | 1.607 | 1.231 | 0.996 | 1.893 |
+| 600 | yes | 1.984 | 1.188 | 1.693 | 1.759 | 1.665 | 1.319 | 1.183 | 1.900 |
+| 800 | yes | 2.662 | 1.559 | 1.848 | 1.875 | 1.732 | 1.459 | 1.341 | 1.906 |
+| 850 | yes | 2.843 | 1.660 | 1.892 | 1.905 | 1.749 | 1.511 | 1.369 | 1.908 |
+| 900 | yes | 3.029 | 1.765 | 1.929 | 1.936 | 1.767 | 1.568 | 1.394 | 1.929 |
+| 950 | yes | 3.218 | 1.872 | 1.976 | 1.966 | 1.785 | 1.630 | 1.416 | 1.976 |
+| 1000 | yes | 3.410 | 1.979 | 2.012 | 1.997 | 1.802 | 1.693 | 1.437 | 2.012 |
+| 1200 | yes | 4.179 | 2.407 | 2.199 | 2.115 | 1.872 | 1.956 | 1.504 | 2.199 |
+
 ## Results
 
 Corners: tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, res and cap high), ss_cold (ss, 1.71 V, -40 C,
@@ -155,11 +180,27 @@ divider and inverters) is what the total leaves, leakage included. The tank resi
 
 ### Power over mismatch at ff_cold
 
-The specification holds power at the nominal die. On ten fixed-seed mismatch samples of the lock bench at
-ff_cold (extracted divider, `signoff sim signoff/ilfd.toml lock --corner ff_cold --samples 10`,
-2026-12-24), every sample locks 3.10 to 3.30 GHz at code 7, and the power spreads from 1.248 to
-1.511 mW about the nominal 1.424 mW. One sample in ten, at 1.511 mW, draws more than 1.5 mW; it stands
-as an open item. The least swing over the samples is 301 mVpp.
+The project's row power_mismatch_ff_cold holds the lock bench's power to 1.5 mW on ten fixed-seed mismatch
+samples at ff_cold. On the extracted divider (`signoff sim signoff/ilfd.toml lock --corner ff_cold
+--samples 10`, 2026-12-24, build/mismatch) every sample trims to code 7 and locks 3.10 to 3.30 GHz, and
+the power spreads from 1.212 to 1.504 mW (sigma 0.097 mW) about the nominal 1.387 mW. Sample 1, at
+1.504 mW, misses the row, which stands as an open item with its three attempts (design notes, Sixth
+build: power at ff_cold). Sample 10 has the least swing, 297 mVpp, under the 300 mVpp that the swing row
+holds at the nominal die.
+
+| Die | Power (mW) | Least swing (mVpp) | Drift at 3.10, 3.30 GHz (deg) |
+|---|---|---|---|
+| nominal | 1.387 | 356 | 0.024, 0.012 |
+| 1 | 1.504 | 414 | 0.017, 0.011 |
+| 2 | 1.319 | 310 | 0.028, 0.013 |
+| 3 | 1.347 | 340 | 0.026, 0.013 |
+| 4 | 1.329 | 345 | 0.024, 0.014 |
+| 5 | 1.449 | 381 | 0.021, 0.011 |
+| 6 | 1.418 | 352 | 0.027, 0.010 |
+| 7 | 1.484 | 392 | 0.023, 0.011 |
+| 8 | 1.371 | 360 | 0.025, 0.012 |
+| 9 | 1.246 | 318 | 0.027, 0.013 |
+| 10 | 1.212 | 297 | 0.026, 0.014 |
 
 ## Behaviour outside the rows
 
@@ -221,7 +262,7 @@ Low Noise Amplifiers" (Kansas State University, 2013), section 2.1 and 3.2.1, me
 |---|---|
 | Half the frequency (3.2 GHz in, 1.6 GHz out) | the kit's speed |
 | Explicit cap_mim_m3_1 tank capacitance | the published divider lost tank Q in device parasitics |
-| Light buffer loading (2 um by 0.26 um input pair, 1.97 kohm loads, 0.10 mA) | output loading degraded that design |
+| Light buffer loading (2 um by 0.26 um input pair, 2.46 kohm loads, 0.08 mA) | output loading degraded that design |
 | A 3-bit switched-MIM centring bank | the kit's corners move f0 by about 13% between ss_hot and ff_cold |
 | 1.71 to 1.89 V supply, 20 uA bias reference | the processor's supply and the PLL's bias |
 | A 10 kohm res_high_po across the tank, the loaded Q at tt from 9.7 to 8.4 (forced-tank runs, extracted) | the window scales as 1/Q; without it the extracted window at ss_hot (6.93%) held only a third of the dies between two codes. It costs free-running phase noise, tank amplitude and start-up time (t90 at ss_hot 62.0 ns, extracted divider) |
@@ -277,7 +318,7 @@ nodes run on metal 4 straps through the top plates of the MIM columns on either 
 each bank switch sits on the axis between its two units. Guard rings of substrate taps surround every
 nfet.
 
-The divider (layout/ilfd.tcl, 44.5 um by 170.8 um) draws the core again and places the buffer above it on
+The divider (layout/ilfd.tcl, 44.5 um by 172.7 um) draws the core again and places the buffer above it on
 its axis. The buffer's input pair is one diffusion of four 2 um fingers, dummy, tankp input, tankn input
 and dummy, with its source shared on the axis, and its two 1.41 um loads stand side by side above it,
 symmetric about the axis. The tank taps leave the tops of the two straps on metal 4, rise past the core

@@ -1126,3 +1126,66 @@ from 40 to 100 uA in 5 uA steps. Its least dividing power is 0.259, 0.247, 0.225
 ss_hot, ss_cold and ff_cold, and every one of the ten samples at ss_hot divides from 80 uA, where they
 draw 0.261 to 0.297 mW. A [[cell]] for the reference in signoff/ilfd.toml would have listed a schematic
 cell beside the drawn divider, so it moved to a configuration of its own.
+
+## Sixth build: power at ff_cold
+
+ff_cold draws the most power: the nominal die drew 1.424 mW locked at 3.20 GHz with 400 mVpp, against
+the 1.5 mW of power_corners, and one of ten mismatch samples drew 1.511 mW (Mismatch at ff_cold on the
+drawn divider, above). The goal was at most 1.40 mW at the nominal die, with every locked row still met
+at every corner and the windows of `make risk` and `make between` still clearing half the local step.
+The core draws 1.177 mW of the 1.424 mW: injection raises the tail's mean current about 2.5 times over
+its 0.25 mA free-running, most at ff_cold, where the modulation depth is largest. Each attempt below was
+run on a copy of the tree, extracted divider, with `signoff sim signoff/ilfd.toml lock`, `edges --at
+edge_vpp=0.4` and `signoff run signoff/ilfd_drawn.toml` (2026-12-24).
+
+| Attempt | ff_cold power | tt window at 400 mVpp | ss_hot clearance, low and high | t90 at ss_hot | Kept |
+|---|---|---|---|---|---|
+| before: tail 40 fingers, tank resistor 9.8 um | 1.424 mW | 10.06% | 6.3, 6.1 MHz | 62.0 ns | |
+| 1: tail 36 fingers (0.9 of the current) | 1.322 mW | 9.81% | 0.98, 5.58 MHz | 77.1 ns | no |
+| 2: tail 36 fingers, tank resistor 7.8 um (about 8 kohm) | 1.320 mW | 10.00% | 2.07, 8.59 MHz | 81.5 ns | no |
+| 3: buffer sink 16 fingers (0.08 mA), loads 9.2 um (about 2.46 kohm) | 1.387 mW | core unchanged | core unchanged | 61.3 ns | yes |
+
+Attempt 1 lowered the tail's mean current with it, but the window fell with the current: the stretch row
+lock_range at tt fell from 10.06% to 9.81%, ss_hot kept 1 MHz of its half-step clearance, and the start-up
+at ss_hot went past the 75 ns design target. Attempt 2 took back the window with a lower loaded Q, as the
+tank resistor had done in the fourth build, but at 10.00% the stretch row sat on its limit at the edges'
+2 MHz resolution and the start-up at ss_hot went to 81.5 ns. Both buy power with the window, which ranks
+before it, so neither was kept.
+
+Attempt 3 leaves the core alone. The buffer passes the tank nearly fully switched when locked (388 mVpp at
+tt against 2 I R = 394 mVpp), so its output follows I R. A sink of 16 fingers (four times the reference)
+draws 0.08 mA, and loads 1.25 times longer keep I R at 0.2 V, so the output's common mode holds; the
+pole moves from about 1.9 to 1.5 GHz into 30 fF, which costs some swing at 1.6 GHz. On the copy the
+lock bench drew 1.127, 0.950, 1.150 and 1.387 mW at tt, ss_hot, ss_cold and ff_cold with a least swing of
+374, 377, 400 and 357 mVpp (388, 396, 426 and 376 before), and the stress bench split ff_cold's power as
+core 1.177, bias 0.038, buffer 0.157 and switch bias 0.015 mW. The bank's divider (7.5 uA) was the other
+lever outside the core, but a half current needs divider segments longer than the off-branch segments
+that the core's script allows, for 7 uW.
+
+### Buffer loads past the divider's top edge
+
+The first layout of attempt 3 drew the longer loads, passed DRC and LVS, and kept the divider 170.81 um
+high: the script placed the loads and the top edge with a fixed 5.955 um, half the 7.35 um body with its
+contact heads, so the new loads ran 1.85 um past the pins and the LEF's outline. The half height is now
+computed from the load's length, and the divider is 172.66 um high. The buffer-load fault's patch moved
+with that line.
+
+### Mismatch at ff_cold, sixth build
+
+The project's row power_mismatch_ff_cold holds the lock bench's power to 1.5 mW on ten fixed-seed samples at
+ff_cold. On the kept design (attempt 3) the extracted divider gave 1.212 to 1.504 mW, sigma 0.097 mW,
+about a nominal 1.387 mW (`signoff sim signoff/ilfd.toml lock --corner ff_cold --samples 10`, 2026-12-24,
+build/mismatch): sample 1 misses by 4 uW, and every sample locks the band. Power and swing rise together
+over the samples (sample 1 at 414 mVpp, sample 10 at 1.212 mW and 297 mVpp), which points at the tail's
+mean current, set by the mirror from its four-finger reference; no run has split the spread by device.
+The same run on the copy of attempt 1 (tail of 36 fingers, buffer at 0.10 mA) gave 1.205 to 1.354 mW
+about a nominal 1.321 mW, every sample locked. The seeds draw a different mismatch on each netlist,
+because the flat divider numbers its devices otherwise, so the two spreads are not the same dice.
+
+Attempt 1 would meet the row, but it costs the window: the stretch row lock_range at tt and most of
+ss_hot's half-step clearance, which rank before power in this design. A half-step clearance within the
+edges' 2 MHz resolution is not one that a run can show. The row therefore stays open with its best
+figure on the kept design, 1.504 mW, after three attempts. What is left to try is the mirror's accuracy:
+a reference of more or longer fingers, with the tail scaled to keep its 1:10 ratio, would cut the
+spread of the tail's current without changing its mean, at the cost of the tail's capacitance and of
+the common-source node, which is over its budget already.
