@@ -105,7 +105,7 @@ between:
 # startup on the extracted divider at five of them; CI never names them (outside CI)
 crossings:
 	signoff sim bench/crossings.toml operating bank startup divide stress --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
-	signoff sim bench/crossings.toml lock startup --corner $(CROSSINGS_DRAWN) -j $(JOBS) --out build/crossings_drawn
+	signoff sim bench/crossings.toml lock startup --corner $(CROSSINGS_DRAWN) --samples 0 -j $(JOBS) --out build/crossings_drawn
 
 # lock bench, nominal and on fixed-seed mismatch samples 1 to 10, at ss_hot and ff_cold (outside CI)
 mismatch:
@@ -188,7 +188,7 @@ reference:
 # 25 minutes with eight at a time; the tables print, and the plots need matplotlib (PLOT_PYTHON).
 SWEEPS ?= build/sweeps
 sweeps:
-	signoff sim $(CONFIG) lock --corner $(CORNERS) --at ibias_source=16u,20u,24u -j $(JOBS) --out $(SWEEPS)/bias || true
+	signoff sim $(CONFIG) lock --corner $(CORNERS) --at ibias_source=16u,20u,24u --samples 0 -j $(JOBS) --out $(SWEEPS)/bias || true
 	signoff sim $(CONFIG) drive --corner $(CORNERS) --at drive_vpp=0.15,0.25,0.4,0.6,0.8 -j $(JOBS) --out $(SWEEPS)/drive || true
 	python3 doc/sweeps.py --bias $(SWEEPS)/bias --drive $(SWEEPS)/drive
 
@@ -199,6 +199,8 @@ sweep-plots:
 # within 1.95 V, the datasheet's absolute maximum rating (outside CI, 8 runs, about 5 minutes)
 # signoff sim exits non-zero where a run misses a row, which the higher amplitudes and the bias
 # sweep's ends are run to find; doc/sweeps.py then fails on any run that printed no figure.
+# The lock bench carries a row on mismatch samples, so signoff sim is told --samples 0 wherever it runs
+# the lock bench for nominal dice alone.
 RATING_VPP := 0.4,0.6,0.8,0.85,0.9,0.95,1.0,1.2
 rating:
 	signoff sim $(CONFIG) stress --corner ff_cold --at stress_vpp=$(RATING_VPP) -j $(JOBS) --out build/rating || true

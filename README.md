@@ -2,7 +2,7 @@
 
 InilockDivider is a divide-by-2 tail-injection-locked prescaler for the clock PLL of a processor core, in
 SKY130. It takes the PLL's 3.10 to 3.30 GHz LC VCO signal at one injection pin and gives the PLL's CML
-divider chain a 1.55 to 1.65 GHz differential clock, at about 1.16 mW. It is meant to replace a CML
+divider chain a 1.55 to 1.65 GHz differential clock, at about 1.13 mW. It is meant to replace a CML
 flip-flop divider that takes most of the divider current and misses timing when slow and hot. Note that a
 static CML divider sized in this kit to the same drive and load divides the band at about a quarter of
 this power on the schematic, and the datasheet (doc/datasheet.md) compares the two at every corner.
@@ -52,11 +52,14 @@ with its run.
 | largest device voltage of any group (project's own rows) | at most 1.95 V | 1.80 | 1.70 | 1.71 | 1.89 | met |
 
 The trim keeps code 3 at tt, 0 at ss_hot and ss_cold, and 7 at ff_cold. `make risk` on the extracted
-divider shows every corner's 400 mVpp window, shifted to zero residual, reaching half the local step
-beyond 3.10 and 3.30 GHz (ss_hot by 6 MHz each side), and `make between` holds both dies that fall half
-a step from their code at every corner. The open items in `signoff/pending` are the common-source node
-(162 fF against a 0.15 pF budget), one mismatch sample's power at ff_cold (1.511 mW, one of ten) and the
-power stretch row.
+divider (2026-12-24) shows every corner's 400 mVpp window, shifted to zero residual, reaching half the
+local step beyond 3.10 and 3.30 GHz (ss_hot by 6 MHz each side), and `make between` holds both dies that
+fall half a step from their code at every corner. The project's own row power_mismatch_ff_cold holds the
+lock bench's power to 1.5 mW on ten mismatch samples at ff_cold; one sample draws 1.504 mW against a
+nominal 1.387 mW, so it is open after three attempts. The open items in `signoff/pending` are that row,
+the common-source node (162 fF against a 0.15 pF budget) and the power stretch row. The datasheet gives
+power and swing against the bias reference and the injection amplitude, and an absolute maximum of
+900 mVpp at the pin.
 
 ## Pins
 

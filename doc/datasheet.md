@@ -119,19 +119,23 @@ output's high level with the gate and source at 0 V, so it follows the supply.
 
 The 400 mVpp window, shifted to zero residual, reaches half the local step beyond 3.10 and 3.30 GHz at
 every corner, so a die whose MIM falls anywhere between two codes still locks the whole band (`make
-risk`, extracted divider, 2026-12-24). The edges are found to 2 MHz.
+risk`, extracted divider with the 0.08 mA buffer, 2026-12-24, build/risk). The edges are found to 2 MHz.
+The core did not change with the buffer, and every edge is where the fifth build's run put it, except
+two upper edges one 2 MHz step higher: ss_cold's at 400 mVpp (3.370 against 3.368 GHz) and tt's at
+150 mVpp (3.278 against 3.276 GHz).
 
 | Corner | 400 mVpp window | Clearance beyond half a step, low and high | 150 mVpp window | Clearance at 150 mVpp |
 |---|---|---|---|---|
-| tt | 3.034 to 3.356 GHz (10.06%) | 36.7 and 35.3 MHz | 3.110 to 3.276 GHz | 60.7 and 55.3 MHz |
-| ss_hot | 3.058 to 3.332 GHz (8.56%) | 6.3 and 6.1 MHz | 3.124 to 3.262 GHz | 40.3 and 36.1 MHz |
-| ss_cold | 3.036 to 3.368 GHz (10.38%) | 38.1 and 32.2 MHz | 3.106 to 3.294 GHz | 68.1 and 58.2 MHz |
-| ff_cold | 3.004 to 3.380 GHz (11.75%) | 75.5 and 59.5 MHz | 3.088 to 3.300 GHz | 91.5 and 79.5 MHz |
+| tt | 3.034 to 3.356 GHz (10.06%) | 36.8 and 35.2 MHz | 3.110 to 3.278 GHz | 60.8 and 57.2 MHz |
+| ss_hot | 3.058 to 3.332 GHz (8.56%) | 6.4 and 6.0 MHz | 3.124 to 3.262 GHz | 40.4 and 36.0 MHz |
+| ss_cold | 3.036 to 3.370 GHz (10.44%) | 38.2 and 34.1 MHz | 3.106 to 3.294 GHz | 68.2 and 58.1 MHz |
+| ff_cold | 3.004 to 3.380 GHz (11.75%) | 75.6 and 59.4 MHz | 3.088 to 3.300 GHz | 91.6 and 79.4 MHz |
 
-`make between` (extracted divider, 2026-12-24) scaled the fixed MIMs so that the trimmed code sits half a
-step above and below 1.60 GHz (residuals of +-0.79% at tt, +-0.96% at ss_hot, +-0.97% at ss_cold and
-+-0.57% at ff_cold). Both dies locked 3.10, 3.20 and 3.30 GHz at 400 mVpp and 3.20 GHz at 150 mVpp at
-every corner, the largest drift being 0.020 deg (ss_cold, plus die, 150 mVpp).
+`make between` (extracted divider with the 0.08 mA buffer, 2026-12-24, build/between) scaled the fixed
+MIMs so that the trimmed code sits half a step above and below 1.60 GHz (residuals of +-0.79% at tt,
++-0.96% at ss_hot and ss_cold, and +-0.57% at ff_cold). Both dies locked 3.10, 3.20 and 3.30 GHz at
+400 mVpp and 3.20 GHz at 150 mVpp at every corner, the largest drift being 0.025 deg (ss_cold, plus die,
+150 mVpp).
 
 ### Lock edges, transistors and model
 
@@ -152,16 +156,21 @@ The model built there has f0 1.6001 GHz, Q 8.37 and K 0.644 at 400 mVpp.
 ### Model parameters
 
 The parameter files in model/params, one a corner for the PLL's own simulations, were written by
-`make params` on 2026-12-24 from the fourth build's extracted core under the schematic buffer, every
-code, and were not rewritten on the drawn divider. They hold f0 at every code and Q and K at 150, 250
-and 400 mVpp. At 400 mVpp and the trimmed code they give:
+`make params` on 2026-12-24 from block runs on the extracted divider (the drawn core and buffer, with the
+0.08 mA buffer), every code, build/params; each file says that it is generated. They hold f0 at every
+code and Q and K at 150, 250 and 400 mVpp. At 400 mVpp and the trimmed code they give:
 
 | Corner | Code | f0 (GHz) | Q | K | Window from the forced runs (GHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.6015 | 8.38 | 0.645 | 3.0418 to 3.3640 |
-| ss_hot | 0 | 1.5975 | 8.81 | 0.629 | 3.0483 to 3.3417 |
-| ss_cold | 0 | 1.6064 | 8.80 | 0.691 | 3.0382 to 3.3874 |
-| ff_cold | 7 | 1.6017 | 8.26 | 0.710 | 3.0078 to 3.3991 |
+| tt | 3 | 1.6001 | 8.37 | 0.644 | 3.0391 to 3.3614 |
+| ss_hot | 0 | 1.5958 | 8.79 | 0.631 | 3.0440 to 3.3391 |
+| ss_cold | 0 | 1.6050 | 8.78 | 0.691 | 3.0353 to 3.3847 |
+| ff_cold | 7 | 1.6004 | 8.24 | 0.710 | 3.0050 to 3.3965 |
+
+At tt the forced window lies 5.1 MHz above the transistors' lower edge and 5.4 MHz above their upper
+edge (3.034 and 3.356 GHz, `make risk`), within the 25 MHz of model_edge_low and model_edge_high, which
+the edges bench judges with its own block runs. With each file the model locks 3.10, 3.20 and 3.30 GHz
+at the trimmed code (drift at most 0.0006 deg in the same run).
 
 ### Power by block
 
@@ -177,6 +186,57 @@ divider and inverters) is what the total leaves, leakage included. The tank resi
 | buffer | 0.183 | 0.174 | 0.175 | 0.194 |
 | bank switch bias and leakage | 0.012 | 0.009 | 0.010 | 0.015 |
 | total | 1.162 | 0.984 | 1.184 | 1.424 |
+
+### Power and swing against the bias reference
+
+The 20 uA bias reference comes from the PLL, and the tail and the buffer follow it through the mirror.
+The lock bench ran with the reference at 16, 20 and 24 uA at every corner (`make sweeps`, extracted
+divider, 2026-12-24, build/sweeps/bias), each run after its own trim, at 400 mVpp: power locked at
+3.20 GHz, and the least output swing over the locked runs at 3.10, 3.20 and 3.30 GHz. Every run locked
+all three frequencies. A reference 20% high takes ff_cold past 1.5 mW, and 20% low takes its swing
+under 300 mVpp.
+
+| Power (mW) | 16 uA | 20 uA | 24 uA |
+|---|---|---|---|
+| tt | 0.996 | 1.127 | 1.254 |
+| ss_hot | 0.834 | 0.951 | 1.065 |
+| ss_cold | 1.019 | 1.150 | 1.274 |
+| ff_cold | 1.236 | 1.387 | 1.530 |
+
+| Least locked swing (mVpp) | 16 uA | 20 uA | 24 uA |
+|---|---|---|---|
+| tt | 306 | 373 | 440 |
+| ss_hot | 305 | 376 | 447 |
+| ss_cold | 327 | 398 | 469 |
+| ff_cold | 295 | 356 | 417 |
+
+![Power and least swing against the bias reference](power_bias.png)
+
+### Power against the injection amplitude
+
+The drive bench locked the divider at 3.20 GHz with 150, 250, 400, 600 and 800 mVpp at the pin, at every
+corner (`make sweeps`, extracted divider, 2026-12-24, build/sweeps/drive), each run after its own trim,
+with the pin within 1% above the stated amplitude. Every run locked (largest drift 0.020 deg, ss_cold at
+150 mVpp). The tail is square-law, so the 2f0 drive raises its mean current: from 400 to 800 mVpp the
+power nearly doubles at every corner. The swing here is the output at 3.20 GHz alone, larger than the
+least swing over the band in the rows. Above 400 mVpp the divider is outside its operating conditions,
+and the absolute maximum rating above bounds it.
+
+| Power (mW) | 150 mVpp | 250 mVpp | 400 mVpp | 600 mVpp | 800 mVpp |
+|---|---|---|---|---|---|
+| tt | 0.764 | 0.872 | 1.127 | 1.581 | 2.102 |
+| ss_hot | 0.680 | 0.761 | 0.951 | 1.292 | 1.693 |
+| ss_cold | 0.718 | 0.852 | 1.150 | 1.664 | 2.234 |
+| ff_cold | 0.877 | 1.035 | 1.387 | 1.984 | 2.662 |
+
+| Output swing at 3.20 GHz (mVpp) | 150 mVpp | 250 mVpp | 400 mVpp | 600 mVpp | 800 mVpp |
+|---|---|---|---|---|---|
+| tt | 366 | 412 | 465 | 510 | 547 |
+| ss_hot | 351 | 407 | 472 | 523 | 554 |
+| ss_cold | 410 | 454 | 500 | 543 | 570 |
+| ff_cold | 362 | 401 | 447 | 507 | 516 |
+
+![Power and swing against the injection amplitude](power_drive.png)
 
 ### Power over mismatch at ff_cold
 
@@ -205,7 +265,8 @@ holds at the nominal die.
 ## Behaviour outside the rows
 
 These figures come from `make datasheet-runs` on the extracted divider at every corner (2026-12-24,
-build/datasheet), each after its own trim and pin calibration, at 400 mVpp.
+build/datasheet), each after its own trim and pin calibration, at 400 mVpp. That run was made on the
+divider before its buffer fell from 0.10 to 0.08 mA, and was not repeated (What was not run).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -285,19 +346,20 @@ at 3.20 GHz on the extracted divider (sign-off run).
 
 | Corner | This divider (mW) | Static CML divider (mW) | Difference (mW) | Ratio |
 |---|---|---|---|---|
-| tt | 1.162 | 0.259 | 0.903 | 4.5 |
-| ss_hot | 0.984 | 0.247 | 0.737 | 4.0 |
-| ss_cold | 1.184 | 0.225 | 0.959 | 5.3 |
-| ff_cold | 1.424 | 0.269 | 1.155 | 5.3 |
+| tt | 1.127 | 0.259 | 0.868 | 4.4 |
+| ss_hot | 0.951 | 0.247 | 0.704 | 3.9 |
+| ss_cold | 1.150 | 0.225 | 0.925 | 5.1 |
+| ff_cold | 1.387 | 0.269 | 1.118 | 5.2 |
 
 On ten fixed-seed mismatch samples at ss_hot, every sample of the static CML divider divides both
 frequencies from a tail of 80 uA, where the ten draw 0.261 to 0.297 mW, and each sample's own least
 power lies between 0.240 and 0.275 mW (`make reference`, schematic). On the same ten seeds at ss_hot
-this divider locked 3.10, 3.20 and 3.30 GHz on every sample, drawing 0.879 to 1.034 mW with at least
-330 mVpp of swing (`signoff sim signoff/ilfd.toml lock --corner ss_hot --samples 10`, extracted
-divider, 2026-12-24). Over mismatch the static divider draws 0.58 to 0.77 mW less, a third or less.
+this divider, with its buffer still at 0.10 mA, locked 3.10, 3.20 and 3.30 GHz on every sample, drawing
+0.879 to 1.034 mW with at least 330 mVpp of swing (`signoff sim signoff/ilfd.toml lock --corner ss_hot
+--samples 10`, extracted divider, 2026-12-24; not run again with the 0.08 mA buffer, which draws about
+0.03 mW less). Over mismatch the static divider draws 0.58 to 0.77 mW less, a third or less.
 
-The static CML divider draws less at every corner, by 0.74 to 1.16 mW, four to five times less. It does
+The static CML divider draws less at every corner, by 0.70 to 1.12 mW, four to five times less. It does
 not miss timing when slow and hot at this frequency in this kit either. What this divider offers instead
 is a narrow-band divider whose own noise is suppressed by the injection (the estimate above), and an
 input that needs only 150 mVpp at 3.20 GHz. The static divider's figures are from the schematic, so its
@@ -328,9 +390,13 @@ divider's top edge.
 
 ## What was not run
 
-- The model's parameter files (model/params) and the lock-in maps drawn from them are from the fourth
-  build's extracted core under the schematic buffer, not from the drawn divider.
-- The crossings (`make crossings`) were run on the schematic of the fourth build only.
+- The supply step, relock and phase-noise figures (Behaviour outside the rows) are from the divider
+  before its buffer fell to 0.08 mA; `make datasheet-runs` was not run again. The core is the same, but
+  the output phase includes the buffer's delay.
+- The absolute maximum rating was run at ff_cold only, at 3.20 GHz, in steps of 50 mVpp.
+- The crossings were run on the extracted divider at five of the seven, for lock and start-up only; the
+  half-step windows were not run at any crossing.
+- Power over mismatch was run at ff_cold only; the other corners draw less at the nominal die.
 - The static CML divider was run on the schematic only, with no layout, wire loads or phase noise.
 - The model's parameter files come from one set of block runs a corner at the nominal die; no mismatch
   sample was run for them.
@@ -338,14 +404,16 @@ divider's top edge.
 ## Plots
 
 doc/plot_datasheet.py drew the plots below (`make plots`, 2026-12-24), and each names its run folders in
-small print. The f0-against-code plot is from a bank run at every corner, the start-up and locked-output
-plots from the startup_wave and locked_wave benches at tt, and the duty over mismatch from the 30 duty
-samples of the sign-off run, all on the extracted divider. In the lock-in map the model's curves come from
-`make map` at every corner's trimmed code, on the parameter files of model/params (the fourth build's
-extracted core). The transistors' edges at 400 and 150 mVpp are those of `make risk` above, and at
-250 mVpp at tt 3.068 to 3.316 GHz (edges bench, extracted divider), where the model gives 3.0812 to
-3.3156 GHz. At 150 mVpp the model gives 3.1219 to 3.2750 GHz at tt, 3.1344 to 3.2609 GHz at ss_hot,
-3.1203 to 3.2922 GHz at ss_cold and 3.1031 to 3.2969 GHz at ff_cold.
+small print. The f0-against-code plot is from a bank run at every corner (build/bank), the start-up and
+locked-output plots from the startup_wave and locked_wave benches at tt (build/waves), and the duty over
+mismatch from 30 duty samples at tt (build/duty30, 47.9 to 50.2%), all on the extracted divider with the
+0.08 mA buffer (`make plot-runs`). In the lock-in map the model's curves come from `make map` at every
+corner's trimmed code, on the parameter files of model/params (the extracted divider). The transistors'
+edges at 400 and 150 mVpp are those of `make risk` above, and at 250 mVpp at tt 3.068 to 3.316 GHz
+(edges bench, extracted divider, build/map_edges), where the model gives 3.0797 to 3.3125 GHz. At
+150 mVpp the model gives 3.1203 to 3.2719 GHz at tt, 3.1328 to 3.2594 GHz at ss_hot, 3.1172 to
+3.2906 GHz at ss_cold and 3.1016 to 3.2953 GHz at ff_cold (`make map`, build/map). doc/sweeps.py drew the two sweep plots above (`make
+sweep-plots`).
 
 ![Lock-in map at every corner](lock_in_map.png)
 

@@ -1189,3 +1189,36 @@ figure on the kept design, 1.504 mW, after three attempts. What is left to try i
 a reference of more or longer fingers, with the tail scaled to keep its 1:10 ratio, would cut the
 spread of the tail's current without changing its mean, at the cost of the tail's capacitance and of
 the common-source node, which is over its budget already.
+
+### Crossings, sixth build
+
+`make crossings` (2026-12-24) ran operating, bank, startup, divide and stress at the seven crossings on
+the schematic (build/crossings), then the lock and startup benches at five of them on the extracted
+divider (build/crossings_drawn): the crossings where the schematic's start-up was slowest and those whose
+trim lands at a bank end. On the schematic every crossing divides and follows the injection (follow 89.98
+to 90.02 deg), the slowest start-up is 86.2 ns at ff_hot_nominal, and the largest device voltage 1.818 V
+(bank switches, ff_cold_crossed). As before, the schematic's missing wire capacitance leaves ss_hot_crossed
+and ss_cold_crossed at code 7 with +3.8% and +4.1%.
+
+| Crossing | Extracted: code, residual | Drift 3.10, 3.20, 3.30 GHz (deg) | Least swing | Power | t90 extracted | t90 schematic |
+|---|---|---|---|---|---|---|
+| ff_hot_nominal | 3, -0.37% | 0.013, 0.00001, 0.005 | 369 mVpp | 1.007 mW | 72.4 ns | 86.2 ns |
+| ss_hot_crossed | 7, -0.51% | 0.002, 0.0000001, 0.0008 | 333 mVpp | 0.972 mW | 78.5 ns | 20.8 ns |
+| ss_cold_crossed | 7, -0.22% | 0.010, 0.00000001, 0.007 | 351 mVpp | 1.144 mW | 30.6 ns | 23.8 ns |
+| ff_cold_crossed | 0, +0.47% | 0.033, 0.0002, 0.022 | 406 mVpp | 1.401 mW | 41.8 ns | 41.0 ns |
+| ff_hot_crossed | 0, -0.14% | 0.015, 0.00006, 0.004 | 387 mVpp | 1.006 mW | 71.3 ns | 85.2 ns |
+
+Every extracted crossing locks the band at 400 mVpp and starts within 100 ns. The extracted divider trims
+ss_hot_crossed and ss_cold_crossed to code 7 and ff_cold_crossed and ff_hot_crossed to code 0, both ends
+of the bank, each with a residual under half its step. ss_hot_crossed's 78.5 ns is again the slowest
+start-up of any corner or crossing, over the 75 ns design target and within the limit. The half-step
+windows were not run at the crossings.
+
+### Model parameters on the drawn divider
+
+`make params` (2026-12-24, 58 minutes on a loaded machine) rewrote model/params from block runs on the
+extracted divider, every code, at the four corners; each file now names the extracted divider as its
+source, which bench/model_params.py reads from the netlist's first lines. At tt the file gives f0
+1.6001 GHz, Q 8.37 and K 0.644 at 400 mVpp, against 1.6015 GHz, 8.38 and 0.645 from the fourth build's
+core, and its forced window of 3.0391 to 3.3614 GHz lies 5.1 and 5.4 MHz above the transistors' edges of
+`make risk`. `make map` redrew the lock-in maps from these files (build/map).
