@@ -28,28 +28,29 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 ## Results
 
 Every figure below is from the extracted divider: the drawn core and buffer with the capacitance that
-Magic extracts, simulated in ngspice 45 by `signoff run signoff/ilfd.toml` on commit 181882a
-(2026-12-24, 8 cores). That run met every binding row and caught every planted fault, and
-`signoff run signoff/ilfd_core.toml` ended SIGNOFF PASS. The clean-clone CI run of commit 25b41b7 (empty
-HOME, 8 cores) printed the same figures, ended both configurations SIGNOFF PASS and took 1389 s. doc/datasheet.md gives the other figures, each
-with its run.
+Magic extracts, simulated in ngspice 45 by `signoff run signoff/ilfd.toml` in the clean-clone CI run of
+commit 8421830 (2026-12-24, 8 cores, empty HOME). That run met every binding row, caught every planted
+fault and ended SIGNOFF OPEN with the one open row below; `signoff run signoff/ilfd_core.toml` and
+`signoff run signoff/ilfd_drawn.toml` ended SIGNOFF PASS. CI took 1623 s in all, closing on 173 passed,
+0 failed. doc/datasheet.md gives the other figures, each with its run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.00005 | | | | met |
-| lock_3g10, drift | at most 10 deg | 0.002 | 0.004 | 0.008 | 0.011 | met |
-| lock_3g20, drift | at most 10 deg | 0.00002 | 0.0001 | 0.0009 | 0.00000003 | met |
-| lock_3g30, drift | at most 10 deg | 0.007 | 0.003 | 0.012 | 0.003 | met |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.00005 | 0.0004 | 0.017 | 0.0000001 | met |
-| startup, t90 from the supply ramp | at most 100 ns | 47.3 | 62.0 | 52.6 | 21.4 | met |
-| swing, smallest locked output | at least 300 mVpp | 388 | 396 | 426 | 376 | met |
-| duty, 30 mismatch samples at tt | 44 to 56% | 48.6 to 50.2 | | | | met |
-| power at tt | at most 1.44 mW | 1.16 | | | | met |
-| power_corners | at most 1.5 mW | 1.16 | 0.98 | 1.18 | 1.42 | met |
+| lock_3g10, drift | at most 10 deg | 0.011 | 0.006 | 0.019 | 0.024 | met |
+| lock_3g20, drift | at most 10 deg | 0.00002 | 0.0001 | 0.0013 | 0.00000001 | met |
+| lock_3g30, drift | at most 10 deg | 0.009 | 0.0002 | 0.011 | 0.012 | met |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.00005 | 0.0004 | 0.020 | 0.0000002 | met |
+| startup, t90 from the supply ramp | at most 100 ns | 47.2 | 61.3 | 52.6 | 21.1 | met |
+| swing, smallest locked output | at least 300 mVpp | 373 | 376 | 398 | 356 | met |
+| duty, 30 mismatch samples at tt | 44 to 56% | 47.9 to 50.2 | | | | met |
+| power at tt | at most 1.44 mW | 1.13 | | | | met |
+| power_corners | at most 1.5 mW | 1.13 | 0.95 | 1.15 | 1.39 | met |
 | model_edge_low, model_edge_high | at most 25 MHz | 5.1, 4.9 | | | | met (model against extracted) |
 | lock_range (stretch) | at least 10% | 10.06 | | | | met |
-| power_stretch (stretch) | at most 0.7 mW | 1.16 | | | | missed |
-| largest device voltage of any group (project's own rows) | at most 1.95 V | 1.80 | 1.70 | 1.71 | 1.89 | met |
+| power_stretch (stretch) | at most 0.7 mW | 1.13 | | | | missed |
+| largest device voltage of any group (project's own rows) | at most 1.95 V | 1.80 | 1.69 | 1.71 | 1.89 | met |
+| power_mismatch_ff_cold, ten samples (project's own row) | at most 1.5 mW | | | | 1.21 to 1.50 | open, 1.504 on sample 1 |
 
 The trim keeps code 3 at tt, 0 at ss_hot and ss_cold, and 7 at ff_cold. `make risk` on the extracted
 divider (2026-12-24) shows every corner's 400 mVpp window, shifted to zero residual, reaching half the

@@ -81,6 +81,21 @@ the buffer is the sum of its pair's drain currents times vdd. What the total lea
 bias with every leakage. The split is refused if its total and the run's power_mw differ by more than
 0.2%, and a refused split is printed without failing the voltage rows.
 
+The pin amplitude of the run is 400 mVpp unless signoff passes stress_vpp (`--at stress_vpp=0.8`), which
+the bench refuses when it is not a number between 0 and 4 Vpp. `make rating` runs it at ff_cold from 400
+to 1200 mVpp, and doc/sweeps.py takes the absolute maximum rating as the last amplitude, in rising order,
+at and below which every run locked and kept every group within 1.95 V.
+
+## Sweeps of the bias reference and the drive
+
+`make sweeps` runs the lock bench with the bias reference at 16, 20 and 24 uA (`--at ibias_source=...`,
+which the fixture's reference source and the trim's current scale both read) and the drive bench
+(bench/drive.sp) at 150 to 800 mVpp (`--at drive_vpp=...`). The drive bench is the lock bench's measurement
+at 3.20 GHz alone, at the amplitude that its parameter gives. signoff appends the swept value as a last
+`.param` line of the deck, and doc/sweeps.py reads it from there, with the figures from the run's log; a
+run folder without its deck, its log or a figure stops the script. The lock bench carries a row on
+mismatch samples, so the sweep passes `--samples 0`.
+
 ## Node capacitance
 
 The nodes bench (`make nodes`) holds every probed node and the injection pin at AC ground through 1 F,
@@ -150,8 +165,9 @@ project.
 
 ## CI time
 
-CI runs the known-answer decks and checks, the model's testbench, `make layout`, DRC and LVS of the
-divider, and `signoff run` on both configurations. On the fourth build it took 1546 s on 8 cores. The
+CI runs the known-answer decks and checks, the model's testbench, `make layout`, and `signoff run` whole
+on every configuration in signoff/ (before the sixth build, DRC and LVS of the divider ran through a
+second configuration). On the fourth build it took 1546 s on 8 cores. The
 drawn divider adds its DRC and LVS (about 10 s) and the buffer-load fault (about 5 s, one LVS match).
 A clean-clone CI run of commit c0cbd09 (the drawn divider, 8 cores, one run a core) took 1632 s: tests
 and layout about 95 s, the core's configuration 60 s, and the divider's 1476 s, of which the spec
@@ -164,6 +180,20 @@ and ended the coupling fault in 230 s (that run was stopped after the coupling f
 the clean spec run that `--only faults` adds), so CI now passes twice the core count to `signoff run`. A
 clean-clone CI run of that change (commit 25b41b7, 8 cores) took 1389 s: tests and layout about 95 s, the
 core's configuration 50 s, and the divider's 1245 s, of which the spec benches took 1040 s and the faults
-205 s, with every row's figure as in the run of c0cbd09. The targets of the
+205 s, with every row's figure as in the run of c0cbd09.
+
+The sixth build added the drawn divider's own configuration and the ten lock samples at ff_cold of the
+row power_mismatch_ff_cold. Run one after another as before, the clean-clone CI run of commit 112b509
+(2026-12-24, 8 cores, empty HOME) took 1975 s: the divider's configuration 1767 s (spec benches 1578 s,
+faults 188 s), the core's 48 s and the drawn divider's 49 s. The ten samples are ten more lock runs of
+about 4 minutes of ngspice time each, and the edges bench, which signoff starts only after the 30 duty samples, then shared the
+cores with them, from 525 s until the spec benches ended at 1578 s, alone for its last stretch with
+cores to spare. CI
+now starts all three configurations in the background once the layouts are drawn, and runs the checks and
+the model's testbench beside them. The clean-clone CI run of that change (commit 8421830, 8 cores, empty
+HOME) took 1623 s: the divider's configuration 1619 s (spec benches 1398 s, faults 219 s), the core's
+170 s and the drawn divider's 168 s, all three beside the checks. It printed the same open row
+(1.504 mW on sample 1) and stretch figures (10.0625% and 1.1272 mW) as the run of 112b509, whose other
+per-row figures were not kept. The targets of the
 README that CI does not run take from a few minutes (`make nodes`, `make bank`) to about an hour
 (`make risk`).

@@ -20,9 +20,10 @@ ibias ──► ilfd_bias: NMOS cascode mirror ───────────
 
 Every figure below says where it comes from: the extracted divider (the drawn divider, core and buffer,
 with the capacitance that Magic extracts), the schematic, or the model. Figures marked "sign-off run"
-come from `signoff run signoff/ilfd.toml` on commit 181882a (2026-12-24, 8 cores), which ended with every
-row met and every planted fault caught. The clean-clone CI runs of commits c0cbd09 and 25b41b7 printed
-the same figure for every row at every corner and ended SIGNOFF PASS. The other runs are named where they are given.
+come from `signoff run signoff/ilfd.toml` in the clean-clone CI run of commit 8421830 (2026-12-24,
+8 cores, empty HOME), the divider with its buffer at 0.08 mA, which met every binding row, caught every
+planted fault and ended SIGNOFF OPEN with one open row of the project's own (power over mismatch at
+ff_cold, below). The other runs are named where they are given.
 
 ## Pins
 
@@ -47,7 +48,7 @@ the same figure for every row at every corner and ended SIGNOFF PASS. The other 
 
 The code must be set once per die to the one whose free-running output is nearest 1.60 GHz. The benches
 find it by a binary search on the free-running frequency (four 40 ns runs). At the kit's corners the
-trim keeps code 3 at tt (-0.13%), 0 at ss_hot (-0.15%) and ss_cold (+0.15%), and 7 at ff_cold (0.00%),
+trim keeps code 3 at tt (-0.13%), 0 at ss_hot (-0.15%) and ss_cold (+0.16%), and 7 at ff_cold (0.00%),
 with a local step of 1.56, 1.92, 1.93 and 1.28% (extracted divider, sign-off run).
 
 ## Absolute maximum rating
@@ -85,18 +86,19 @@ in this table is from the extracted divider in the sign-off run.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | divide_typical, drift at 3.20 GHz, 400 mVpp (deg) | at most 10 | 0.00005 | | | |
-| lock_3g10, drift (deg) | at most 10 | 0.002 | 0.004 | 0.008 | 0.011 |
-| lock_3g20, drift (deg) | at most 10 | 0.00002 | 0.0001 | 0.0009 | 0.00000003 |
-| lock_3g30, drift (deg) | at most 10 | 0.007 | 0.003 | 0.012 | 0.003 |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp (deg) | at most 10 | 0.00005 | 0.0004 | 0.017 | 0.0000001 |
-| startup, t90 from the supply ramp (ns) | at most 100 | 47.3 | 62.0 | 52.6 | 21.4 |
-| swing, smallest locked output (mVpp) | at least 300 | 388 | 396 | 426 | 376 |
-| duty, 30 mismatch samples at tt (%) | 44 to 56 | 48.6 to 50.2 | | | |
-| power at tt (mW) | at most 1.44 | 1.16 | | | |
-| power_corners (mW) | at most 1.5 | 1.16 | 0.98 | 1.18 | 1.42 |
+| lock_3g10, drift (deg) | at most 10 | 0.011 | 0.006 | 0.019 | 0.024 |
+| lock_3g20, drift (deg) | at most 10 | 0.00002 | 0.0001 | 0.0013 | 0.00000001 |
+| lock_3g30, drift (deg) | at most 10 | 0.009 | 0.0002 | 0.011 | 0.012 |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp (deg) | at most 10 | 0.00005 | 0.0004 | 0.020 | 0.0000002 |
+| startup, t90 from the supply ramp (ns) | at most 100 | 47.2 | 61.3 | 52.6 | 21.1 |
+| swing, smallest locked output (mVpp) | at least 300 | 373 | 376 | 398 | 356 |
+| duty, 30 mismatch samples at tt (%) | 44 to 56 | 47.9 to 50.2 | | | |
+| power at tt (mW) | at most 1.44 | 1.13 | | | |
+| power_corners (mW) | at most 1.5 | 1.13 | 0.95 | 1.15 | 1.39 |
 | model_edge_low, model_edge_high (MHz) | at most 25 | 5.1, 4.9 | | | |
 | lock_range, stretch (%) | at least 10 | 10.06, met | | | |
-| power_stretch, stretch (mW) | at most 0.7 | 1.16, missed | | | |
+| power_stretch, stretch (mW) | at most 0.7 | 1.13, missed | | | |
+| power_mismatch_ff_cold, the project's own, ten samples (mW) | at most 1.5 | | | | 1.21 to 1.50, open |
 
 The project's own rows hold every device's largest gate-drain, gate-source and drain-source voltage over
 a locked run at 3.20 GHz and 400 mVpp to 1.95 V, the kit's model range for its 1.8 V devices (extracted
@@ -108,9 +110,9 @@ divider, sign-off run).
 | tail | 1.33 | 1.20 | 1.21 | 1.51 |
 | bank switches | 1.57 | 1.14 | 1.21 | 1.66 |
 | bias inverters | 1.50 | 0.89 | 0.91 | 1.61 |
-| buffer input pair | 1.26 | 1.26 | 1.29 | 1.26 |
-| mirror and cascodes | 0.85 | 0.85 | 0.91 | 0.98 |
-| other devices (dummies) | 1.80 | 1.70 | 1.71 | 1.89 |
+| buffer input pair | 1.22 | 1.23 | 1.26 | 1.23 |
+| mirror and cascodes | 0.85 | 0.85 | 0.91 | 1.00 |
+| other devices (dummies) | 1.80 | 1.69 | 1.71 | 1.89 |
 
 The dummies' figure is that of the buffer's end dummies, whose drains share the outputs and sit at the
 output's high level with the gate and source at 0 V, so it follows the supply.
@@ -149,7 +151,7 @@ the extracted divider (forced-tank runs) and bisected in Icarus.
 | Lower edge at 400 mVpp | 3.0340 GHz | 3.0391 GHz | 5.1 MHz, met | at most 25 MHz |
 | Upper edge at 400 mVpp | 3.3560 GHz | 3.3609 GHz | 4.9 MHz, met | at most 25 MHz |
 | Lower edge at 150 mVpp | 3.1100 GHz | 3.1203 GHz | 10.3 MHz | none |
-| Change of locked phase, 3.15 to 3.25 GHz | -29.6 deg | -37.8 deg | 8.2 deg | none |
+| Change of locked phase, 3.15 to 3.25 GHz | -29.1 deg | -37.8 deg | 8.6 deg | none |
 
 The model built there has f0 1.6001 GHz, Q 8.37 and K 0.644 at 400 mVpp.
 
@@ -183,9 +185,9 @@ divider and inverters) is what the total leaves, leakage included. The tank resi
 |---|---|---|---|---|
 | core, pair and tail | 0.931 | 0.766 | 0.965 | 1.177 |
 | bias reference | 0.036 | 0.034 | 0.034 | 0.038 |
-| buffer | 0.183 | 0.174 | 0.175 | 0.194 |
+| buffer | 0.148 | 0.141 | 0.141 | 0.157 |
 | bank switch bias and leakage | 0.012 | 0.009 | 0.010 | 0.015 |
-| total | 1.162 | 0.984 | 1.184 | 1.424 |
+| total | 1.127 | 0.951 | 1.150 | 1.387 |
 
 ### Power and swing against the bias reference
 

@@ -1222,3 +1222,12 @@ source, which bench/model_params.py reads from the netlist's first lines. At tt 
 1.6001 GHz, Q 8.37 and K 0.644 at 400 mVpp, against 1.6015 GHz, 8.38 and 0.645 from the fourth build's
 core, and its forced window of 3.0391 to 3.3614 GHz lies 5.1 and 5.4 MHz above the transistors' edges of
 `make risk`. `make map` redrew the lock-in maps from these files (build/map).
+
+### CI time, sixth build
+
+The ten lock samples of power_mismatch_ff_cold took CI past its 30-minute aim: run one configuration
+after another, the clean-clone CI run of commit 112b509 took 1975 s, with the divider's configuration at
+1767 s. The edges bench, the longest run, starts only after the 30 duty samples and then shared the cores
+with the new samples, and ran alone at the end with cores to spare. CI now starts the three
+configurations in the background once the layouts are drawn and runs the checks beside them; the
+clean-clone CI run of commit 8421830 took 1623 s (doc/benches.md, CI time, gives the split).
