@@ -32,7 +32,8 @@ Magic extracts, simulated in ngspice 45 by `signoff run signoff/ilfd.toml` in th
 commit 8421830 (2026-12-24, 8 cores, empty HOME). That run met every binding row, caught every planted
 fault and ended SIGNOFF OPEN with the one open row below; `signoff run signoff/ilfd_core.toml` and
 `signoff run signoff/ilfd_drawn.toml` ended SIGNOFF PASS. CI took 1623 s in all, closing on 173 passed,
-0 failed. doc/datasheet.md gives the other figures, each with its run.
+0 failed; the clean-clone CI run of commit 15a309e, which changed only documents, took 1612 s with the
+same figures. doc/datasheet.md gives the other figures, each with its run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|

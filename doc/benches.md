@@ -194,6 +194,7 @@ the model's testbench beside them. The clean-clone CI run of that change (commit
 HOME) took 1623 s: the divider's configuration 1619 s (spec benches 1398 s, faults 219 s), the core's
 170 s and the drawn divider's 168 s, all three beside the checks. It printed the same open row
 (1.504 mW on sample 1) and stretch figures (10.0625% and 1.1272 mW) as the run of 112b509, whose other
-per-row figures were not kept. The targets of the
+per-row figures were not kept. The clean-clone CI run of commit 15a309e, which changed only documents,
+took 1612 s and printed the same figure for every row at every corner as the run of 8421830. The targets of the
 README that CI does not run take from a few minutes (`make nodes`, `make bank`) to about an hour
 (`make risk`).

@@ -1158,7 +1158,9 @@ draws 0.08 mA, and loads 1.25 times longer keep I R at 0.2 V, so the output's co
 pole moves from about 1.9 to 1.5 GHz into 30 fF, which costs some swing at 1.6 GHz. On the copy the
 lock bench drew 1.127, 0.950, 1.150 and 1.387 mW at tt, ss_hot, ss_cold and ff_cold with a least swing of
 374, 377, 400 and 357 mVpp (388, 396, 426 and 376 before), and the stress bench split ff_cold's power as
-core 1.177, bias 0.038, buffer 0.157 and switch bias 0.015 mW. The bank's divider (7.5 uA) was the other
+core 1.177, bias 0.038, buffer 0.157 and switch bias 0.015 mW. With the loads drawn whole (Buffer loads
+past the divider's top edge, below), the clean-clone CI run of commit 8421830 gave 1.127, 0.951, 1.150 and
+1.387 mW and a least swing of 373, 376, 398 and 356 mVpp. The bank's divider (7.5 uA) was the other
 lever outside the core, but a half current needs divider segments longer than the off-branch segments
 that the core's script allows, for 7 uW.
 
