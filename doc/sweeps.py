@@ -62,18 +62,15 @@ def runs(folder, bench, parameter, names):
         if corner is None:
             raise Missing(f"{run} is not named after a corner")
         deck = run / "run.sp"
-        log = run / "run.log"
-        if not deck.is_file():
-            # a command bench writes its decks itself, and signoff passes the parameter in its environment
-            deck, log = run / "command.log.cmd", run / "command.log"
-        if not deck.is_file() or not log.is_file():
-            raise Missing(f"{run} holds no deck and log")
-        deck_text = deck.read_text(errors="replace")
-        if deck.name == "run.sp":
-            value = swept_value(deck_text, parameter, deck)
-        else:
-            value = figure(log.read_text(errors="replace"), parameter, log)
+        # a command bench writes its own decks, and prints the value that signoff passed it
+        log = run / ("run.log" if deck.is_file() else "command.log")
+        if not log.is_file():
+            raise Missing(f"{run} holds no log")
         text = log.read_text(errors="replace")
+        if deck.is_file():
+            value = swept_value(deck.read_text(errors="replace"), parameter, deck)
+        else:
+            value = figure(text, parameter, log)
         figures = {name: figure(text, name, log) for name in names}
         if value in found.setdefault(corner, {}):
             raise Missing(f"two runs at {corner} with {parameter} = {value}")

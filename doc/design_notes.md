@@ -1233,3 +1233,14 @@ after another, the clean-clone CI run of commit 112b509 took 1975 s, with the di
 with the new samples, and ran alone at the end with cores to spare. CI now starts the three
 configurations in the background once the layouts are drawn and runs the checks beside them; the
 clean-clone CI run of commit 8421830 took 1623 s (doc/benches.md, CI time, gives the split).
+
+### Sweep runs that ran mismatch samples
+
+The first `make sweeps` ran the lock bench with `--at ibias_source=16u,20u,24u` and no `--samples`, and
+signoff sim ran ten mismatch samples for each value at each corner as well, because the lock bench now
+carries the sample row power_mismatch_ff_cold. The nominal runs were complete and kept; the sample runs
+were stopped and moved aside, and doc/sweeps.py refuses a folder with two runs at one value. The sweep
+and the extracted crossings now pass `--samples 0`. The first `make rating` stopped before its table,
+because signoff sim exits non-zero where a run at a high amplitude misses a stress row, which is what the
+rating looks for; the rating's and the sweeps' sim steps now go on, and doc/sweeps.py fails on any run
+that printed no figure.
