@@ -26,7 +26,7 @@ REFERENCE ?= build/reference
 REFERENCE_SAMPLES := 10
 PLOT_PYTHON ?= python3
 
-.PHONY: sim cases signoff test risk bank operating nodes between crossings mismatch reference sweeps sweep-plots rating datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
+.PHONY: sim cases signoff test risk bank operating mirror nodes between crossings mismatch reference sweeps sweep-plots rating datasheet-runs layout layout-png model-test model-lock params map plot-runs plots clean
 
 
 # trimmed divide at the typical corner
@@ -77,9 +77,15 @@ risk:
 bank:
 	signoff sim $(CONFIG) bank --corner $(CORNERS) --out $(BANK)
 
-# tail bias, modulation depth and headroom at the trimmed code, at every corner
+# sink current, its headroom, the pin voltage and the gate swing at the trimmed code, at every corner, and the
+# ibias pin at ss_cold with the reference 20% high (schematic)
 operating:
 	signoff sim $(CONFIG) operating --corner $(CORNERS) --schematic --out build/operating
+	signoff sim $(CONFIG) operating --corner ss_cold --at ibias_source=24u --schematic --out build/operating_24u
+
+# the core sink's current over 30 fixed-seed mismatch samples at ff_cold, whose sigma signoff prints (schematic)
+mirror:
+	signoff sim $(CONFIG) operating --corner ff_cold --samples 30 --schematic -j $(JOBS) --out build/mirror
 
 # capacitance of the tail, tank and tail-gate nodes at the operating point at tt, extracted beside schematic (outside CI)
 # Every other probed node and the injection pin are held at AC ground, so each figure is Im(Y)/omega of one node.
@@ -183,17 +189,19 @@ reference:
 	python3 bench/reference/least_power.py --corners $(REFERENCE)/corners/spec/reference --names $(CORNERS) \
 	  --mismatch $(REFERENCE)/mismatch/spec/reference
 
-# power and least locked swing against the bias reference, and power and swing against the injection
-# amplitude, at every corner on the extracted divider (outside CI). 12 lock runs and 20 drive runs, about
-# 25 minutes with eight at a time; the tables print, and the plots need matplotlib (PLOT_PYTHON).
+# power, least locked swing and start-up against the bias reference, and power and swing against the
+# injection amplitude, at every corner on the extracted divider (outside CI). 12 lock runs, 12 start-up runs
+# and 20 drive runs, about 30 minutes with eight at a time; the tables print, and the plots need matplotlib
+# (PLOT_PYTHON).
 SWEEPS ?= build/sweeps
 sweeps:
 	signoff sim $(CONFIG) lock --corner $(CORNERS) --at ibias_source=16u,20u,24u --samples 0 -j $(JOBS) --out $(SWEEPS)/bias || true
+	signoff sim $(CONFIG) startup --corner $(CORNERS) --at ibias_source=16u,20u,24u -j $(JOBS) --out $(SWEEPS)/startup || true
 	signoff sim $(CONFIG) drive --corner $(CORNERS) --at drive_vpp=0.15,0.25,0.4,0.6,0.8 -j $(JOBS) --out $(SWEEPS)/drive || true
-	python3 doc/sweeps.py --bias $(SWEEPS)/bias --drive $(SWEEPS)/drive
+	python3 doc/sweeps.py --bias $(SWEEPS)/bias --startup $(SWEEPS)/startup --drive $(SWEEPS)/drive
 
 sweep-plots:
-	$(PLOT_PYTHON) doc/sweeps.py --bias $(SWEEPS)/bias --drive $(SWEEPS)/drive --plots doc
+	$(PLOT_PYTHON) doc/sweeps.py --bias $(SWEEPS)/bias --startup $(SWEEPS)/startup --drive $(SWEEPS)/drive --plots doc
 
 # the stress bench at ff_cold at rising amplitude, and the largest amplitude that keeps every device
 # within 1.95 V, the datasheet's absolute maximum rating (outside CI, 8 runs, about 5 minutes)

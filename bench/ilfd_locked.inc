@@ -80,6 +80,28 @@
     end
   end
 
+  * 2f0 ripple of one node as a share of another's, over the drift window
+  let ripple = 1000
+  if $?ilfd_ripple
+    if measured eq 1
+      let segment = (tb gt t0) and (tb le t100)
+      let omega = 2 * pi * frequency
+      let ripple_a = v($ilfd_ripple[1])
+      let ripple_b = v($ilfd_ripple[2])
+      let ca = ripple_a[0,$&before] * cos(omega * ta) + ripple_a[1,$&last] * cos(omega * tb)
+      let sa = ripple_a[0,$&before] * sin(omega * ta) + ripple_a[1,$&last] * sin(omega * tb)
+      let cb = ripple_b[0,$&before] * cos(omega * ta) + ripple_b[1,$&last] * cos(omega * tb)
+      let sb = ripple_b[0,$&before] * sin(omega * ta) + ripple_b[1,$&last] * sin(omega * tb)
+      let weight = (tb - ta) * segment
+      let amplitude_a = sqrt(mean(ca * weight) ^ 2 + mean(sa * weight) ^ 2)
+      let amplitude_b = sqrt(mean(cb * weight) ^ 2 + mean(sb * weight) ^ 2)
+      if amplitude_b gt 0
+        let ripple = 100 * amplitude_a / amplitude_b
+      end
+    end
+    echo ripple: $ilfd_ripple[1] at the injection frequency is $&ripple % of $ilfd_ripple[2]
+  end
+
   * device voltages of this run
   if $?ilfd_stress
 .include ilfd_stress.inc
@@ -92,6 +114,7 @@
   set ilfd_duty = "$&duty"
   set ilfd_power = "$&power"
   set ilfd_pin = "$&pin"
+  set ilfd_ripple_pct = "$&ripple"
   setplot const
   destroy all
   if $ilfd_rerun eq 1
@@ -108,6 +131,7 @@
   let run_pin = run_pin * (1 - pick) + $ilfd_pin * pick
   let run_reruns = run_reruns * (1 - pick) + pin_reruns * pick
   let run_follow = run_follow * (1 - pick) + $ilfd_follow_deg * pick
+  let run_ripple = run_ripple * (1 - pick) + $ilfd_ripple_pct * pick
   if $?ilfd_stress
     * keep the worst of the runs
     compose stress_found_gd values $ilfd_stress_gd

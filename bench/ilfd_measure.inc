@@ -13,6 +13,7 @@ let run_power = vector(run_count) * 0 + 1000
 let run_pin = vector(run_count) * 0
 let run_reruns = vector(run_count) * 0
 let run_follow = vector(run_count) * 0
+let run_ripple = vector(run_count) * 0 + 1000
 let startup_t90 = 1000
 if $?ilfd_stress
   let stress_gd = vector($#ilfd_stress_groups) * 0 + 1000
@@ -71,6 +72,9 @@ let tran_max = 5e-12
 save v(tankp) v(tankn) v(outp) v(outn) v(inj) i(vsup)
 if $?ilfd_wave
   save $ilfd_wave_extra
+end
+if $?ilfd_ripple
+  save v($ilfd_ripple[1]) v($ilfd_ripple[2])
 end
 if $?ilfd_stress
   * the drain, gate and source nets of every listed device

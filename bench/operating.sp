@@ -15,14 +15,15 @@ let preset_code = -1
 * operating point at the trimmed code, before the tank swings, with every node saved again
 delete all
 op
-let tail_ma = 1000 * @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[id]
-let tail_vov_mv = 1000 * (v(xdut.xcore.xinject.gate) - @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[vth])
-let tail_vdsat_mv = 1000 * @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_ma = 1000 * @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[id]
+let sink_drain_v = v(xdut.xcore.sink)
+let sink_headroom_mv = 1000 * (v(xdut.xcore.sink) - @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[vdsat])
+let inject_vov_mv = 1000 * (v(xdut.xcore.xinject.gate) - v(xdut.xcore.sink) - @m.xdut.xcore.xinject.xmt.msky130_fd_pr__nfet_01v8[vth])
 let pair_gm_ms = 1000 * @m.xdut.xcore.xpair.xmp.msky130_fd_pr__nfet_01v8[gm]
 let ibias_pin_v = v(ibias)
 let tail_drain_v = v(xdut.xcore.tail)
-let sink_drain_v = v(xdut.ibuf)
-print tail_ma tail_vov_mv tail_vdsat_mv pair_gm_ms ibias_pin_v tail_drain_v sink_drain_v
+let buffer_sink_v = v(xdut.ibuf)
+print sink_ma sink_drain_v sink_headroom_mv inject_vov_mv pair_gm_ms ibias_pin_v tail_drain_v buffer_sink_v
 
 * gate swing against the pin, with 400 mVpp at the pin
 let source = inj_vpp / 2

@@ -18,7 +18,7 @@ SPARE_GROUP = "other"
 MOSFET = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 CODES = {"code0", "code1", "code2"}
 TANK = {"tankp", "tankn"}
-BIAS = {"vtail", "ibias", "ibuf", "xbias_casr", "xbias_casb", "0"}
+BIAS = {"xbias_vtail", "ibias", "ibuf", "xbias_casr", "xbias_casb", "sink", "0"}
 LOCK_LIMIT_DEG = 10.0
 DEFAULT_VPP = 0.4
 MAX_VPP = 4.0
@@ -199,7 +199,7 @@ def group(drain, gate, source):
         return "pair"
     if gate in TANK and channel <= {"outp", "outn", "ibuf"}:
         return "buffer"
-    if gate == "xinject_gate" and channel == {"tail", "0"}:
+    if gate == "xinject_gate" and channel == {"tail", "sink"}:
         return "tail"
     if {drain, gate, source} <= BIAS:
         return "mirror"

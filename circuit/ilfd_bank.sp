@@ -2,12 +2,13 @@
 
 .subckt ilfd_bank tankp tankn code0 code1 code2 vdd vss
 * fixed tank capacitance, 0.85 pF a side as 0.43 pF across the tank
+* 10.13 um centres both bank ends on the drawn divider: ss_hot at code 0 and ff_cold at code 7
 * the halves face opposite ways so each tank node sees one top and one bottom plate
-XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
-XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.16 L=10.16
+XCf1 tankp tankn sky130_fd_pr__cap_mim_m3_1 W=10.13 L=10.13
+XCf2 tankn tankp sky130_fd_pr__cap_mim_m3_1 W=10.13 L=10.13
 
-* tank loss, sized at ss_hot with res high: a lower loaded Q widens the lock window
-XRt tankp tankn vss sky130_fd_pr__res_high_po W=0.35 L=9.8
+* tank loss: 2.5 kohm lowers the loaded Q to about 6, which widens the lock window at no power
+XRt tankp tankn vss sky130_fd_pr__res_high_po W=0.35 L=2.45
 
 * branch bias divider, about 7.5 uA: mid near half the supply, low near 0.35 V
 * An off branch held at vdd put the tank swing on top of vdd across its switch, past the kit's

@@ -5,7 +5,8 @@ The plan, InilockDivider architecture, was reviewed before design work by review
 concrete cases through the plan by hand and reported only the faults that they could show.
 A second reading of the plan and the specification added cases R2-1 to R2-3, and a review of the
 first build, with runs on copies of it, added RV1 to RV5, a review of the drawn core added RV6 to
-RV11, and a review of the drawn divider added RV12 to RV15. The table keeps each fault, its severity,
+RV11, a review of the drawn divider added RV12 to RV15, a review of the sixth build added RV16 to RV19,
+and a review of the class-C tail plan added CR1 to CR5. The table keeps each fault, its severity,
 the fix carried into the design, and the test or run that covers it.
 
 .. list-table::
@@ -257,8 +258,9 @@ the fix carried into the design, and the test or run that covers it.
        the tail's current were not kept, because they cost the window (design notes, Sixth build:
        power at ff_cold). The datasheet gives power and least swing against the bias reference
        and power against the injection amplitude at every corner.
-     - the project's row ``power_mismatch_ff_cold`` on ten samples at ff_cold, open: sample 1
-       draws 1.504 mW after three attempts, listed with its best figure; ``make sweeps``
+     - the project's row ``power_mismatch_ff_cold`` on ten samples at ff_cold, open on the sixth
+       build (sample 1 drew 1.504 mW after three attempts) and met by the class-C tail of RV16;
+       ``make sweeps``
    * - RV14
      - Nothing bounded the drive: at ff_cold the bank's switches and the tail neared 1.95 V at
        800 mVpp.
@@ -275,3 +277,72 @@ the fix carried into the design, and the test or run that covers it.
      - None needed.
      - the rows ``lock_3g10``, ``lock_3g30``, ``lock_150mv`` and ``startup``; ``make sweeps`` for
        the bias reference
+   * - RV16
+     - Power over mismatch was a small mirror multiplied by the rectifying tail: ten samples at
+       ff_cold drew 1.212 to 1.504 mW, sigma 0.097 mW, a 13% sigma in the bias that the tail saw.
+     - serious
+     - A class-C tail, whose mean current is the sink's whatever the drive, and a mirror of 2.4 um
+       fingers at L 0.75 whose sink current has a sigma of 2.1% over 30 samples at ff_cold
+       (``make mirror``, schematic). The datasheet gives the power's sigma.
+     - the project's row ``power_mismatch_ff_cold``, now held to 1.0 mW on ten samples;
+       ``make mirror``
+   * - RV17
+     - The class-C tail was dropped for losing 3.10 GHz at ff_cold on schematic copies, which lack
+       about 4% of the drawn tank capacitance and trim ff_cold 4% high.
+     - serious
+     - The class-C tail is judged on the drawn divider only. Schematic copies with wire loads
+       estimated from ``make nodes`` served for sizing, and no bank end or window was decided on
+       them (design notes, Seventh build).
+     - row ``lock_3g10`` at ff_cold; ``make risk`` and ``make between`` on the drawn divider
+   * - RV18
+     - A class-C copy at 0.59 mW missed the swing (226 mVpp at ss_hot) and the start-up (128 ns
+       at ss_hot), and its window sat below the band's centre at ss_hot.
+     - serious
+     - A buffer of 4 um by 0.26 um inputs and 4.9 kohm loads, which passes 0.83 of the tank at
+       1.6 GHz at 0.08 mA (schematic, free-running at tt) with 7.4 fF a side; a MIM from ibias to
+       vdd that lifts the injection gate with the supply ramp; the window's low centre measured on
+       the drawn divider and met by a 2.5 kohm tank resistor rather than by power.
+     - rows ``swing`` and ``startup`` at every corner; ``make sweeps`` at 16 uA; ``make risk``
+   * - RV19
+     - The datasheet's supply-step, relock and noise figures were the 0.10 mA buffer's.
+     - minor
+     - ``make datasheet-runs`` ran again on this build, and every datasheet figure names its run.
+     - the datasheet's Behaviour outside the rows
+   * - CR1
+     - The class-C window was budgeted from schematic trials, while extraction costs about 1.5
+       points of window; at 0.71 mW a drawn class-C tail would miss the half-step clearance at
+       ss_hot.
+     - serious
+     - A first drawn cut measured the class-C's own extraction loss (0.5 points at tt and 0.56 at
+       ss_hot against its schematic copy with wire loads), and the power was set by the drawn
+       windows: the least sink of the sizes tried that clears half a step at every corner and 10%
+       at tt, 0.844 mW at tt.
+     - ``make risk`` and ``make between`` on the drawn divider; row ``lock_range``; the power rows
+   * - CR2
+     - A class-C tail moves f0 at a given code, which can leave a bank end off centre.
+     - moderate
+     - The fixed MIM went from 10.16 to 10.13 um on the drawn class-C divider, which leaves ss_hot's
+       code 0 at +0.10% and ff_cold's code 7 at -0.07%.
+     - ``make bank``; the trim's residual printed by every bench
+   * - CR3
+     - A sink at ratio 10 draws about a fifth less than the square-law tail did at the same ratio,
+       because its drain sits near 0.2 V, and a 1.8 pF source MIM is not small against 1/gm of
+       the injection device.
+     - moderate
+     - The sink is 16 times the reference at the same length and finger width, its drain near the
+       reference's at 0.19 to 0.23 V. The source MIM is 4 pF, sized by the ripple bench.
+     - the project's row ``source_ripple`` (at most 5% at ff_cold); the power rows
+   * - CR4
+     - A mirror of 4% sigma at the old length puts about 1.45 pF on vtail and slows start-up, and
+       longer fingers lift the ibias pin.
+     - moderate
+     - The mirror's gates are 0.75 um long, its sigma 2.1%, and the ibias MIM lifts the bias with
+       the ramp, so the vtail MIM went; the ibias pin reads 1.10 V at ss_cold with 24 uA.
+     - row ``startup`` at every corner; ``make operating``; ``make mirror``
+   * - CR5
+     - With the bias reference 20% low the class-C core runs at 80% of its current, which on a
+       trial copy started in 128 ns at ss_hot and swung 226 mVpp.
+     - moderate
+     - Start-up and swing are budgeted at 16 uA too, at tt and ss_hot, and the datasheet's bias
+       sweep gains the start-up.
+     - ``make sweeps`` (lock and start-up at 16, 20 and 24 uA, every corner)

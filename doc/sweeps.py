@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The datasheet's sweeps: power and least locked swing against the bias reference, power against the
-injection amplitude, and the absolute maximum amplitude from the stress bench at rising amplitude.
+"""The datasheet's sweeps: power, least locked swing and start-up against the bias reference, power
+against the injection amplitude, and the absolute maximum amplitude from the stress bench at rising amplitude.
 
 It reads the run folders that `make sweeps` and `make rating` leave (signoff sim ... --at NAME=...),
 one folder a corner and value, and takes each run's value of the swept parameter from the last
@@ -177,6 +177,13 @@ SWEEPS = {
         "xlabel": "bias reference (uA)",
         "series": [("power (mW)", "power_mw"), ("least locked swing (mVpp)", "swing_mvpp")],
         "title": "Power and least swing against the bias reference, 400 mVpp", "png": "power_bias.png"},
+    "startup": {
+        "bench": "startup", "parameter": "ibias_source", "scale": 1e-6, "unit": "uA",
+        "names": ("t90_ns",),
+        "columns": [("Start-up t90 from the supply ramp (ns)", "t90_ns", 1)],
+        "xlabel": "bias reference (uA)",
+        "series": [("start-up t90 (ns)", "t90_ns")],
+        "title": "Start-up against the bias reference", "png": "startup_bias.png"},
     "drive": {
         "bench": "drive", "parameter": "drive_vpp", "scale": 1e-3, "unit": "mVpp",
         "names": ("power_mw", "swing_mvpp", "drift_deg", "pin_mvpp"),
@@ -197,14 +204,15 @@ def show_sweep(sweep, folder, plots):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bias", help="run folder of the lock bench at --at ibias_source=...")
+    parser.add_argument("--startup", help="run folder of the startup bench at --at ibias_source=...")
     parser.add_argument("--drive", help="run folder of the drive bench at --at drive_vpp=...")
     parser.add_argument("--stress", help="run folder of the stress bench at --at stress_vpp=...")
     parser.add_argument("--plots", help="folder to draw the plots into")
     args = parser.parse_args()
-    if not (args.bias or args.drive or args.stress):
-        parser.error("give --bias, --drive or --stress")
+    if not (args.bias or args.startup or args.drive or args.stress):
+        parser.error("give --bias, --startup, --drive or --stress")
     try:
-        for key in ("bias", "drive"):
+        for key in ("bias", "startup", "drive"):
             if getattr(args, key):
                 show_sweep(SWEEPS[key], getattr(args, key), args.plots)
         if args.stress:

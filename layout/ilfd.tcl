@@ -6,10 +6,10 @@ source layout/ilfd_core.tcl
 set core_top [expr {[lindex $size 1] * 0.005}]
 
 # buffer sizes, um
-set buffer_w 2
+set buffer_w 4
 set buffer_l 0.26
 set buffer_load_w 1.41
-set buffer_load_l 9.2
+set buffer_load_l 19
 # the generator draws two 1.41 um bodies 1.89 um apart
 set load_pitch 1.89
 
@@ -23,7 +23,7 @@ getcell ilfd_core child 0 0 parent 0um 0um
 # rows above the core: tank taps, then the buffer's sink line, then the buffer
 set tap_y [expr {$core_top + 1.0}]
 set ibuf_y [expr {$tap_y + 1.4}]
-set buffer_y [expr {$ibuf_y + 2.7}]
+set buffer_y [expr {$ibuf_y + $buffer_w / 2.0 + 1.7}]
 set tap_x 2.5
 set ibuf_route_x -20.5
 
@@ -89,7 +89,7 @@ via 2 $vss_x [expr {$buffer_y - 1.29}]
 # loads: two matched bodies side by side, symmetric about the axis
 # half the generator's body: the resistor and its 2.28 um of contact heads
 set load_half [expr {$buffer_load_l / 2.0 + 2.28}]
-set load_y [expr {$buffer_y + 1.995 + 1.5 + $load_half}]
+set load_y [expr {$buffer_y + $buffer_w / 2.0 + 0.995 + 1.5 + $load_half}]
 puts "ilfd: buffer loads, $buffer_load_w x $buffer_load_l um"
 place buffer_load 0 $load_y 0 sky130_fd_pr__res_high_po_1p41 w $buffer_load_w l $buffer_load_l nx 2 guard 0
 set load_bottom [res_pad_y $load_y $buffer_load_l bottom]

@@ -5,33 +5,40 @@ set pair_w 64
 set pair_nf 8
 set pair_l 0.15
 
-set tail_w 48
-set tail_nf 40
+set inject_w 48
+set inject_nf 16
+set inject_l 0.15
 set ref_w 4.8
-set ref_nf 4
+set ref_nf 2
 set ref_cascode_w 2.4
 set ref_cascode_nf 2
+set core_sink_w 76.8
+set core_sink_nf 32
 set sink_w 19.2
-set sink_nf 16
+set sink_nf 8
 set sink_cascode_w 13.2
 set sink_cascode_nf 4
-set mirror_l 0.25
+set mirror_l 0.75
+set cascode_l 0.25
 
-set coupling_cap_w 17
-set coupling_cap_l 17
-set vtail_cap_w 17
-set vtail_cap_l 17
+set coupling_cap_w 22
+set coupling_cap_l 22
+# the kit draws a MIM at most 30 um on a side, so the larger ones are arrays of units
+set source_cap_w 22.5
+set source_cap_l 22.5
+set ibias_cap_w 24
+set ibias_cap_l 21.5
 set gate_res_l 4.4
 set cascode_res_l 9.9
 set res_w 0.35
-set tank_res_l 9.8
+set tank_res_l 2.45
 set tank_res_segments 2
 set mid_res_l 128
 set mid_res_segments 8
 set low_res_segments 3
 
-set fixed_cap_w 10.16
-set fixed_cap_l 10.16
+set fixed_cap_w 10.13
+set fixed_cap_l 10.13
 set unit_cap_w 4.57
 set unit_cap_l 4.57
 set switch_w_per_unit 5
@@ -54,9 +61,11 @@ proc require {condition message} {
     }
 }
 require {$pair_nf % 4 == 0} "pair_nf must be a multiple of 4 for the ABBA pattern"
-require {$tail_nf % 4 == 0} "tail_nf must be a multiple of 4 to split the tail about the reference"
+require {$core_sink_nf % 4 == 0} "core_sink_nf must be a multiple of 4 to split the sink about the reference"
 require {$ref_nf % 2 == 0 && $sink_nf % 2 == 0} "ref_nf and sink_nf must be even"
-require {abs(double($tail_w) / $tail_nf - double($ref_w) / $ref_nf) < 1e-6} "the tail and the reference must share one finger width"
+require {abs(double($core_sink_w) / $core_sink_nf - double($ref_w) / $ref_nf) < 1e-6} "the sink and the reference must share one finger width"
+require {abs(double($sink_w) / $sink_nf - double($ref_w) / $ref_nf) < 1e-6} "the buffer sink and the reference must share one finger width"
+require {$inject_nf % 2 == 0} "inject_nf must be even, so that the tail takes the inner columns"
 require {$off_res_segments % 2 == 1} "off_res_segments must be odd"
 require {$tank_res_segments % 2 == 0} "tank_res_segments must be even to draw the tank resistor symmetric about the axis"
 require {$low_res_segments % 2 == 1 && $low_res_segments < $mid_res_segments} "low_res_segments must be odd and fewer than mid_res_segments, so that the low tap falls on a top link"
@@ -356,27 +365,43 @@ for {set k 0} {$k < 3} {incr k} {
 set bank_x [expr {-[lindex $a_x 0] + 1.0 + [mim_plate_half $unit_cap_w]}]
 set strap_x [expr {$bank_x - $mim_top_x}]
 
-set coupling_x [expr {-(1.0 + [mim_plate_half $coupling_cap_w])}]
-set vtail_cap_x [expr {1.0 + [mim_plate_half $vtail_cap_w]}]
+# capacitors: the source MIM, two by two units, across the bottom, then the coupling MIM on the left and
+# the ibias MIM, two units high, on the right, with the sink's m4 channel between those two on the axis
+# An array's units sit 1.2 um apart, and its m4 reaches 0.6 um past its plates.
+set channel_x 0
+set channel_gap 2.0
+set unit_gap 1.2
+set coupling_x [expr {$channel_x - $channel_gap / 2.0 - [mim_plate_half $coupling_cap_w]}]
+set ibias_cap_x [expr {$channel_x + $channel_gap / 2.0 + [mim_plate_half $ibias_cap_w]}]
+set source_cap_x 0
+set source_column [expr {[mim_plate_half $source_cap_w] + $unit_gap / 2.0}]
 # a capacitor's capm keeps 1.34 um from any other m3, such as the trunks
-set edge_x [expr {max(-$coupling_x + $coupling_cap_w / 2.0 + 0.73 + 2.1, $vtail_cap_x + [mim_plate_half $vtail_cap_w] + 0.8, $bank_x + $fixed_cap_w / 2.0 + 0.73 + 2.1)}]
+set mirror_finger [expr {double($ref_w) / $ref_nf}]
+set mirror_half [ring_half [expr {$core_sink_nf + $ref_nf + 2}] $mirror_l]
+set edge_x [expr {max($ibias_cap_x + [mim_plate_half $ibias_cap_w] + 2.1, $source_column + [mim_plate_half $source_cap_w] + 2.1, $mirror_half + 0.915 + 1.6 + 3.5, $bank_x + $fixed_cap_w / 2.0 + 0.73 + 2.1)}]
 set vss_x [expr {-$edge_x}]
 set vdd_x $edge_x
 
-set coupling_y [mim_half_height $coupling_cap_l]
-set vtail_cap_y [mim_half_height $vtail_cap_l]
-set cap_top [expr {2 * max($coupling_y, $vtail_cap_y)}]
+set source_half [expr {2 * [mim_half_height $source_cap_l] + $unit_gap / 2.0}]
+set source_cap_y [expr {$source_half + 2.0}]
+set source_bridge_y [expr {$source_cap_y + $source_half + 1.4}]
+set mim_row_y [expr {$source_bridge_y + 2.0}]
+set coupling_y [expr {$mim_row_y + 0.6 + [mim_half_height $coupling_cap_l]}]
+set ibias_half [expr {2 * [mim_half_height $ibias_cap_l] + $unit_gap / 2.0}]
+set ibias_cap_y [expr {$mim_row_y + 0.6 + $ibias_half}]
+set cap_top [expr {$mim_row_y + 1.2 + 2 * max([mim_half_height $coupling_cap_l], $ibias_half)}]
 set low_y [expr {$cap_top + 2.0}]
-set mirror_finger [expr {double($tail_w) / $tail_nf}]
 set sink_finger [expr {double($sink_w) / $sink_nf}]
+set inject_finger [expr {double($inject_w) / $inject_nf}]
 set cascode_finger [expr {max(double($sink_cascode_w) / $sink_cascode_nf, double($ref_cascode_w) / $ref_cascode_nf)}]
 set cascode_y [expr {$low_y + 1.215 + [ring_y $cascode_finger]}]
 set sink_y [expr {$cascode_y + [ring_y $cascode_finger] + 1.23 + [ring_y $sink_finger]}]
 set mirror_y [expr {$sink_y + [ring_y $sink_finger] + 1.73 + [ring_y $mirror_finger]}]
 # the mirror's lower vtail bus must clear the cascode resistor's upper pad on the vtail drop
 set mirror_y [expr {max($mirror_y, $low_y + $cascode_res_l + 2.0 + 0.85 + $mirror_finger / 2.0 + 1.3)}]
+set inject_y [expr {$mirror_y + [ring_y $mirror_finger] + 1.73 + [ring_y $inject_finger]}]
 set pair_finger [expr {double($pair_w) / $pair_nf}]
-set pair_y [expr {$mirror_y + $mirror_finger / 2.0 + 1.45 + 0.6 + $pair_finger / 2.0 + 1.45}]
+set pair_y [expr {$inject_y + $inject_finger / 2.0 + 1.45 + 0.6 + $pair_finger / 2.0 + 1.45}]
 set fixed_y [expr {$pair_y + $pair_finger / 2.0 + 1.55 + 1.6 + $fixed_cap_l / 2.0}]
 
 # pair: ABBA drains shared by two fingers of one device, sources shared between devices
@@ -435,16 +460,36 @@ foreach x [list $pair_left $pair_right] ys [list $tankp_y $tankn_y] s {-1 1} {
 }
 set strap_bottom [expr {$pair_y - 0.3}]
 
-# injection device and reference, side by side with dummies
-set finger [expr {double($tail_w) / $tail_nf}]
-set n [expr {$tail_nf + $ref_nf + 2}]
-puts "ilfd_core: tail and reference, $n fingers with a dummy at each end"
-mos mirror 0 $mirror_y $n $finger $mirror_l sky130_fd_pr__nfet_01v8 viasrc +30 viadrn -30
-set ref_first [expr {$tail_nf / 4}]
+# injection device under the pair: tail on the inner columns, sink on the outer ones
+# The generator's drain vias, on the tail columns, are drawn at the top of the fingers and its source
+# vias, on the sink columns, at the bottom, so that the tail reaches the pair on the shortest wire.
+puts "ilfd_core: injection device, $inject_nf fingers of $inject_finger um"
+mos inject 0 $inject_y $inject_nf $inject_finger $inject_l sky130_fd_pr__nfet_01v8 viasrc -30 viadrn +30
+lassign [columns_by_parity $inject_nf] inject_sink_cols inject_tail_cols
+set hw [expr {$inject_finger / 2.0}]
+strap inject $inject_tail_cols [expr {$hw / 2.0 - 0.5}] [expr {$hw / 2.0 + 0.5}]
+strap inject $inject_sink_cols [expr {-$hw + 0.1}] -0.1
+set gate_x [expr {-$mirror_half - 0.915}]
+foreach side {top bottom} {
+    set gate_y($side) [gate_bus inject $side inner [integers 1 $inject_nf] [expr {$gate_x - 0.25}]]
+    via 2 $gate_x $gate_y($side)
+}
+set inject_tail_y [expr {$inject_y + $hw / 2.0}]
+set inject_sink_y [expr {$inject_y - $hw / 2.0}]
+
+# tail node, injection drains up to the pair sources on one drop
+set pair_tail_y [expr {$pair_y - $pair_finger / 2.0 + 0.675}]
+m3_drop 0 $inject_tail_y $pair_tail_y
+
+# core sink and reference, side by side with dummies, the reference on the axis
+set n [expr {$core_sink_nf + $ref_nf + 2}]
+puts "ilfd_core: core sink and reference, $n fingers with a dummy at each end"
+mos mirror 0 $mirror_y $n $mirror_finger $mirror_l sky130_fd_pr__nfet_01v8 viasrc +30 viadrn -30
+set ref_first [expr {$core_sink_nf / 4}]
 set ref_last [expr {$ref_first + $ref_nf / 2 - 1}]
 set vss_cols {}
-set tail_left {}
-set tail_right {}
+set sink_left {}
+set sink_right {}
 set casr_cols {}
 for {set k 0} {$k <= $n} {incr k} {
     if {$k == 0 || $k == $n || $k % 2 == 1} {
@@ -453,40 +498,33 @@ for {set k 0} {$k <= $n} {incr k} {
     }
     set j [expr {$k / 2 - 1}]
     if {$j < $ref_first} {
-        lappend tail_left $k
+        lappend sink_left $k
     } elseif {$j <= $ref_last} {
         lappend casr_cols $k
     } else {
-        lappend tail_right $k
+        lappend sink_right $k
     }
 }
-lassign [fingers_by_drain mirror $casr_cols] ref_fingers tail_fingers
 foreach {i k} [list 1 0 $n $n] {
     tie_dummy mirror $i $k
     column_metal mirror $k
 }
-set hw [expr {$finger / 2.0}]
-set gate_x [expr {[ring_left mirror] - 0.915}]
-set vtail_x [expr {[ring_right mirror] + 0.915}]
-foreach cols [list $tail_left $tail_right $casr_cols] {strap mirror $cols 0.1 [expr {$hw - 0.1}]}
+set hw [expr {$mirror_finger / 2.0}]
+set vtail_x [expr {$mirror_half + 0.915}]
+foreach cols [list $sink_left $sink_right $casr_cols] {strap mirror $cols 0.1 [expr {$hw - 0.1}]}
 vss_strap mirror $vss_cols
 foreach side {top bottom} {
-    set gate_y($side) [gate_bus mirror $side inner $tail_fingers [expr {$gate_x - 0.25}]]
-    set vtail_y($side) [gate_bus mirror $side outer $ref_fingers {} [expr {$vtail_x + 0.25}]]
-    via 2 $gate_x $gate_y($side)
+    set vtail_y($side) [gate_bus mirror $side inner [integers 2 [expr {$n - 1}]] {} [expr {$vtail_x + 0.25}]]
     via 2 $vtail_x $vtail_y($side)
 }
 
-# tail node, pair sources to the injection drain
-set tail_strap_y [expr {$mirror_y + $hw / 2.0}]
-set pair_tail_y [expr {$pair_y - $pair_finger / 2.0 + 0.675}]
-foreach cols [list $tail_left $tail_right] {
-    set x1 [expr {max([col_x mirror [lindex $cols 0]], [col_x pair 0])}]
-    set x2 [expr {min([col_x mirror [lindex $cols end]], [col_x pair [expr {2 * $pair_nf + 2}]])}]
-    m3_drop [expr {($x1 + $x2) / 2.0}] $tail_strap_y $pair_tail_y
-}
+# sink node, the core sink's drains up to the injection sources
+set mirror_sink_y [expr {$mirror_y + $hw / 2.0}]
+set x [expr {[col_x inject $inject_nf] - 0.3}]
+require {$x > [col_x mirror [lindex $sink_right 0]] - 0.3} "the sink drops must land on the core sink's drain straps"
+foreach s {-1 1} {m3_drop [expr {$s * $x}] $mirror_sink_y $inject_sink_y}
 
-# buffer sink beside the mirror
+# buffer sink below the mirror
 set finger [expr {double($sink_w) / $sink_nf}]
 set n [expr {$sink_nf + 2}]
 puts "ilfd_core: buffer sink and cascodes"
@@ -508,11 +546,11 @@ foreach side {top bottom} {
 # cascodes
 set finger [expr {double($sink_cascode_w) / $sink_cascode_nf}]
 set n $sink_cascode_nf
-set sinkc_x [expr {-(0.985 + [ring_half $n $mirror_l])}]
-mos sink_cascode $sinkc_x $cascode_y $n $finger $mirror_l
+set sinkc_x [expr {-(0.985 + [ring_half $n $cascode_l])}]
+mos sink_cascode $sinkc_x $cascode_y $n $finger $cascode_l
 set rfinger [expr {double($ref_cascode_w) / $ref_cascode_nf}]
-set refc_x [expr {0.985 + [ring_half $ref_cascode_nf $mirror_l]}]
-mos ref_cascode $refc_x $cascode_y $ref_cascode_nf $rfinger $mirror_l
+set refc_x [expr {0.985 + [ring_half $ref_cascode_nf $cascode_l]}]
+mos ref_cascode $refc_x $cascode_y $ref_cascode_nf $rfinger $cascode_l
 lassign [columns_by_parity $n] casb_cols ibuf_cols
 set hw [expr {$finger / 2.0}]
 strap sink_cascode $casb_cols 0.1 [expr {$hw - 0.1}]
@@ -540,7 +578,7 @@ m3_drop 0 $ref_upper_y $casr_top
 set casb_top [expr {$sink_y + $dev(sink,w) / 4.0}]
 set x1 [expr {max([col_x sink 2], [col_x sink_cascode 0])}]
 set x2 [expr {min([col_x sink [expr {$sink_nf}]], [col_x sink_cascode [lindex $casb_cols end]])}]
-foreach f [expr {$x2 - $x1 > 1.2 ? {0.25 0.75} : {0.5}}] {
+foreach f [expr {$x2 - $x1 > 2.0 ? {0.25 0.75} : {0.5}}] {
     m3_drop [expr {$x1 + $f * ($x2 - $x1)}] $cascode_upper_y $casb_top
 }
 
@@ -552,7 +590,7 @@ foreach {x lower upper} [list [ring_right sink_cascode] sink_cascode sink [ring_
     mcon $x $y
 }
 
-# gate resistor, cascode resistor, coupling and vtail capacitors
+# gate resistor, cascode resistor and the three capacitors
 puts "ilfd_core: resistors and capacitors of the bias and injection"
 set rg_x [expr {$vss_x + 3.5}]
 set rg_y [expr {$low_y + $gate_res_l / 2.0 + 1.0}]
@@ -560,32 +598,48 @@ place gate_res $rg_x $rg_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $gate_res
 set rc_x [expr {$ibias_x + 2.0}]
 set rc_y [expr {$low_y + $cascode_res_l / 2.0 + 1.0}]
 place cascode_res $rc_x $rc_y 0 sky130_fd_pr__res_high_po_0p35 w $res_w l $cascode_res_l guard 0
+place source_cap $source_cap_x $source_cap_y 0 sky130_fd_pr__cap_mim_m3_1 w $source_cap_w l $source_cap_l nx 2 ny 2
 place coupling_cap $coupling_x $coupling_y 0 sky130_fd_pr__cap_mim_m3_1 w $coupling_cap_w l $coupling_cap_l
-place vtail_cap $vtail_cap_x $vtail_cap_y 0 sky130_fd_pr__cap_mim_m3_1 w $vtail_cap_w l $vtail_cap_l
+place ibias_cap $ibias_cap_x $ibias_cap_y h sky130_fd_pr__cap_mim_m3_1 w $ibias_cap_w l $ibias_cap_l ny 2
 require {abs($gate_x - $coupling_x) < [mim_plate_half $coupling_cap_w] - 0.5} "the gate net must drop onto the coupling capacitor's bottom plate"
-require {$vtail_x < $vtail_cap_x + $vtail_cap_w / 2.0 - 0.925 - 0.5} "vtail must drop onto the vtail capacitor's top plate"
+require {abs($ibias_x - $ibias_cap_x + $mim_top_x) < $ibias_cap_w / 2.0 - 0.5} "ibias must drop onto the ibias capacitor's top plate"
 
-# gate net: mirror gate buses, gate resistor, coupling capacitor bottom plate
-vline m3 $gate_x [expr {2 * $coupling_y - 0.1}] [expr {$gate_y(top) + 0.25}] 0.4
+# gate net: injection gate buses, gate resistor, coupling capacitor bottom plate
+vline m3 $gate_x [expr {$coupling_y + [mim_half_height $coupling_cap_l] - 0.1}] [expr {$gate_y(top) + 0.25}] 0.4
 m2_tap $rg_x [res_pad_y $rg_y $gate_res_l top] $gate_x
 
-# vtail net: mirror, sink, cascode drain, both resistors, vtail capacitor top plate
-vline m3 $vtail_x [expr {$cap_top + 1.25}] [expr {$vtail_y(top) + 0.25}] 0.4
-via 3 $vtail_x [expr {$cap_top + 1.5}]
-vline m4 $vtail_x [expr {$vtail_cap_y + $vtail_cap_l / 2.0 - 0.8}] [expr {$cap_top + 1.5}] 0.5
-m2_tap $rg_x [res_pad_y $rg_y $gate_res_l bottom] $vtail_x
+# ibias net: cascode gates, both resistors, ibias capacitor top plate
+m2_tap $rg_x [res_pad_y $rg_y $gate_res_l bottom] $ibias_x
+m2_tap $rc_x [res_pad_y $rc_y $cascode_res_l bottom] $ibias_x
+vline m3 $ibias_x [expr {$low_y - 0.75}] [expr {[lindex $ibias_y 0] + 0.25}] 0.4
+via 3 $ibias_x [expr {$low_y - 0.5}]
+vline m4 $ibias_x [expr {$ibias_cap_y + $ibias_half - 1.0}] [expr {$low_y - 0.5}] 0.5
+
+# vtail net: mirror and sink gate buses, reference cascode drain, cascode resistor
+vline m3 $vtail_x [expr {$low_y + 1.0}] [expr {$vtail_y(top) + 0.25}] 0.4
 m2_tap $rc_x [res_pad_y $rc_y $cascode_res_l top] $vtail_x
 
-# ibias net: cascode gates and the cascode resistor
-set y [res_pad_y $rc_y $cascode_res_l bottom]
-m2_tap $rc_x $y $ibias_x
-vline m3 $ibias_x $y [expr {[lindex $ibias_y 0] + 0.25}] 0.4
+# sink net: injection sources down the axis on m4 to the bridge over the source capacitor's top plates
+stack $channel_x $inject_sink_y 2 4
+vline m4 $channel_x $source_bridge_y $inject_sink_y 0.6
+set top_plates [list [expr {-$source_column + $mim_top_x}] [expr {$source_column + $mim_top_x}]]
+hline m4 $source_bridge_y {*}$top_plates 0.6
+foreach x $top_plates {vline m4 $x [expr {$source_cap_y + $source_half - 1.0}] $source_bridge_y 0.6}
 
-# vtail capacitor bottom plate to the vdd trunk
-hline m3 $vtail_cap_y [expr {$vtail_cap_x + [mim_plate_half $vtail_cap_w] - 0.1}] $vdd_x 2.0
+# source capacitor bottom plates: the two columns' m4 strips joined below, the left column to the vss trunk
+set strip_offset [expr {[mim_plate_half $source_cap_w] - 0.26}]
+set strips [list [expr {-$source_column + $strip_offset}] [expr {$source_column + $strip_offset}]]
+set below_y [expr {$source_cap_y - $source_half - 1.4}]
+hline m4 $below_y {*}$strips 0.6
+foreach x $strips {vline m4 $x $below_y [expr {$source_cap_y - $source_half + 1.0}] 0.52}
+hline m3 [expr {$source_cap_y + $source_half / 2.0}] $vss_x [expr {-$source_column - [mim_plate_half $source_cap_w] + 0.1}] 2.0
+
+# ibias capacitor bottom plates to the vdd trunk
+hline m3 [expr {$ibias_cap_y + $ibias_half / 2.0}] [expr {$ibias_cap_x + [mim_plate_half $ibias_cap_w] - 0.1}] $vdd_x 2.0
 
 # lower substrate ties to the vss trunk
 vss_tie mirror [expr {$mirror_y - 0.3}]
+vss_tie inject $inject_y
 vss_tie pair [expr {$pair_y - 1.0}]
 
 # bank: fixed capacitance, split so that each tank node sees one top and one bottom plate

@@ -51,6 +51,9 @@ def main():
             {"tt": [0.8], "ss_hot": [0.15]})),
         check("power of the tt run", lambda: equal(
             sweeps.runs(drive, "drive", "drive_vpp", ("power_mw",))["tt"][0.8]["power_mw"], 2.1713)),
+        check("start-up against the bias of a case folder", lambda: equal(
+            {value: figures["t90_ns"] for value, figures in sweeps.runs(CASES / "sweeps_startup", "startup", "ibias_source", ("t90_ns",))["ss_hot"].items()},
+            {16e-6: 22.53, 24e-6: 19.87})),
         check("figure that a log lacks", refuses(lambda: sweeps.runs(drive, "drive", "drive_vpp", ("duty_pct",)))),
         check("missing run folder", refuses(lambda: sweeps.runs(CASES / "no_such_folder", "drive", "drive_vpp", ("power_mw",)))),
         # the rating is the last amplitude below the first crossing, whichever order the runs come in

@@ -1,0 +1,25 @@
+Known answer: the ripple share with its two nodes in the other order
+* expect ripple = 2000 within 1%
+* The same waves as ripple_known, so the share is 400 mV over 20 mV.
+.include synthetic_fixture.inc
+Bwave outp 0 V=0.2*sin(2*3.14159265358979*1.6e9*time+0.7)
+Voutn outn 0 0
+Brippa rippa 0 V=0.5+0.02*sin(2*3.14159265358979*3.2e9*time+0.3)+0.1*sin(2*3.14159265358979*1.6e9*time)+0.05*sin(2*3.14159265358979*4.8e9*time)
+Brippb rippb 0 V=0.4*cos(2*3.14159265358979*3.2e9*time)
+
+.control
+compose inj_freq values 3.2e9
+let inj_vpp = 0.4
+let run_ns = 300
+let startup_run = 0
+let preset_code = 3
+set ilfd_ripple = ( rippb rippa )
+.endc
+
+.include ../../bench/ilfd_measure.inc
+
+.control
+let ripple = run_ripple
+print ripple
+.endc
+.end

@@ -68,8 +68,9 @@ this, because a die between the MIM corners cannot be had from the kit's paramet
 ## Device voltages and power by block
 
 The stress bench (bench/stress.py) reads every MOSFET of the netlist under test and sorts it into a group
-by the nets on its terminals: pair, tail, bank switches, their bias inverters, buffer, mirror and
-cascodes, and every other device (the dummies of the pair, the tail row and the buffer). After the trim
+by the nets on its terminals: pair, tail (the injection device, from the tail node to the sink node),
+bank switches, their bias inverters, buffer, mirror (the reference, the core sink, the buffer sink and
+their cascodes), and every other device (the dummies of the pair, the mirror row and the buffer). After the trim
 it runs one locked run at 3.20 GHz and 400 mVpp and prints each group's largest gate-drain, gate-source
 and drain-source voltage over the run, and the largest of the three as the group's figure (for example
 `switch_v`). A group that is empty or a run that does not lock prints 1000 V. Its rows in
@@ -86,10 +87,29 @@ the bench refuses when it is not a number between 0 and 4 Vpp. `make rating` run
 to 1200 mVpp, and doc/sweeps.py takes the absolute maximum rating as the last amplitude, in rising order,
 at and below which every run locked and kept every group within 1.95 V.
 
+## Source ripple
+
+The ripple bench (bench/ripple.sp) runs the lock bench's 3.20 GHz case at 400 mVpp with the include's
+ripple measure on: over the drift window, 100 output cycles and so 200 input cycles, it takes the
+component at the injection frequency of two saved nodes by trapezoids and prints the first's amplitude as
+a share of the second's. Here they are the injection device's source (the sink node) and its gate, and
+the share is the part of the 2f0 drive that the source MIM loses to degeneration. A run that does not
+lock prints 1000%. The project's row source_ripple holds it to 5% at ff_cold, where cap low gives the MIM
+its least capacitance.
+
+## Operating point and mirror
+
+The operating bench trims, then solves the operating point at the trimmed code and prints the sink's
+current, its drain voltage and its margin over Vdsat, the injection device's overdrive, the pair's gm,
+the ibias pin and the buffer's sink node. A 20 ns run then gives the ratio of the injection gate's swing to
+the pin's. It reads device currents, so `make operating` runs it on the schematic, at every corner and
+again at ss_cold with the reference at 24 uA. `make mirror` runs it on 30 fixed-seed mismatch samples at
+ff_cold, where signoff prints the sigma of the sink's current.
+
 ## Sweeps of the bias reference and the drive
 
-`make sweeps` runs the lock bench with the bias reference at 16, 20 and 24 uA (`--at ibias_source=...`,
-which the fixture's reference source and the trim's current scale both read) and the drive bench
+`make sweeps` runs the lock and startup benches with the bias reference at 16, 20 and 24 uA (`--at
+ibias_source=...`, which the fixture's reference source and the trim's current scale both read) and the drive bench
 (bench/drive.sp) at 150 to 800 mVpp (`--at drive_vpp=...`). The drive bench is the lock bench's measurement
 at 3.20 GHz alone, at the amplitude that its parameter gives. signoff appends the swept value as a last
 `.param` line of the deck, and doc/sweeps.py reads it from there, with the figures from the run's log; a
@@ -145,7 +165,9 @@ whose step is taken between the bracketing codes, at code 0 and at code 7, the f
 tank, and a free-running run at a preset code with a live and a dead tank. The stress cases give known
 device voltages on nfets and pfets with drain and source either way round, pick the worst device in both
 orders, and must fail on a garbled device list, an unknown device type or group, a pin held low and a
-missing net. The node cases measure a known capacitance and fail on a missing tail node. A deck that
+missing net. The ripple cases measure a 20 mV ripple against 400 mV (5%) with components at half and
+three halves of the frequency to reject, the same nodes the other way round (2000%), a run that never
+locks (1000%), and a missing node, which must stop ngspice. The node cases measure a known capacitance and fail on a missing tail node. A deck that
 fails and is listed in signoff/pending under case/NAME is printed as a listed miss and does not fail CI;
 a listed deck that passes fails, so that its row leaves the open items.
 

@@ -1244,3 +1244,120 @@ and the extracted crossings now pass `--samples 0`. The first `make rating` stop
 because signoff sim exits non-zero where a run at a high amplitude misses a stress row, which is what the
 rating looks for; the rating's and the sweeps' sim steps now go on, and doc/sweeps.py fails on any run
 that printed no figure.
+
+## Seventh build: the class-C tail
+
+The sixth build's square-law tail rectified the injection, so its power followed the drive, the corner and
+the mirror's mismatch. The seventh build replaces it by a class-C tail. The injection device keeps its
+coupling MIM and its res_high_po gate resistor, but its source sits on a node held by a MIM to vss, and
+the mirror's output device sinks the core's DC current from that node. The mean current is then the
+sink's, whatever the drive, and the drive narrows the conduction into 2f0 pulses instead. The runs below
+were made on 2026-12-25 with `signoff sim`, on the extracted divider unless a figure says schematic.
+
+### Sizing on schematic copies
+
+The schematic lacks about 4% of the drawn tank capacitance, so it cannot judge a bank end or a window
+(RV17). The sizing runs therefore used schematic copies with estimated wire loads taken from `make nodes`
+(extracted minus schematic): 106 and 99 fF from tankp and tankn to vss, 22 to 25 fF on the tail node and
+55 to 70 fF on the injection gate. On the sixth build's square-law tail these copies trimmed within 0.3%
+of the drawn divider at every corner and gave windows 0.3 points wider, with half-step clearances at
+ss_hot 4 to 6 MHz larger. The copies were run at tt and ss_hot with the lock, startup and edges benches
+at 400 mVpp (edges without the model).
+
+| Copy | Power tt, ss_hot (mW) | ss_hot window | ss_hot clearance, low and high (MHz) | t90 ss_hot (ns) |
+|---|---|---|---|---|
+| the plan's trial: 72 um device (L 0.25) on a 62.4 um sink, gate from ibias, 10 kohm | 0.708, 0.679 | 7.69% | +5.2, -22.3 | 63.0 |
+| 96 um device on a 96 um sink | 0.979, 0.940 | 8.81% | +33.2, -14.0 | 54.1 |
+| the same with a 7 kohm tank resistor, at L 0.15 | 0.999, (not run) | 9.56% | +41.8, +1.1 | (not run) |
+| 60 um device at L 0.15, 1 pF coupling MIM, 4 kohm tank resistor, 84 um sink | 0.898, 0.855 | 10.18% | +47.8, +15.0 | 93.8 |
+| 60 um device at L 0.15, 5 kohm, 89 um sink, its gate bias lifted by a MIM to vdd | 0.920, 0.881 | 10.06% | +47.8, +10.8 | 18.9 |
+
+The last three rows lack the tail node's 25 fF of wire load, which is worth about 5 MHz of clearance.
+
+Three results set the design. First, the class-C window sits low: its centre lies 20 to 25 MHz below twice
+the trimmed f0 at 400 mVpp, about 8 MHz below at 150 mVpp and 16 MHz below at 250 mVpp, and neither the
+source MIM (1.5 to 5.8 pF), the gate bias (0.2 V up), the loaded Q nor the tail node's capacitance moved
+that centre by more than 4 MHz. A likely reason that the square-law tail showed no such skew, not checked
+by a run, is that its locked current rises with the drive and raises f0 with it, as the class-C copies'
+f0 rose 0.6% from 0.28 to 0.40 mA of sink. Only a wider window clears half a step above 3.30 GHz at ss_hot, and each
+of the levers that widen it was measured: the sink's current (about 7 MHz for 0.1 mW), the tank
+resistor (3 to 6 MHz for each step from 10 to 7, 5, 4, 3 and 2.5 kohm, at no power), a 0.15 um device
+(about 5 MHz) and 25 fF less on the tail node (about 5 MHz). A wider device did not help: 96 um gave 1 to
+3 MHz less than 72 um at the same sink. Second, the start-up waited for the gate bias (Start-up waited for the injection gate,
+below). Third, the mirror at the sixth build's 0.25 um length gave a 7.2% sigma (Mirror accuracy,
+below).
+
+### Start-up waited for the injection gate
+
+With the injection gate biased from the ibias node through its 5 kohm resistor, the 20 uA reference had
+to charge the 1 pF coupling MIM as well as its own gates. On the schematic copies with a 4 kohm tank
+resistor t90 reached 84 to 94 ns at tt, ss_hot and ss_cold, and with 3.5 kohm the tank at tt had not
+settled after 150 ns. The same node also carried the gate's 2f0 ripple back onto the pin: 217 mVpp at
+tt, which rode on the buffer's cascode gate and lifted the locked output swing by 12%. A MIM from ibias to vdd fixes both. It lifts ibias and
+the gate with the supply ramp, as the vtail MIM did in the square-law design, so the sink starts with a
+surge of about 1 mA and the tank reaches 90% within 12 to 22 ns, and it shunts the ripple at the pin. A
+1.6 pF MIM still left ss_cold at 58 ns; 2 pF (two units of 24 by 21.5 um) holds every corner near 20 ns,
+and the vtail MIM is no longer needed.
+
+### Mirror accuracy
+
+The sink's current over 30 fixed-seed mismatch samples at ff_cold (operating point, schematic) had a
+sigma of 7.2% with the sixth build's mirror (1.2 um fingers at L 0.25, four for the reference). Doubling
+the reference's area by its width gave 5.7%, and by its length 3.6%, so the short-channel term
+dominates. The kept mirror uses 2.4 um fingers at L 0.75, two for the reference, and
+`make mirror` gives a sigma of 2.1% (0.335 to 0.376 mA about 0.351 mA). With the ibias MIM in place the
+longer gates cost no start-up time, and the ibias pin stays at 1.10 V at ss_cold with the reference at
+24 uA (`make operating`, schematic), under its 1.21 V budget. The sink's drain sits 67 mV above its Vdsat
+at ss_cold and 1.71 V, against the 50 mV of the plan.
+
+### Source MIM
+
+The source MIM is sized by the 2f0 ripple that it leaves on the injection device's source, as a share of
+the gate's: that share of the 2f0 drive is lost to degeneration. The ripple bench measures it (bench
+ripple), and the project's row source_ripple holds it to 5% at ff_cold with cap low, where the device's
+gm is largest against the least capacitance. On a schematic copy, read from its locked waves, 1.5 and
+2.9 pF gave 13.3% and 7.0%, so
+the MIM is 4 pF, four units of 22.5 um, because the kit draws a MIM at most 30 um on a side. On the
+extracted divider the ripple is 4.14% at ff_cold and 2.9 to 3.4% at the other corners.
+
+### Attempts on the drawn divider
+
+Each attempt was drawn, passed DRC and LVS in both drawn configurations, and was judged by the edges bench
+at 400 mVpp at tt and ss_hot (`signoff sim signoff/ilfd.toml edges --at edge_vpp=0.4 --at edge_model=0`),
+ss_hot being the corner where the plan found the least clearance. All three keep the 48 um injection
+device at L 0.15, the 1 pF coupling MIM, the 4 pF source MIM and the mirror above.
+
+| Attempt | Tank resistor, sink | Power tt, ss_hot, ss_cold, ff_cold (mW) | tt window | ss_hot window | ss_hot clearance, low and high (MHz) | Kept |
+|---|---|---|---|---|---|---|
+| 1 | 4 kohm, 36 fingers (0.36 mA) | 0.922, 0.867, 0.852, 0.988 | 10.81% | 9.50% | +41.0, +1.6 | no |
+| 2 | 2.5 kohm, 28 fingers (0.28 mA) | 0.765, 0.720, (not run), 0.819 | 10.06% | 8.94% | +24.7, +0.5 | no |
+| 3 | 2.5 kohm, 32 fingers (0.32 mA) | 0.844, 0.794, 0.779, 0.904 | 10.69% | 9.50% | +36.9, +6.1 | yes |
+
+Attempt 1, the first drawn cut, measured the class-C's own extraction loss: against its schematic copy
+with estimated wire loads the window fell by 0.5 points at tt and 0.56 at ss_hot, and the ss_hot
+clearance above 3.30 GHz by 6.9 MHz, to +1.6 MHz, within the edges' 2 MHz resolution. Attempt 2 traded
+the window for power and missed the same clearance. Attempt 3 keeps 6.1 MHz above 3.30 GHz at ss_hot,
+three steps of the edge search, with the least sink current of the two sizes tried at this tank
+resistor, so it is the kept design. A loaded Q lower than about 6 (2.5 kohm) was not tried: it would widen the window at
+no power, but it costs free-running phase noise and tank amplitude, and the locked swing at ss_hot with
+the reference at 16 uA is already down to 325 mVpp.
+
+The first attempt's injection device, 60 um in 20 fingers with two tail drops, put 171.2 fF on the
+common-source node against the sixth build's 162.1 fF. The device fell to 48 um in 16 fingers, which
+loses about 1 MHz of window on the schematic copies, and the tail reaches the pair on one drop with a
+thinner strap: 161.1 fF (`make nodes`, extracted, tt), no larger than the sixth build's.
+
+### Faults met in the drawing
+
+| Fault | Cause | Fix |
+|---|---|---|
+| the source MIM came out 30 um square | the kit's generator clips a MIM to 30 um a side | arrays of units: two by two for the source MIM and one by two for the ibias MIM; the schematic lists the same units, and m4 bridges join the source array's two columns, top plates above and bottom plates below |
+| LVS saw the core sink's drains on three nets | at L 0.15 the generator spaces the injection device's fingers 0.48 um apart, so the 16-finger device's source strap ended short of the sink drops placed for 20 fingers | the drops are placed from the strap's own last column, and the script checks that they land on the sink's straps too |
+| KLayout and Magic DRC at the buffer sink's casb drops | the narrower buffer sink left two drops 0.78 um apart | one drop where the span is under 2 um |
+| the gate line stopped short of the coupling MIM | the line's start assumed the MIM sat on its row's bottom edge, 0.6 um below where it is placed | the line starts from the MIM's own top edge |
+
+### Bank ends
+
+The class-C tail moves f0 at a code (CR2). With the kept sizes the fixed MIM of 10.16 um left ss_hot's
+code 0 at -0.14% and ff_cold's code 7 at -0.26%. At 10.13 um, `make bank` gives 1.6016 GHz at ss_hot's
+code 0 (+0.10%) and 1.5989 GHz at ff_cold's code 7 (-0.07%), both well inside half their local step.
