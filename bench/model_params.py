@@ -258,7 +258,8 @@ def balance(points, run_frequency, coil):
 
 def extreme(curve, phase, sign):
     """The curve's extreme near phase (sign 1 for a maximum, -1 for a minimum), by a parabola through
-    the phase and its neighbours at FORCED_REFINE_DEG, or the point itself where a neighbour is missing."""
+    the phase and its neighbours at FORCED_REFINE_DEG, or the best of the three where a neighbour is missing
+    or the parabola's vertex lies beyond them."""
     step = FORCED_REFINE_DEG
     middle = curve[phase % 360]
     before, after = curve.get((phase - step) % 360), curve.get((phase + step) % 360)
@@ -268,6 +269,10 @@ def extreme(curve, phase, sign):
     if sign * bend >= 0:
         return sign * max(sign * before, sign * middle, sign * after)
     offset = (before - after) / (2 * bend)
+    # A vertex beyond the neighbours is an extrapolation of a nearly straight trio, as where the curve runs
+    # into phases that no longer sustain the tank, so the best point itself is kept.
+    if abs(offset) > 1:
+        return sign * max(sign * before, sign * middle, sign * after)
     return middle - (before - after) * offset / 4
 
 

@@ -23,9 +23,9 @@ XMb casb vtail vss vss sky130_fd_pr__nfet_01v8 L=0.75 W=19.2 nf=8
 XMbc ibuf ibias casb vss sky130_fd_pr__nfet_01v8 L=0.25 W=13.2 nf=4
 + ad=1.914 as=2.871 pd=14.36 ps=21.54
 
-* The injection gate is biased from ibias, whose 2 pF to vdd, two units, lifts it and the gate with the supply
-* ramp, so start-up does not wait for 20 uA to charge the coupling MIM. It also keeps the gate's
-* 2f0 ripple off the pin.
+* 2 pF from ibias to vdd, in two units, lifts ibias and the injection gate that it biases with the
+* supply ramp, so start-up does not wait for 20 uA to charge the coupling MIM. It also keeps the
+* gate's 2f0 ripple off the pin.
 XCib1 ibias vdd sky130_fd_pr__cap_mim_m3_1 W=24 L=21.5
 XCib2 ibias vdd sky130_fd_pr__cap_mim_m3_1 W=24 L=21.5
 .ends ilfd_bias

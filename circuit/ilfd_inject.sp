@@ -1,7 +1,7 @@
 * ILFD class-C injection device
 
 .subckt ilfd_inject inj tail sink gatebias vss
-* 1 pF passes about 0.85 of the pin to the gate at 3.2 GHz
+* 1 pF passes about 0.94 of the pin to the gate at 3.2 GHz
 XCc inj gate sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * 5 kohm with Cc is a 32 MHz high-pass, far below 3.2 GHz
 XRg gatebias gate vss sky130_fd_pr__res_high_po W=0.35 L=4.4

@@ -102,6 +102,15 @@ def check_window():
     shifted = {phase: wanted_frequency(phase - 7) for phase in range(0, 360, 15)}
     got = model.window(shifted)
     assert abs(got[1] / wanted_frequency(270) - 1) < 2e-5, f"shifted peak {got[1]} against {wanted_frequency(270)}"
+    # The refined pass reruns the first pass's extreme and its neighbours, and at ss_cold those ran nearly
+    # straight (3.006, 3.0285 and 3.0512 GHz), because the curve went on into phases that no longer sustain
+    # the tank. The parabola's vertex then lies far outside, so the best of the three must stand, either way
+    # round and for a maximum too.
+    trio = {15: 3.006e9, 30: 3.0285e9, 45: 3.0512e9}
+    for curve, sign, wanted in ((trio, -1, 3.006e9), ({15: trio[45], 30: trio[30], 45: trio[15]}, -1, 3.006e9),
+                                ({phase: 6.4e9 - frequency for phase, frequency in trio.items()}, 1, 6.4e9 - 3.006e9)):
+        got = model.extreme(curve, 30, sign)
+        assert abs(got - wanted) < 1, f"straight trio gave {got}, not {wanted}"
 
 
 def check_window_too_few():

@@ -2,27 +2,31 @@
 
 InilockDivider is a divide-by-2 tail-injection-locked prescaler for the clock PLL of a processor core, in
 SKY130. It takes the PLL's 3.10 to 3.30 GHz LC VCO signal at one injection pin and gives the PLL's CML
-divider chain a 1.55 to 1.65 GHz differential clock, at about 1.13 mW. It is meant to replace a CML
+divider chain a 1.55 to 1.65 GHz differential clock, at about 0.84 mW. It is meant to replace a CML
 flip-flop divider that takes most of the divider current and misses timing when slow and hot. Note that a
-static CML divider sized in this kit to the same drive and load divides the band at about a quarter of
+static CML divider sized in this kit to the same drive and load divides the band at about a third of
 this power on the schematic, and the datasheet (doc/datasheet.md) compares the two at every corner.
 
 The core is an NMOS cross-coupled LC oscillator at 1.60 GHz whose tail transistor is also the injection
-device. The 2f0 voltage on the tail gate becomes a 2f0 tail current, which the switching pair mixes down to
-f0, where it pulls the oscillator into lock. The tank capacitance is explicit cap_mim_m3_1, and a 3-bit
-binary switched-MIM bank centres the free-running frequency at each corner. A 10 kohm resistor across the
-tank lowers its Q, which widens the lock window enough that a die whose MIM falls between two codes still
-locks the whole band. A small CML buffer loads the tank lightly and drives the next stage. The inductors
-stay outside the drawn divider.
+device. The tail is class-C: the injection device's source sits on a node held by a 4 pF MIM, and the bias
+mirror sinks the core's 0.32 mA from that node, so the mean current is fixed and the 2f0 voltage on the
+injection gate narrows the conduction into 2f0 current pulses. The switching pair mixes them down to f0,
+where they pull the oscillator into lock. The power therefore hardly follows the drive, the corner or the
+mirror's mismatch. The tank capacitance is explicit cap_mim_m3_1, and a 3-bit binary switched-MIM bank
+centres the free-running frequency at each corner. A 2.5 kohm resistor across the tank lowers its Q, which
+widens the lock window enough that a die whose MIM falls between two codes still locks the whole band. A
+small CML buffer loads the tank lightly and drives the next stage. The inductors stay outside the drawn
+divider.
 
 ```
    vdd ──L 8 nH──┐                     ┌──L 8 nH── vdd      (tank_inductor, Q = 10, outside the divider)
                tankp ──────────────── tankn
-                 │  ilfd_bank: fixed MIM + 10 kohm + 3 switched MIM bits ◄── code2..code0
+                 │  ilfd_bank: fixed MIM + 2.5 kohm + 3 switched MIM bits ◄── code2..code0
                  │  ilfd_pair: cross-coupled nfet_01v8
                  │           │ tail                    tankp/tankn ──► ilfd_buffer ──► outp/outn (30 fF each)
-  inj ──► ilfd_inject: Cc ─► tail nfet_01v8 ◄─ res_high_po ◄─ vtail                       ▲ ibuf
-ibias ──► ilfd_bias: NMOS cascode mirror ──────────────────► vtail, ibuf ─────────────────┘
+  inj ──► ilfd_inject: Cc ─► injection nfet_01v8 ◄─ res_high_po ◄─ ibias
+                             │ sink ── 4 pF MIM to vss
+ibias ──► ilfd_bias: NMOS mirror ──► core sink (0.32 mA), ibuf ───────────────────────────┘
 ```
 
 ## Results
@@ -68,8 +72,8 @@ power and swing against the bias reference and the injection amplitude, and an a
 | Pin | Direction | Level | Place in the layout |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | metal 3 trunks on the right and left edges, labelled at the top |
-| inj | input | 150 to 400 mVpp sine at 3.10 to 3.30 GHz from 100 ohm, DC-blocked inside | metal 4, top plate of the coupling MIM, bottom left |
-| ibias | input | 20 uA sunk from the PLL's bias; the pin sits near 1.0 V at tt | metal 3, bottom right |
+| inj | input | 150 to 400 mVpp sine at 3.10 to 3.30 GHz from 100 ohm, DC-blocked inside | metal 4, top plate of the coupling MIM, left, above the source MIM |
+| ibias | input | 20 uA sunk from the PLL's bias; the pin sits near 1.0 V at tt and carries a 2 pF MIM to vdd inside | metal 3, right of the mirror |
 | code2..code0 | input, static | 0 or vdd; a higher code adds capacitance and lowers f0 | metal 3, top edge, left of the axis |
 | tankp, tankn | inout | tank nodes at vdd DC, each to its 8 nH inductor | metal 4 straps left and right of the axis |
 | outp, outn | output | CML, at least 300 mVpp differential into 30 fF a side | metal 3, top edge, right and left of the axis |
@@ -112,10 +116,11 @@ CI runs none of them except `make layout` and `make model-test`, and the design 
 | `make risk` | both lock edges at 400 and 150 mVpp at every corner, and each window shifted to zero residual with its clearance beyond the goal |
 | `make between` | the lock and sensitivity cases at every corner on two dies whose fixed MIM puts the trimmed code half a step above and below 1.60 GHz |
 | `make bank` | the free-running frequency at every code and corner |
-| `make operating` | the tail bias, gate swing and headroom at the trimmed code, at every corner (schematic) |
+| `make operating` | the sink's current and headroom, the ibias pin and the gate swing at the trimmed code, at every corner and at ss_cold with 24 uA (schematic) |
+| `make mirror` | the core sink's current on 30 mismatch samples at ff_cold, with its sigma (schematic) |
 | `make nodes` | the capacitance of the common-source node, the tank nodes and the tail gate, extracted beside schematic |
 | `make crossings` | operating, bank, startup, divide and stress at the seven crossings of bench/crossings.toml (schematic), then lock and startup at five of them on the extracted divider |
-| `make sweeps`, `make sweep-plots` | power and least locked swing against the bias reference (16, 20, 24 uA), and power and swing against the injection amplitude (150 to 800 mVpp), at every corner; then their plots (matplotlib needed) |
+| `make sweeps`, `make sweep-plots` | power, least locked swing and start-up against the bias reference (16, 20, 24 uA), and power and swing against the injection amplitude (150 to 800 mVpp), at every corner; then their plots (matplotlib needed) |
 | `make rating` | the stress bench at ff_cold at rising amplitude, and the largest amplitude that keeps every device within 1.95 V |
 | `make mismatch` | the lock bench, nominal and on mismatch samples 1 to 10, at ss_hot and ff_cold |
 | `make datasheet-runs` | supply step and droop, relock after an injection gap, and the phase-noise estimate, at every corner |
@@ -135,10 +140,10 @@ doc/benches.md explains how each bench measures.
 | Cell or file | Contents |
 |---|---|
 | circuit/ilfd_pair.sp | cross-coupled nfet_01v8, 64 um in 8 fingers of 8 um at L 0.15 um, and an end dummy each side held off |
-| circuit/ilfd_inject.sp | 48 um tail nfet_01v8, 0.6 pF coupling MIM, 5 kohm res_high_po gate resistor |
-| circuit/ilfd_bias.sp | low-voltage NMOS cascode mirror, 0.6 pF vtail capacitor to vdd, 0.08 mA buffer sink |
-| circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, the 10 kohm tank resistor, three binary switched bits of 47 fF units, and a res_high_po divider that biases the off branches at about half the supply and the on branches at about 0.35 V |
-| circuit/ilfd_buffer.sp | NMOS CML pair, 2 um by 0.26 um with an off dummy at each end, 2.46 kohm res_high_po loads |
+| circuit/ilfd_inject.sp | 48 um injection nfet_01v8 at L 0.15 um, 1 pF coupling MIM, 5 kohm res_high_po gate resistor from ibias, 4 pF source MIM |
+| circuit/ilfd_bias.sp | NMOS mirror of 2.4 um fingers at L 0.75 um: the reference with its cascode, the 0.32 mA core sink, the 0.08 mA cascoded buffer sink, and a 2 pF MIM from ibias to vdd |
+| circuit/ilfd_bank.sp | 0.85 pF a side fixed MIM, the 2.5 kohm tank resistor, three binary switched bits of 47 fF units, and a res_high_po divider that biases the off branches at about half the supply and the on branches at about 0.35 V |
+| circuit/ilfd_buffer.sp | NMOS CML pair, 4 um by 0.26 um with an off dummy at each end, 4.9 kohm res_high_po loads |
 | circuit/ilfd_core.sp, circuit/ilfd.sp | the core's four blocks, and the divider (core and buffer) |
 | circuit/tank_inductor.sp | 8 nH with 8.04 ohm a side, uncoupled, outside the divider |
 | layout/ilfd_core.tcl, layout/ilfd.tcl | the Magic scripts of the core and of the whole divider |
@@ -149,10 +154,12 @@ doc/benches.md explains how each bench measures.
 
 layout/ilfd_core.tcl draws the core from the kit's device generators, and layout/ilfd.tcl draws the core
 again, places the buffer above it on its axis and labels the divider's ports. The pair is one row of 16
-fingers in an ABBA pattern with a dummy at each end, the bank's units sit symmetrically about the axis
-with each switch between its two units, and the buffer's input pair shares one diffusion with a dummy at
-each end under its two matched loads. The tank taps to the buffer are mirror images of each other. The
-divider is 44.5 um by 172.7 um. doc/datasheet.md describes the floorplan.
+fingers in an ABBA pattern with a dummy at each end, right above the injection device. The core sink's
+fingers stand in one row, half each side of the reference's, with a dummy at each end. The bank's units sit
+symmetrically about the axis with each switch between its two units, the source, coupling and ibias MIMs
+fill the bottom of the core, and the buffer's input pair shares one diffusion with a dummy at each end
+under its two matched loads. The tank taps to the buffer are mirror images of each other. The divider is
+58.9 um by 269.5 um. doc/datasheet.md describes the floorplan.
 
 signoff/ilfd_core.toml judges the core alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS,
 extraction, a planted pair-drain fault and the core's start-up row. signoff/ilfd_drawn.toml judges the

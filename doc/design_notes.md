@@ -1297,7 +1297,8 @@ tt, which rode on the buffer's cascode gate and lifted the locked output swing b
 the gate with the supply ramp, as the vtail MIM did in the square-law design, so the sink starts with a
 surge of about 1 mA and the tank reaches 90% within 12 to 22 ns, and it shunts the ripple at the pin. A
 1.6 pF MIM still left ss_cold at 58 ns; 2 pF (two units of 24 by 21.5 um) holds every corner near 20 ns,
-and the vtail MIM is no longer needed.
+and the vtail MIM is no longer needed. The gate bias is the ibias node itself, as in the plan's trials, so ilfd_bias
+has no port of its own for it, and ilfd_core ties ilfd_inject's gatebias pin to ibias.
 
 ### Mirror accuracy
 
@@ -1361,3 +1362,57 @@ thinner strap: 161.1 fF (`make nodes`, extracted, tt), no larger than the sixth 
 The class-C tail moves f0 at a code (CR2). With the kept sizes the fixed MIM of 10.16 um left ss_hot's
 code 0 at -0.14% and ff_cold's code 7 at -0.26%. At 10.13 um, `make bank` gives 1.6016 GHz at ss_hot's
 code 0 (+0.10%) and 1.5989 GHz at ff_cold's code 7 (-0.07%), both well inside half their local step.
+
+### Windows, dies between codes and mismatch
+
+`make risk` on the kept design (extracted divider, build/risk, 58 minutes with other runs beside it) gave
+every 400 mVpp window, shifted to zero residual, beyond half the local step at both band ends: clearances
+of +61.5/+32.1 MHz at tt, +38.5/+6.1 at ss_hot, +69.4/+24.9 at ss_cold and +107.2/+67.5 at ff_cold, and the
+tt window of 10.75% meets the stretch row lock_range. At 150 mVpp every clearance is 54 MHz or more.
+`make between` (build/between, 16 minutes) locked both dies half a step from their code at every corner
+and frequency, the largest drift 0.021 deg. Ten mismatch samples at ss_hot and at ff_cold (build/mismatch)
+drew 0.776 to 0.821 mW and 0.878 to 0.946 mW, sigmas of 0.016 and 0.026 mW, against the sixth build's
+0.097 mW at ff_cold, so the project's row power_mismatch_ff_cold is now held to 1.0 mW instead of 1.5 mW.
+
+### Coupling fault no longer caught
+
+The planted fault that netlists and draws the coupling MIM at a tenth of its area (7 um square, about
+0.1 pF) no longer fails lock_3g10: on the extracted divider with the fault the class-C tail still locked
+3.10 GHz at every corner (largest drift 0.026 deg at ss_hot), and the model built from the faulted
+schematic still locked 3.10 GHz, because the gate still sees about 0.6 of the pin and the class-C window
+is wide. A source MIM drawn at a tenth of its side failed lock_3g10 only at ff_cold on the schematic, and
+an injection device ten times too long still locked the band. The fault was rebased to a 2.6 um coupling
+MIM, about 15 fF: on the extracted divider it fails 3.10 GHz at tt and ss_hot (drifts 866 and 949 deg),
+and the model from its schematic does not lock 3.10 GHz (drift 1110 deg) while it still locks 3.20 GHz,
+so the model can be built.
+
+### Crossings, seventh build
+
+`make crossings` (build/crossings and build/crossings_drawn) ran operating, bank, startup, divide and
+stress at the seven crossings on the schematic and lock and start-up at five of them on the extracted
+divider. Every crossing divides and follows the injection, starts within 21 ns and keeps every device
+within 1.95 V (largest 1.78 V, the bank's switches at ff_cold_crossed, schematic). On the extracted divider
+every one of the five locks 3.10 to 3.30 GHz, with power 0.77 to 0.87 mW and a least swing of 434 mVpp.
+The operating bench reads the core sink's drain 16 mV below its Vdsat at ss_hot_crossed (schematic, DC
+operating point): res low lowers the 10 kohm cascode resistor's drop and with it the injection gate's bias,
+and ss at 105 C raises the injection device's threshold. The sink is then in triode before the tank swings,
+but its current, 0.368 mA, is within 7% of the 0.347 mA at tt, and the lock rows hold there. The plan's headroom
+goal, 50 mV at ss_cold and 1.71 V, is met with 67 mV.
+
+### Rating
+
+`make rating` (build/rating) ran the stress bench at ff_cold from 400 to 1200 mVpp: every device stays
+within 1.95 V up to 800 mVpp, and at 850 mVpp the bank's switches reach 1.970 V, so the absolute maximum
+rating falls from 900 to 800 mVpp. The class-C tank swings further than the square-law one at the same
+drive (the switches read 1.70 V at 400 mVpp against 1.66 V), and its power stays near 0.93 mW even at
+1.2 Vpp.
+
+### Model parameters at ss_cold
+
+The first `make params` on the kept design wrote an ss_cold file whose 400 mVpp window ran from
+1.984 GHz, with K 0.967, so its lock map failed at 325 mVpp. At ss_cold and 400 mVpp only 8 of the 12
+injection phases sustain the forced tank, and the refined pass around the lowest one ran nearly straight
+(3.006, 3.0285 and 3.0512 GHz at 15, 30 and 45 degrees), so the parabola through them put its vertex far
+outside the three points. The extreme now keeps the best of the three where the vertex lies beyond them,
+which gives 3.006 GHz against the transistors' 3.010 GHz (`make risk`), and tests/check_model_params.py
+holds that case in both orders and for a maximum.
