@@ -313,10 +313,10 @@ the fix carried into the design, and the test or run that covers it.
        points of window; at 0.71 mW a drawn class-C tail would miss the half-step clearance at
        ss_hot.
      - serious
-     - A first drawn cut measured the class-C's own extraction loss (0.5 points at tt and 0.56 at
-       ss_hot against its schematic copy with wire loads), and the power was set by the drawn
-       windows: the least sink of the sizes tried that clears half a step at every corner and 10%
-       at tt, 0.844 mW at tt.
+     - A first drawn cut measured the loss against its schematic copy with estimated wire loads (0.5
+       points at tt and 0.56 at ss_hot), and the kept design against its plain schematic (2.0 and
+       1.8 points); the power was set by the drawn windows: the least sink of the sizes tried that
+       clears half a step at every corner and 10% at tt, 0.844 mW at tt.
      - ``make risk`` and ``make between`` on the drawn divider; row ``lock_range``; the power rows
    * - CR2
      - A class-C tail moves f0 at a given code, which can leave a bank end off centre.

@@ -33,39 +33,39 @@ ibias ──► ilfd_bias: NMOS mirror ──► core sink (0.32 mA), ibuf ─�
 
 Every figure below is from the extracted divider: the drawn core and buffer with the capacitance that
 Magic extracts, simulated in ngspice 45 by `signoff run signoff/ilfd.toml` in the clean-clone CI run of
-commit 8421830 (2026-12-24, 8 cores, empty HOME). That run met every binding row, caught every planted
-fault and ended SIGNOFF OPEN with the one open row below; `signoff run signoff/ilfd_core.toml` and
-`signoff run signoff/ilfd_drawn.toml` ended SIGNOFF PASS. CI took 1623 s in all, closing on 173 passed,
-0 failed; the clean-clone CI run of commit 15a309e, which changed only documents, took 1612 s with the
-same figures. doc/datasheet.md gives the other figures, each with its run.
+commit cd6a877 (2026-12-25, 8 cores, empty HOME). All three configurations ended SIGNOFF PASS: the
+divider's rows met every binding row and caught its three planted faults, and the core and the drawn
+divider passed DRC, LVS, extraction, their start-up rows and their layout faults. CI took 1343 s in all,
+closing on 178 passed, 0 failed. doc/datasheet.md gives the other figures, each with its run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.00005 | | | | met |
-| lock_3g10, drift | at most 10 deg | 0.011 | 0.006 | 0.019 | 0.024 | met |
-| lock_3g20, drift | at most 10 deg | 0.00002 | 0.0001 | 0.0013 | 0.00000001 | met |
-| lock_3g30, drift | at most 10 deg | 0.009 | 0.0002 | 0.011 | 0.012 | met |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.00005 | 0.0004 | 0.020 | 0.0000002 | met |
-| startup, t90 from the supply ramp | at most 100 ns | 47.2 | 61.3 | 52.6 | 21.1 | met |
-| swing, smallest locked output | at least 300 mVpp | 373 | 376 | 398 | 356 | met |
-| duty, 30 mismatch samples at tt | 44 to 56% | 47.9 to 50.2 | | | | met |
-| power at tt | at most 1.44 mW | 1.13 | | | | met |
-| power_corners | at most 1.5 mW | 1.13 | 0.95 | 1.15 | 1.39 | met |
-| model_edge_low, model_edge_high | at most 25 MHz | 5.1, 4.9 | | | | met (model against extracted) |
-| lock_range (stretch) | at least 10% | 10.06 | | | | met |
-| power_stretch (stretch) | at most 0.7 mW | 1.13 | | | | missed |
-| largest device voltage of any group (project's own rows) | at most 1.95 V | 1.80 | 1.69 | 1.71 | 1.89 | met |
-| power_mismatch_ff_cold, ten samples (project's own row) | at most 1.5 mW | | | | 1.21 to 1.50 | open, 1.504 on sample 1 |
+| divide_typical, drift at 3.20 GHz, 400 mVpp | at most 10 deg | 0.0012 | | | | met |
+| lock_3g10, drift | at most 10 deg | 0.0048 | 0.0051 | 0.0077 | 0.0040 | met |
+| lock_3g20, drift | at most 10 deg | 0.0006 | 0.0013 | 0.0016 | 0.0002 | met |
+| lock_3g30, drift | at most 10 deg | 0.010 | 0.011 | 0.011 | 0.0039 | met |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp | at most 10 deg | 0.0002 | 0.0011 | 0.011 | 0.000005 | met |
+| startup, t90 from the supply ramp | at most 100 ns | 15.4 | 21.7 | 20.5 | 12.3 | met |
+| swing, smallest locked output | at least 300 mVpp | 474 | 449 | 492 | 501 | met |
+| duty, 30 mismatch samples at tt | 44 to 56% | 47.2 to 50.8 | | | | met |
+| power at tt | at most 1.44 mW | 0.844 | | | | met |
+| power_corners | at most 1.5 mW | 0.844 | 0.794 | 0.779 | 0.904 | met |
+| model_edge_low, model_edge_high | at most 25 MHz | 9.9, 6.5 | | | | met (model against extracted) |
+| lock_range (stretch) | at least 10% | 10.75 | | | | met |
+| power_stretch (stretch) | at most 0.7 mW | 0.844 | | | | missed |
+| largest device voltage of any group (project's own rows) | at most 1.95 V | 1.73 | 1.61 | 1.63 | 1.85 | met |
+| power_mismatch_ff_cold, ten samples (project's own row) | at most 1.0 mW | | | | 0.878 to 0.946 | met |
+| source_ripple, 2f0 on the injection source (project's own row) | at most 5% | | | | 4.14 | met |
 
 The trim keeps code 3 at tt, 0 at ss_hot and ss_cold, and 7 at ff_cold. `make risk` on the extracted
-divider (2026-12-24) shows every corner's 400 mVpp window, shifted to zero residual, reaching half the
-local step beyond 3.10 and 3.30 GHz (ss_hot by 6 MHz each side), and `make between` holds both dies that
-fall half a step from their code at every corner. The project's own row power_mismatch_ff_cold holds the
-lock bench's power to 1.5 mW on ten mismatch samples at ff_cold; one sample draws 1.504 mW against a
-nominal 1.387 mW, so it is open after three attempts. The open items in `signoff/pending` are that row,
-the common-source node (162 fF against a 0.15 pF budget) and the power stretch row. The datasheet gives
-power and swing against the bias reference and the injection amplitude, and an absolute maximum of
-900 mVpp at the pin.
+divider (2026-12-25) shows every corner's 400 mVpp window, shifted to zero residual, reaching half the
+local step beyond 3.10 and 3.30 GHz (ss_hot by 38.5 and 6.1 MHz), and `make between` holds both dies that
+fall half a step from their code at every corner. The square-law tail of the sixth build drew 1.127 mW
+at tt and 1.387 mW at ff_cold, with a power sigma of 0.097 mW over ten samples at ff_cold against the
+class-C tail's 0.026 mW; the datasheet sets the two side by side. The open items in `signoff/pending`
+are the common-source node (161 fF against a 0.15 pF budget) and the power stretch row. The datasheet
+gives power, swing and start-up against the bias reference, power against the injection amplitude, and
+an absolute maximum of 800 mVpp at the pin.
 
 ## Pins
 

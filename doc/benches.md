@@ -220,3 +220,8 @@ per-row figures were not kept. The clean-clone CI run of commit 15a309e, which c
 took 1612 s and printed the same figure for every row at every corner as the run of 8421830. The targets of the
 README that CI does not run take from a few minutes (`make nodes`, `make bank`) to about an hour
 (`make risk`).
+
+The seventh build, the class-C tail, adds the ripple bench (one locked run at ff_cold) and four
+known-answer decks. The clean-clone CI run of commit cd6a877 (2026-12-25, 8 cores, empty HOME) took
+1343 s: the divider's configuration 1340 s (spec benches 1170 s, faults 170 s), the core's 159 s and the
+drawn divider's 160 s, all three beside the checks.

@@ -24,8 +24,8 @@ ibias ──► ilfd_bias: NMOS mirror ──► core sink (0.32 mA), ibuf ─�
 
 Every figure below says where it comes from: the extracted divider (the drawn divider, core and buffer,
 with the capacitance that Magic extracts), the schematic, or the model. Figures marked "sign-off run"
-come from `signoff run signoff/ilfd.toml` in the clean-clone CI run of commit CICOMMIT (CIDATE, 8 cores,
-empty HOME). The other runs are named where they are given, and were made on the same design on
+come from `signoff run signoff/ilfd.toml` in the clean-clone CI run of commit cd6a877 (2026-12-25, 8 cores,
+empty HOME), which met every binding row, caught every planted fault and ended SIGNOFF PASS. The other runs are named where they are given, and were made on the same design on
 2026-12-25. The sixth build's square-law tail is set beside the class-C tail in Class-C and square-law
 tails, with figures from the sixth build's own runs.
 
@@ -89,34 +89,36 @@ in this table is from the extracted divider in the sign-off run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| divide_typical, drift at 3.20 GHz, 400 mVpp (deg) | at most 10 | 0.00005 | | | |
-| lock_3g10, drift (deg) | at most 10 | 0.011 | 0.006 | 0.019 | 0.024 |
-| lock_3g20, drift (deg) | at most 10 | 0.00002 | 0.0001 | 0.0013 | 0.00000001 |
-| lock_3g30, drift (deg) | at most 10 | 0.009 | 0.0002 | 0.011 | 0.012 |
-| lock_150mv, drift at 3.20 GHz, 150 mVpp (deg) | at most 10 | 0.00005 | 0.0004 | 0.020 | 0.0000002 |
-| startup, t90 from the supply ramp (ns) | at most 100 | 47.2 | 61.3 | 52.6 | 21.1 |
-| swing, smallest locked output (mVpp) | at least 300 | 373 | 376 | 398 | 356 |
-| duty, 30 mismatch samples at tt (%) | 44 to 56 | 47.9 to 50.2 | | | |
-| power at tt (mW) | at most 1.44 | 1.13 | | | |
-| power_corners (mW) | at most 1.5 | 1.13 | 0.95 | 1.15 | 1.39 |
-| model_edge_low, model_edge_high (MHz) | at most 25 | 5.1, 4.9 | | | |
-| lock_range, stretch (%) | at least 10 | 10.06, met | | | |
-| power_stretch, stretch (mW) | at most 0.7 | 1.13, missed | | | |
-| power_mismatch_ff_cold, the project's own, ten samples (mW) | at most 1.5 | | | | 1.21 to 1.50, open |
+| divide_typical, drift at 3.20 GHz, 400 mVpp (deg) | at most 10 | 0.0012 | | | |
+| lock_3g10, drift (deg) | at most 10 | 0.0048 | 0.0051 | 0.0077 | 0.0040 |
+| lock_3g20, drift (deg) | at most 10 | 0.0006 | 0.0013 | 0.0016 | 0.0002 |
+| lock_3g30, drift (deg) | at most 10 | 0.010 | 0.011 | 0.011 | 0.0039 |
+| lock_150mv, drift at 3.20 GHz, 150 mVpp (deg) | at most 10 | 0.0002 | 0.0011 | 0.011 | 0.000005 |
+| startup, t90 from the supply ramp (ns) | at most 100 | 15.4 | 21.7 | 20.5 | 12.3 |
+| swing, smallest locked output (mVpp) | at least 300 | 474 | 449 | 492 | 501 |
+| duty, 30 mismatch samples at tt (%) | 44 to 56 | 47.2 to 50.8 | | | |
+| power at tt (mW) | at most 1.44 | 0.844 | | | |
+| power_corners (mW) | at most 1.5 | 0.844 | 0.794 | 0.779 | 0.904 |
+| model_edge_low, model_edge_high (MHz) | at most 25 | 9.9, 6.5 | | | |
+| lock_range, stretch (%) | at least 10 | 10.75, met | | | |
+| power_stretch, stretch (mW) | at most 0.7 | 0.844, missed | | | |
+| power_mismatch_ff_cold, the project's own, ten samples (mW) | at most 1.0 | | | | 0.878 to 0.946 |
+| source_ripple, the project's own (%) | at most 5 | | | | 4.14 |
 
 The project's own rows hold every device's largest gate-drain, gate-source and drain-source voltage over
 a locked run at 3.20 GHz and 400 mVpp to 1.95 V, the kit's model range for its 1.8 V devices (extracted
-divider, sign-off run).
+divider, sign-off run). The tail group is the injection device, from the tail node to the sink node, and
+the mirror group holds the core sink.
 
 | Group (V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| pair | 0.97 | 0.96 | 1.04 | 0.97 |
-| tail | 1.33 | 1.20 | 1.21 | 1.51 |
-| bank switches | 1.57 | 1.14 | 1.21 | 1.66 |
-| bias inverters | 1.50 | 0.89 | 0.91 | 1.61 |
-| buffer input pair | 1.22 | 1.23 | 1.26 | 1.23 |
-| mirror and cascodes | 0.85 | 0.85 | 0.91 | 1.00 |
-| other devices (dummies) | 1.80 | 1.69 | 1.71 | 1.89 |
+| pair | 0.92 | 0.93 | 0.98 | 0.89 |
+| tail | 1.03 | 0.95 | 1.02 | 1.19 |
+| bank switches | 1.61 | 1.07 | 1.10 | 1.70 |
+| bias inverters | 1.52 | 0.91 | 0.93 | 1.63 |
+| buffer input pair | 1.09 | 1.08 | 1.11 | 1.10 |
+| mirror, sinks and cascodes | 0.85 | 0.84 | 0.90 | 1.00 |
+| other devices (dummies) | 1.73 | 1.61 | 1.63 | 1.85 |
 
 The dummies' figure is that of the buffer's end dummies, whose drains share the outputs and sit at the
 output's high level with the gate and source at 0 V, so it follows the supply.
@@ -189,11 +191,15 @@ divider and inverters) is what the total leaves, leakage included. The tank resi
 
 | Block (mW) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| core, pair and tail | 0.931 | 0.766 | 0.965 | 1.177 |
+| core, pair and tail | 0.645 | 0.606 | 0.592 | 0.690 |
 | bias reference | 0.036 | 0.034 | 0.034 | 0.038 |
-| buffer | 0.148 | 0.141 | 0.141 | 0.157 |
+| buffer | 0.151 | 0.144 | 0.143 | 0.160 |
 | bank switch bias and leakage | 0.012 | 0.009 | 0.010 | 0.015 |
-| total | 1.127 | 0.951 | 1.150 | 1.387 |
+| total | 0.844 | 0.794 | 0.779 | 0.904 |
+
+The core's current is the sink's, 0.358 mA at tt and 0.365 mA at ff_cold, against 0.52 and 0.62 mA for
+the sixth build's square-law tail, whose locked current at ff_cold rose to about 2.5 times its free-running
+0.25 mA.
 
 ### Power, swing and start-up against the bias reference
 
@@ -297,9 +303,9 @@ otherwise.
 | Power over ten samples at ff_cold (mW) | 1.212 to 1.504, sigma 0.097 | 0.878 to 0.946, sigma 0.026 |
 | 400 mVpp window at tt, ss_hot | 10.06%, 8.56% | 10.75%, 9.56% |
 | Least half-step clearance, ss_hot (MHz) | 6.0 | 6.1 |
-| Least locked swing at tt, ss_hot, ss_cold, ff_cold (mVpp) | 373, 376, 398, 356 | SWING4 |
+| Least locked swing at tt, ss_hot, ss_cold, ff_cold (mVpp) | 373, 376, 398, 356 | 474, 449, 492, 501 |
 | Least locked swing at 16 uA, worst corner (mVpp) | 295 (ff_cold) | 341 (ss_hot) |
-| Start-up t90 at tt, ss_hot, ss_cold, ff_cold (ns) | 47.2, 61.3, 52.6, 21.1 | T904 |
+| Start-up t90 at tt, ss_hot, ss_cold, ff_cold (ns) | 47.2, 61.3, 52.6, 21.1 | 15.4, 21.7, 20.5, 12.3 |
 | Free-running noise at 1 MHz, tt (dBc/Hz, estimate) | -109.4 | -109.0 |
 | Absolute maximum injection amplitude | 900 mVpp | 800 mVpp |
 

@@ -1334,10 +1334,16 @@ device at L 0.15, the 1 pF coupling MIM, the 4 pF source MIM and the mirror abov
 | 2 | 2.5 kohm, 28 fingers (0.28 mA) | 0.765, 0.720, (not run), 0.819 | 10.06% | 8.94% | +24.7, +0.5 | no |
 | 3 | 2.5 kohm, 32 fingers (0.32 mA) | 0.844, 0.794, 0.779, 0.904 | 10.69% | 9.50% | +36.9, +6.1 | yes |
 
-Attempt 1, the first drawn cut, measured the class-C's own extraction loss: against its schematic copy
+The first drawn cut was not drawn at the trials' sizes (72 um on a 62.4 um sink): those were judged on the
+schematic copies instead (the first row of the sizing table, 22 MHz short above 3.30 GHz at ss_hot), and
+the cut took the copies' best sizes. It was judged by the edges bench at tt and ss_hot and by the lock
+bench's trim at every corner, not by `make bank`, which ran on the kept design (Bank ends, below). Attempt
+1, the first drawn cut, measured the class-C's own extraction loss: against its schematic copy
 with estimated wire loads the window fell by 0.5 points at tt and 0.56 at ss_hot, and the ss_hot
 clearance above 3.30 GHz by 6.9 MHz, to +1.6 MHz, within the edges' 2 MHz resolution. Attempt 2 traded
-the window for power and missed the same clearance. Attempt 3 keeps 6.1 MHz above 3.30 GHz at ss_hot,
+the window for power and missed the same clearance. On the kept design the plain schematic, with no wire loads, gives 12.75% at tt and 11.38% at ss_hot
+(edges bench with `--schematic`), so the class-C's own extraction loss is 2.0 and 1.8 points, against the
+square-law tail's 1.57 and 1.50. Attempt 3 keeps 6.1 MHz above 3.30 GHz at ss_hot,
 three steps of the edge search, with the least sink current of the two sizes tried at this tank
 resistor, so it is the kept design. A loaded Q lower than about 6 (2.5 kohm) was not tried: it would widen the window at
 no power, but it costs free-running phase noise and tank amplitude, and the locked swing at ss_hot with
@@ -1416,3 +1422,12 @@ injection phases sustain the forced tank, and the refined pass around the lowest
 outside the three points. The extreme now keeps the best of the three where the vertex lies beyond them,
 which gives 3.006 GHz against the transistors' 3.010 GHz (`make risk`), and tests/check_model_params.py
 holds that case in both orders and for a maximum.
+
+### CI time, seventh build
+
+The clean-clone CI run of commit cd6a877 (2026-12-25, 8 cores, empty HOME) took 1343 s and closed on 178
+passed, 0 failed, with every configuration ending SIGNOFF PASS: the divider's configuration 1340 s (spec
+benches 1170 s, faults 170 s), the core's 159 s and the drawn divider's 160 s, all three beside the
+checks. The seventh build adds the ripple bench, one lock-length run at ff_cold, and its four known-answer
+decks, a few seconds. It ran 280 s faster than the sixth build's 1623 s; no run has split that gain by
+bench.
